@@ -1,0 +1,9 @@
+pub mod cell;
+pub mod devices;
+pub mod geom;
+pub mod layers;
+pub mod output;
+pub mod recipe;
+pub mod router;
+pub mod schematic;
+pub mod template;

@@ -1,0 +1,198 @@
+//! GDS and LEF of a built cell, and the site LEF
+
+use crate::cell::CellLayout;
+use crate::geom::Rect;
+use crate::layers;
+use crate::template as t;
+use anyhow::{Context, Result};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem, GdsUnits,
+};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinShape,
+    LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
+};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+/// Fixed stamp, so that two runs give the same bytes
+fn stamp() -> GdsDateTimes {
+    let date = GdsDateTime { year: 100, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: date.clone(), accessed: date }
+}
+
+fn boundary(layer: layers::Layer, rect: &Rect) -> GdsElement {
+    let points = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: points.iter().map(|&(x, y)| GdsPoint::new(x as i32, y as i32)).collect(),
+        ..Default::default()
+    })
+}
+
+pub fn write_gds(layout: &CellLayout, path: &Path) -> Result<()> {
+    let mut library = GdsLibrary::new(layout.name.clone());
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = stamp();
+
+    for device in layout.device_cells.values() {
+        let mut structure = device.structure.clone();
+        structure.dates = stamp();
+        library.structs.push(structure);
+    }
+
+    let mut top = GdsStruct::new(layout.name.clone());
+    top.dates = stamp();
+    for placed in &layout.devices {
+        let strans = match placed.placement.orient {
+            crate::geom::Orient::R0 => None,
+            crate::geom::Orient::MX => Some(GdsStrans { reflected: true, ..Default::default() }),
+            crate::geom::Orient::MY => Some(GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() }),
+            crate::geom::Orient::R180 => Some(GdsStrans { angle: Some(180.0), ..Default::default() }),
+        };
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: placed.variant.clone(),
+            xy: GdsPoint::new(placed.placement.x as i32, placed.placement.y as i32),
+            strans,
+            ..Default::default()
+        }));
+    }
+    for shape in &layout.shapes {
+        top.elems.push(boundary(shape.layer, &shape.rect));
+    }
+    for (layer, text, x, y) in &layout.labels {
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: text.clone(),
+            layer: layer.number,
+            texttype: layer.datatype,
+            xy: GdsPoint::new(*x as i32, *y as i32),
+            ..Default::default()
+        }));
+    }
+    library.structs.push(top);
+
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    }
+    library
+        .save(path)
+        .map_err(|error| anyhow::anyhow!("cell {}: cannot write {}: {error:?}", layout.name, path.display()))
+}
+
+fn um(nanometres: i64) -> LefDecimal {
+    LefDecimal::new(nanometres, 3).normalize()
+}
+
+fn lef_rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(rect.x0), um(rect.y0)), LefPoint::new(um(rect.x1), um(rect.y1))))
+}
+
+fn geometries(shapes: &[(layers::Layer, Rect)]) -> Vec<LefLayerGeometries> {
+    let mut by_layer: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
+    for (layer, rect) in shapes {
+        if let Some(name) = layers::lef_name(*layer) {
+            by_layer.entry(name).or_default().push(*rect);
+        }
+    }
+    let order = ["Metal1", "Metal2", "Metal3", "TopMetal1"];
+    order
+        .iter()
+        .filter_map(|name| by_layer.get(name).map(|rects| (name, rects)))
+        .map(|(name, rects)| {
+            let mut rects = rects.clone();
+            rects.sort();
+            rects.dedup();
+            LefLayerGeometries {
+                layer_name: name.to_string(),
+                geometries: rects.iter().map(lef_rect).collect(),
+                ..Default::default()
+            }
+        })
+        .collect()
+}
+
+/// lef21 3.0.0-pre.2 ends the MACRO, SITE and END lines of a name with " ;", which the LEF
+/// grammar doesn't allow and OpenROAD's reader refuses, so those lines are written plainly.
+fn mend(text: String) -> String {
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        let trimmed = line.trim_end();
+        let words: Vec<&str> = trimmed.split_whitespace().collect();
+        let named = words.len() == 3 && words[2] == ";" && ["MACRO", "SITE", "END"].contains(&words[0]);
+        let inside_macro = line.starts_with("    ");
+        if named && !(words[0] == "SITE" && inside_macro) {
+            lines.push(format!("{}{} {}", &line[..line.len() - line.trim_start().len()], words[0], words[1]));
+        } else {
+            lines.push(trimmed.to_string());
+        }
+    }
+    lines.join("\n") + "\n"
+}
+
+fn header(library: &mut LefLibrary) {
+    library.version = Some(LefDecimal::new(58, 1));
+    library.bus_bit_chars = Some(('[', ']'));
+    library.divider_char = Some('/');
+}
+
+pub fn cell_lef(layout: &CellLayout) -> Result<String> {
+    let mut metal: BTreeMap<Option<String>, Vec<(layers::Layer, Rect)>> = BTreeMap::new();
+    for shape in layout.shapes.iter().chain(layout.device_metal.iter()) {
+        if layers::lef_name(shape.layer).is_some() {
+            let net = shape.net.clone().filter(|net| layout.ports.contains(net));
+            metal.entry(net).or_default().push((shape.layer, shape.rect));
+        }
+    }
+
+    let mut pins = Vec::new();
+    for port in &layout.ports {
+        let shapes = metal.get(&Some(port.clone())).with_context(|| format!("cell {}: port {port} has no metal", layout.name))?;
+        let (direction, use_, shape) = match port.as_str() {
+            "VCC" => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
+            "VEE" => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
+            "VB" => (LefPinDirection::Input, LefPinUse::Analog, None),
+            _ => match layout.directions.get(port).map(String::as_str) {
+                Some("output") => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal, None),
+                _ => (LefPinDirection::Input, LefPinUse::Signal, None),
+            },
+        };
+        pins.push(LefPin {
+            name: port.clone(),
+            ports: vec![LefPort { class: None, layers: geometries(shapes) }],
+            direction: Some(direction),
+            use_: Some(use_),
+            shape,
+            ..Default::default()
+        });
+    }
+    let obstructions = metal.get(&None).map(|shapes| geometries(shapes)).unwrap_or_default();
+
+    let mut cell = LefMacro::new(layout.name.clone());
+    cell.class = Some(LefMacroClass::Core { tp: None });
+    cell.origin = Some(LefPoint::new(um(0), um(0)));
+    cell.size = Some((um(layout.width), um(t::HEIGHT)));
+    cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    cell.site = Some(t::SITE_NAME.to_string());
+    cell.pins = pins;
+    cell.obs = obstructions;
+
+    let mut library = LefLibrary::new();
+    header(&mut library);
+    library.macros.push(cell);
+    library.to_string().map(mend).map_err(|error| anyhow::anyhow!("cell {}: LEF writer failed: {error:?}", layout.name))
+}
+
+pub fn site_lef() -> Result<String> {
+    let mut library = LefLibrary::new();
+    header(&mut library);
+    library.sites.push(LefSite {
+        name: t::SITE_NAME.to_string(),
+        class: LefSiteClass::Core,
+        size: (um(t::SITE_WIDTH), um(t::HEIGHT)),
+        symmetry: Some(vec![LefSymmetry::Y]),
+        row_pattern: None,
+    });
+    library.to_string().map(mend).map_err(|error| anyhow::anyhow!("site LEF writer failed: {error:?}"))
+}

@@ -1,0 +1,101 @@
+//! The slice template in numbers (doc/slice_template.rst gives the reasons)
+
+/// Lengths are in nanometres, currents in milliamperes.
+pub const SITE_WIDTH: i64 = 480;
+pub const HEIGHT: i64 = 30_240;
+pub const SITE_NAME: &str = "cml_site";
+
+// routing grid
+pub const PITCH: i64 = 480;
+pub const OFFSET: i64 = 240;
+pub const ROWS: usize = 63;
+/// Half the width of one grid wire, so one track is 0.32 um wide
+pub const WIRE_HALF: i64 = 160;
+/// Clearance kept between a grid wire and fixed metal of another net (above the 0.24 um wide-metal space)
+pub const FIXED_SPACING: i64 = 250;
+pub const VIA_HALF: i64 = 95;
+
+// rails
+pub const RAIL_HALF: i64 = 900;
+pub const TWIN_HALF: i64 = 1_000;
+
+// tap strip under VEE
+pub const TAP_ACTIV: (i64, i64) = (250, 650);
+pub const TAP_PSD: (i64, i64) = (0, 800);
+pub const TAP_CONT: (i64, i64) = (370, 530);
+pub const CONT_HALF: i64 = 80;
+pub const ACTIV_OVER_CONT: i64 = 70;
+/// Activ of the strip ends this far inside each side, so abutted strips are 0.24 um apart
+pub const TAP_SIDE_INSET: i64 = 120;
+pub const TAP_PSD_ENCLOSURE: i64 = 50;
+/// The strip's pSD keeps 0.31 um from a resistor's EXTBlock
+pub const TAP_TO_RESISTOR: i64 = 330;
+
+// device rows (emitter centre of each npn13G2)
+pub const LOWER_ROW_Y: i64 = OFFSET + 15 * PITCH;
+pub const UPPER_ROW_Y: i64 = OFFSET + 37 * PITCH;
+
+// bias track on Metal3, over the lower row's base pads
+pub const BIAS_Y: i64 = LOWER_ROW_Y - 4 * PITCH;
+pub const BIAS_HALF: i64 = 250;
+
+/// Least distance between npn13G2 emitters in one row
+pub const NPN_PITCH: i64 = 13 * SITE_WIDTH;
+/// Least margin between device implants and the cell's left and right edges
+pub const EDGE_MARGIN: i64 = 200;
+
+// npn13G2 pads and tie in device coordinates
+pub const NPN_COLLECTOR_PAD_TOP: i64 = 2_560;
+pub const NPN_BASE_PAD_BOTTOM: i64 = -2_080;
+pub const NPN_TIE_Y: i64 = -6 * PITCH;
+pub const NPN_TIE_HALF_LENGTH: i64 = 2_080;
+pub const NPN_TIE_CONTACTS: i64 = 4;
+pub const NPN_TRANS: (i64, i64, i64, i64) = (-2_450, -2_430, 2_450, 2_880);
+
+// rppd
+pub const RPPD_HEAD_CENTRE: i64 = 280;
+pub const RPPD_KEEPOUT: i64 = 200;
+pub const POLY_TO_TRANS: i64 = 900;
+
+/// Least gap between a pad and fixed metal of another net (Metal1 wide-metal space)
+pub const PAD_SPACING: i64 = 220;
+
+/// Bound on any base current in mA (1 mA at a current gain of 10), for branches to bases and pins
+pub const BASE_MA: f64 = 0.1;
+
+// current ratings at 105 C (SG13G2 process specification, Section 2.15)
+pub const METAL1_MA_PER_UM: f64 = 1.0;
+pub const METAL2_MA_PER_UM: f64 = 2.0;
+pub const VIA_MA: f64 = 0.4;
+pub const CONTACT_MA: f64 = 0.3;
+/// The slow corner runs at 125 C, where Black's law gives 1.9 times less lifetime
+pub const DERATING: f64 = 0.5;
+
+pub fn track_x(column: usize) -> i64 {
+    OFFSET + column as i64 * PITCH
+}
+
+pub fn track_y(row: usize) -> i64 {
+    OFFSET + row as i64 * PITCH
+}
+
+/// Width in um of a wire that is `tracks` grid tracks wide
+pub fn wire_width_um(tracks: usize) -> f64 {
+    ((tracks as i64 - 1) * PITCH + 2 * WIRE_HALF) as f64 / 1000.0
+}
+
+/// Tracks a wire of the given current needs on a layer rated at `ma_per_um`
+pub fn tracks_for(current_ma: f64, ma_per_um: f64) -> usize {
+    let need_um = current_ma / (ma_per_um * DERATING);
+    let mut tracks = 1;
+    while wire_width_um(tracks) + 1e-9 < need_um {
+        tracks += 1;
+    }
+    tracks
+}
+
+/// Vias a change of layer needs for the given current
+pub fn vias_for(current_ma: f64) -> usize {
+    let each = VIA_MA * DERATING;
+    ((current_ma / each) - 1e-9).ceil().max(1.0) as usize
+}

@@ -1,0 +1,189 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, and it was changed where a reviewer could show a
+failing case. The first table holds those findings in our words. Each row gives the case that broke
+the plan, how serious it is, what we changed or why we changed nothing, and the test or run that
+covers it. Where that test is not built yet, the row names its key in ``signoff/pending``, so the
+gap stays visible until the test lands.
+
+.. list-table:: Findings on the plan
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan assumed a VBE of 0.85 V. The kit model gives 0.94 V in the wcs model at -40 C,
+       so a two-level stack needed 2.41 V from a lowest supply of 2.375 V. A latch at that supply
+       put up to 0.65 V of forward VBC on its current source when cold, while the hot slow corner
+       showed only 0.27 V and hid the problem.
+     - High
+     - VCC is 3.2 V with 5% tolerance, and the headroom rule takes every term at its worst case
+       (Vmin(2) is 2.97 V against 3.04 V). Every one-level pair has a 900 ohm level shift above its
+       current source. The soa and swing rows also run at -40 C and 125 C at both supply limits.
+     - The operating-point checks of the schematics in ``doc/cells.rst``, made with
+       ``flow/net_currents.py`` and the runs named there, and the level-shift resistor ``XRS`` in
+       ``cml_buf_1``. Pending: ``library:bench:soa``, ``library:bench:swing`` and
+       ``library:deck:stack_depth``.
+   * - 2
+     - The reference current came from a resistor to VCC, so it followed VCC minus two VBE. The
+       swing fell to 212 mV cold at the low supply and rose to 412 mV hot at the high supply, where
+       the top pair reached 0.41 V forward VBC.
+     - High
+     - A bandgap-style voltage across rppd of the same kind as the loads sets the reference, and
+       the swing must stay between 250 mV and 400 mV at every corner, temperature and supply. The
+       bias cell must start by itself from a supply ramp.
+     - The ``swing_min`` and ``swing_max`` rows of ``signoff/cml.limits.toml``. Pending:
+       ``library:cell:cml_bias_1``, ``library:bench:tail`` and ``library:bench:swing``.
+   * - 3
+     - Bit 0 had its carry output on the top edge. Bit 1, flipped in y to share the rail, showed
+       its own carry output on the same edge, so two outputs were shorted and the next carry
+       inputs floated. A deck that compares only pin offsets passes this.
+     - High
+     - Slice-edge pins sit on the left and right edges only, slices tile left to right, and a
+       facing pair of edge pins must be an output against an input.
+     - Pending: ``library:deck:slice_edges`` and ``library:fault:facing_outputs``.
+   * - 4
+     - When ``cml_bufef_1`` drove the D input of a latch, the upper emitters fell to 0.75 V and the
+       conducting clock transistor saw 0.87 V forward VBC at 0.10 V VCE. The output still swung
+       283 mV, so the datasheet delays would have looked plausible and been wrong.
+     - High
+     - A plain buffer ``cml_buf_1`` with level-0 outputs was added, and every input is driven from
+       the buffer of its own level.
+     - ``cml_buf_1`` in this issue. Pending: ``library:doc:datasheet`` and
+       ``library:deck:stack_depth``.
+   * - 5
+     - Tails, emitter nodes and conducting collectors all carry 1 mA, while a minimum Metal1 track
+       is rated for 0.36 mA and a single Metal2 track for 0.68 mA. No deck, neither the kit's nor
+       ours, looked at current density.
+     - High
+     - Each recipe holds the worst DC current of every net from an operating point at 3.36 V. The
+       router sizes widths and via counts from the kit ratings halved for 125 C, and a deck checks
+       the result.
+     - The slicegen unit tests ``via_count_steps_at_rating`` and ``width_follows_current``
+       (``crates/slicegen``) and the net currents in each recipe. Pending:
+       ``library:deck:current_density`` and ``library:fault:one_track_1ma_net``.
+   * - 6
+     - The CI estimate of 40 minutes on 8 cores is 224 core-minutes, about 124 minutes on a 2-core
+       machine against the 60 allowed. Characterisation alone was near 6,500 runs, and the
+       critical-charge study of a whole slice was not counted.
+     - High
+     - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
+       grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
+       one latch with its extracted neighbours.
+     - The step times that ``.ci/run`` prints.
+   * - 7
+     - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
+       1.4 V. A one-level current source reached 1.41 V to 1.52 V.
+     - Medium
+     - No change to the limit, because no base in the library is fed from a high impedance and
+       BVCEO is an open-base figure. The 1.4 V figure is printed as a stretch row that lists every
+       device above it, and one-level cells carry the level shift of finding 1.
+     - The ``vce_max`` and ``vce_bvceo_min`` rows of ``signoff/cml.limits.toml``. Pending:
+       ``library:bench:soa``.
+   * - 8
+     - The reference transistor of the bias cell had its collector at VB plus the helper's VBE,
+       which is 1.65 V at tt and up to 1.77 V at -40 C.
+     - Medium
+     - About 300 ohm in series with the reference collector, and the soa bench runs on the bias
+       cell as well.
+     - Pending: ``library:cell:cml_bias_1`` and ``library:bench:soa``.
+   * - 9
+     - The rail budget counted a single row, but two flipped rows share each rail. Two facing
+       flip-flops already put 2.0 mA on a segment rated for 1.8 mA. That rating holds at 105 C
+       while the slow corner runs at 125 C, and a full accumulator bit row needs 6 mA or more.
+     - Medium
+     - Both rails get a TopMetal1 twin, ratings are halved for 125 C, and the template study sets
+       strap pitch and via count from the worst current of both rows.
+     - The rail and strap calculation in ``doc/slice_template.rst``. Pending:
+       ``library:deck:current_density``.
+   * - 10
+     - In ``cml_xor2_1`` the two upper pairs drive Y and Y_N with crossed polarity, so their
+       collector wiring cannot mirror about two axes without a short. The hold pair of the latch
+       has the same problem.
+     - Medium
+     - Devices are exactly symmetric, and so is each pair's wiring up to the first via that leaves
+       its window. Beyond that the complementary collector nets are compared by extracted
+       capacitance, and a mismatch above 5% is listed.
+     - Pending: ``library:deck:pair_symmetry``, ``library:fault:hbt_off_mirror`` and
+       ``library:deck:collector_spacing``.
+   * - 11
+     - With one or two inputs high the majority output falls to a third of the swing, 100 mV or
+       71 mV cold. A wcs pair steers only 92% of its tail at 100 mV and 27 C.
+     - Medium
+     - That output alone gets an 80 mV floor, the full swing keeps its upper limit, and a bench
+       shows that the following latch resolves the reduced carry at the slice clock rate.
+     - Pending: ``library:cell:cml_maj3_1`` and ``library:bench:carry_latch``.
+   * - 12
+     - A held latch at 1 mA flipped between 16 fC and 25 fC depending on node load. Striking the
+       low node gave no upset up to 540 fC, so half the bisections would never decide, and an
+       undecided result counts as a failure.
+     - Medium
+     - Each node is struck only while it is high, a node that survives 500 fC is reported as above
+       that ceiling, and the target is 15 fC with the hand estimate (tail current times fall time)
+       written beside it.
+     - Pending: ``library:bench:qcrit`` and ``library:study:qcrit``.
+
+Accumulator and bias cases
+--------------------------
+
+A second review worked four cases through the accumulator, its bias and the block. All four concern
+parts that are not built yet, so each is held by rows in ``signoff/pending`` that carry the rule it
+added. Cases 1 and 2 were run on a clock-level model of the slice, ``doc/studies/pipeline_phase.py``,
+which has a bit for each column with its AND, sum latch and carry latch and treats each latch pair
+as one register per clock. The figures below are what ``python3 doc/studies/pipeline_phase.py``
+printed, and ``tests/test_pipeline_phase.py`` holds them as tests. The model is not the Release 3
+bit-true model ``accmodel``.
+
+.. list-table:: Accumulator and bias cases
+   :header-rows: 1
+   :widths: 3 20 44 11 22
+
+   * - No.
+     - Case
+     - What we found
+     - Status
+     - Pending rows
+   * - 1
+     - Without skew flip-flops the four outputs of the slice never form one phase word.
+     - The model gives the review's sequence 0, 3, 2, 1, 4 against the ideal 2, 3, 4, 5, 6 (start
+       1, increment 1), and no single latency from 0 to 8 matches whole words. A per-bit compare
+       passes with latency k on bit k while the increment is steady, which is how a wrong phase
+       could pass, and fails once the increment changes or holds (64 clocks, seed 1). With k
+       flip-flops ahead of bit k and 3-k after it, every word matches at latency 3, and an 8-bit
+       chain skewed over its whole width matches at latency 7. That is three flip-flops per bit,
+       and the template study's row current must include them.
+     - Not built yet, listed
+     - ``library:rule:phase_skew``, ``library:model:accmodel``, ``library:block:slice4``
+   * - 2
+     - The slice cannot be brought to a known phase after power-up.
+     - Sum latches that power up at 0101 stay at 5 with the increment gated off, and with an
+       increment of 3 the skewed slice stays 5 ahead of an ideal accumulator started at 0. A clear
+       that gates the fed-back sum, the carry input and the increment brings all 512 sampled
+       power-up states (seed 1) onto the ideal after 3 clocks. It must also gate the increment
+       ahead of the skew flip-flops, otherwise their power-up contents reach the sum after the
+       clear. Two clocks leave one such flip-flop in bit 3.
+     - Not built yet, listed
+     - ``library:rule:sync_clear``, ``library:model:accmodel``, ``library:block:slice4``
+   * - 3
+     - Bias start-up is never tested cold, where headroom is least.
+     - Not simulated, because ``cml_bias_1`` and the ``tail`` bench do not exist. The review's
+       arithmetic holds by hand. The helper's base needs 0.25 V plus two VBE, which leaves 0.91 V
+       of the lowest supply at -40 C and 1.21 V at 125 C.
+     - Not built yet, listed
+     - ``library:rule:bias_startup_cold``, ``library:cell:cml_bias_1``, ``library:bench:tail``,
+       ``library:bench:soa``, ``library:bench:swing``
+   * - 4
+     - VB cannot reach every row of a block and stay inside its bias track.
+     - The case follows from the plan as written. A slice spans several bit rows and bias_track
+       allows no vertical VB wire between them. It affects the template. The template study keeps
+       VB confined to its own row, and the plan is one bias cell per row with its own VB net, a
+       filler cell for placement gaps, VB excluded from signal routing and bias_track run on the
+       routed block.
+     - Not built yet, listed
+     - ``library:rule:bias_per_row``, ``library:cell:filler``, ``library:block:routed``,
+       ``library:deck:bias_track``
