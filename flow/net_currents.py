@@ -87,6 +87,11 @@ class Device:
         self.line = line
 
 
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def spice_lines(text):
     lines = []
     for raw in text.splitlines():
@@ -104,7 +109,7 @@ def spice_lines(text):
 
 def read_schematic(cell, path):
     if not path.is_file():
-        raise CellError(cell, f"schematic {path.relative_to(ROOT)} is missing")
+        raise CellError(cell, f"schematic {shown(path)} is missing")
     try:
         lines = spice_lines(path.read_text())
     except ValueError as error:
@@ -116,9 +121,13 @@ def read_schematic(cell, path):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
+            if ports is not None:
+                raise CellError(cell, f"{path.name} has a second .subckt before .ends: {line}")
             if len(tokens) < 2 or tokens[1] != cell:
                 raise CellError(cell, f"{path.name} defines another subcircuit: {line}")
             ports = [t for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
+            if len(set(ports)) != len(ports):
+                raise CellError(cell, f"{path.name} names a port twice: {line}")
             continue
         if keyword == ".ends":
             break
@@ -136,6 +145,9 @@ def read_schematic(cell, path):
         if len(nodes) != len(DEVICES[model]):
             raise CellError(cell, f"{path.name}: {tokens[0]} has {len(nodes)} nodes, "
                                   f"{names[-1]} takes {len(DEVICES[model])}")
+        # ngspice folds case, and the probe sources are named after the device
+        if any(device.name.lower() == tokens[0].lower() for device in devices):
+            raise CellError(cell, f"{path.name}: device {tokens[0]} appears twice")
         devices.append(Device(tokens[0], nodes, model, line))
     else:
         raise CellError(cell, f"{path.name} has no .ends")
@@ -237,6 +249,8 @@ def testbench(cell, ports, devices, state, vdd, temp, corner, fixture):
 
 def run_ngspice(cell, label, deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    if not (kit_folder() / ".spiceinit").is_file():
+        raise CellError(cell, f"the kit has no {kit_folder() / '.spiceinit'}")
     shutil.copyfile(kit_folder() / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -263,10 +277,13 @@ def parse_values(cell, label, output, vectors):
     for line in output.splitlines():
         match = re.match(r"^\s*(\S+?)(\[\d+\])?\s*=\s*(\S+)\s*$", line)
         if match:
+            name = match.group(1).lower()
+            if name in values:
+                raise CellError(cell, f"{name} is printed twice in {label}")
             try:
-                values[match.group(1).lower()] = float(match.group(3))
+                values[name] = float(match.group(3))
             except ValueError:
-                values[match.group(1).lower()] = math.nan
+                values[name] = math.nan
     missing = [v for v in vectors if v.lower() not in values]
     if missing:
         raise CellError(cell, f"no figure for {missing[0]} in {label}")
@@ -291,12 +308,14 @@ def check_state(cell, state, label, values):
 def operating_points(cell, vdd, temp, corner, run_dir):
     if cell not in CELLS:
         raise CellError(cell, "no input states are defined for this cell in flow/net_currents.py")
+    if not CELLS[cell]["states"]:
+        raise CellError(cell, "the cell's list of input states in flow/net_currents.py is empty")
     if "PDK_ROOT" not in os.environ:
         raise CellError(cell, "PDK_ROOT is not set")
     if not kit_folder().is_dir():
         raise CellError(cell, f"no ihp-sg13g2 ngspice folder at {kit_folder()}")
     if not FIXTURE.is_file():
-        raise CellError(cell, f"VB fixture {FIXTURE.relative_to(ROOT)} is missing")
+        raise CellError(cell, f"VB fixture {shown(FIXTURE)} is missing")
     ports, devices = read_schematic(cell, ROOT / "cells" / cell / f"{cell}.spice")
     fixture = FIXTURE.read_text()
 
@@ -323,12 +342,18 @@ def net_currents(ports, devices, points):
     The pin current is the signed sum of the device terminals by KCL, and it is
     zero on an internal net. Without it a supply net would show half its current.
     """
+    if not points:
+        raise ValueError("there are no operating points to take currents from")
     worst = {}
     for state, values in points:
         terminals = {}
         for device in devices:
             for terminal, net in enumerate(device.nodes):
-                terminals.setdefault(net, []).append(values[current_vector(device, terminal)])
+                current = values[current_vector(device, terminal)]
+                if not math.isfinite(current):
+                    raise ValueError(f"{device.name} terminal {terminal} has current {current} "
+                                     f"at {state_label(state)}")
+                terminals.setdefault(net, []).append(current)
         for net, currents in terminals.items():
             if net not in ports and abs(sum(currents)) > 1e-6 * sum(abs(i) for i in currents) + 1e-12:
                 raise ValueError(f"currents on {net} do not add up to zero at {state_label(state)}")
@@ -345,36 +370,97 @@ def toml_key(name):
     return name if re.fullmatch(r"[A-Za-z0-9_-]+", name) else '"' + name.replace('"', '\\"') + '"'
 
 
-def recipe_text(cell, currents):
-    path = ROOT / "cells" / cell / "recipe.toml"
-    kept = ""
-    if path.exists():
-        text = path.read_text()
-        lines = text.splitlines(keepends=True)
-        for index, line in enumerate(lines):
-            if line.rstrip("\r\n") == MARKER:
-                kept = "".join(lines[:index])
-                break
-        else:
-            kept = text.rstrip("\n") + "\n\n" if text.strip() else ""
+def format_current(milliamps):
+    return f"{milliamps:.3f}"
+
+
+def recipe_path(cell):
+    return ROOT / "cells" / cell / "recipe.toml"
+
+
+def split_recipe(cell, text):
+    lines = text.splitlines(keepends=True)
+    markers = [index for index, line in enumerate(lines) if line.strip() == MARKER]
+    if len(markers) > 1:
+        raise CellError(cell, f"{shown(recipe_path(cell))} has the marker line {len(markers)} times")
+    if not markers:
+        return text, None
+    return "".join(lines[:markers[0]]), "".join(lines[markers[0] + 1:])
+
+
+def updated_recipe(cell, text, currents):
+    kept, generated = split_recipe(cell, text)
+    if generated is None:
+        kept = text.rstrip("\n") + "\n\n" if text.strip() else ""
+    else:
+        # anything else below the marker would be lost on the rewrite
+        path = shown(recipe_path(cell))
+        try:
+            below = tomllib.loads(generated)
+        except tomllib.TOMLDecodeError as error:
+            raise CellError(cell, f"{path} is garbled below the marker line: {error}")
+        if set(below) - {"net_ma"}:
+            raise CellError(cell, f"{path} holds more than [net_ma] below the marker line")
+
     table = [MARKER, "[net_ma]"]
-    table += [f"{toml_key(net)} = {currents[net]:.3f}" for net in sorted(currents)]
+    table += [f"{toml_key(net)} = {format_current(currents[net])}" for net in sorted(currents)]
     text = kept + "\n".join(table) + "\n"
     try:
         tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise CellError(cell, f"{path.relative_to(ROOT)} would not be valid TOML: {error}")
-    return path, text
+        raise CellError(cell, f"{shown(recipe_path(cell))} would not be valid TOML: {error}")
+    return text
 
 
-def report(cell, ports, devices, points):
-    print(f"{cell}")
-    nets = ports + internal_nets(ports, devices)
-    print("  state" + "".join(f" {net:>8}" for net in nets))
-    for state, values in points:
-        print(f"  {state_label(state)}" + "".join(
-            f" {values[voltage_vector(net, ports)]:8.4f}" for net in nets))
+def recipe_text(cell, currents):
+    path = recipe_path(cell)
+    return path, updated_recipe(cell, path.read_text() if path.exists() else "", currents)
 
+
+def committed_currents(cell, text):
+    path = shown(recipe_path(cell))
+    if split_recipe(cell, text)[1] is None:
+        raise CellError(cell, f"{path} has no marker line")
+    try:
+        table = tomllib.loads(text).get("net_ma")
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(cell, f"{path} is not valid TOML: {error}")
+    if not isinstance(table, dict) or not table:
+        raise CellError(cell, f"{path} has no [net_ma] entries")
+    for net, value in table.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CellError(cell, f"{path} gives net {net} the value {value!r}")
+    return table
+
+
+def differences(committed, computed):
+    found = []
+    for net in sorted(set(committed) | set(computed)):
+        if net not in committed:
+            found.append(f"net {net} is missing, the run gives {format_current(computed[net])} mA")
+        elif net not in computed:
+            found.append(f"net {net} is not in the schematic")
+        elif format_current(committed[net]) != format_current(computed[net]):
+            found.append(f"net {net} is {format_current(committed[net])} mA, "
+                         f"the run gives {format_current(computed[net])} mA")
+    return found
+
+
+def committed_text(cell):
+    path = recipe_path(cell)
+    if not path.is_file():
+        raise CellError(cell, f"{shown(path)} is missing")
+    return path.read_text()
+
+
+def check_recipe(cell, text, currents):
+    found = differences(committed_currents(cell, text), currents)
+    if not found and updated_recipe(cell, text, currents) != text:
+        found.append("the values agree, but a rewrite would change the [net_ma] table")
+    return found
+
+
+def device_figures(cell, ports, devices, points):
     def voltage(values, net):
         return values[voltage_vector(net, ports)]
 
@@ -397,15 +483,43 @@ def report(cell, ports, devices, points):
                 source_vce = min(source_vce, (collector - emitter, where))
                 source_vbc = max(source_vbc, (base - collector, where))
         tail.append(source)
-    print(f"  tail current {min(tail) * 1000:.3f} to {max(tail) * 1000:.3f} mA")
+    if not points or source_vce[1] == "":
+        raise CellError(cell, "no operating point has an npn13G2 with its base on VB")
+
+    swing = {}
     for pin in CELLS[cell]["outputs"]:
         for name in (pin, pin + "_N"):
             levels = [voltage(values, name) for _, values in points]
-            print(f"  swing {name} {(max(levels) - min(levels)) * 1000:.1f} mV")
-    print(f"  current source least VCE {source_vce[0]:.3f} V, forward VBC {source_vbc[0]:.3f} V")
-    print(f"  worst VCE {vce[0]:.3f} V ({vce[1]})")
-    print(f"  worst forward VBC {vbc[0]:.3f} V ({vbc[1]})")
-    print(f"  worst reverse VBE {vbe_reverse[0]:.3f} V ({vbe_reverse[1]})")
+            swing[name] = max(levels) - min(levels)
+    return {
+        "tail": (min(tail), max(tail)),
+        "swing": swing,
+        "source_vce": source_vce,
+        "source_vbc": source_vbc,
+        "vce": vce,
+        "vbc": vbc,
+        "vbe_reverse": vbe_reverse,
+    }
+
+
+def report(cell, ports, devices, points):
+    figures = device_figures(cell, ports, devices, points)
+    print(f"{cell}")
+    nets = ports + internal_nets(ports, devices)
+    print("  state" + "".join(f" {net:>8}" for net in nets))
+    for state, values in points:
+        print(f"  {state_label(state)}" + "".join(
+            f" {values[voltage_vector(net, ports)]:8.4f}" for net in nets))
+
+    low, high = figures["tail"]
+    print(f"  tail current {low * 1000:.3f} to {high * 1000:.3f} mA")
+    for name, swing in figures["swing"].items():
+        print(f"  swing {name} {swing * 1000:.1f} mV")
+    print(f"  current source least VCE {figures['source_vce'][0]:.3f} V, "
+          f"forward VBC {figures['source_vbc'][0]:.3f} V")
+    print(f"  worst VCE {figures['vce'][0]:.3f} V ({figures['vce'][1]})")
+    print(f"  worst forward VBC {figures['vbc'][0]:.3f} V ({figures['vbc'][1]})")
+    print(f"  worst reverse VBE {figures['vbe_reverse'][0]:.3f} V ({figures['vbe_reverse'][1]})")
 
 
 def main():
@@ -413,12 +527,16 @@ def main():
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell under cells/)")
     parser.add_argument("--report", action="store_true",
                         help="print node voltages and device figures, leave the recipes alone")
+    parser.add_argument("--check", action="store_true",
+                        help="compare each recipe's [net_ma] with this run, leave the recipes alone")
     parser.add_argument("--corner", choices=sorted(CORNERS), default=RECIPE_CORNER)
     parser.add_argument("--vcc", type=float, default=RECIPE_VDD)
     parser.add_argument("--temp", type=float, default=RECIPE_TEMP)
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "net_currents")
     arguments = parser.parse_args()
 
+    if arguments.check and arguments.report:
+        parser.error("--check and --report do not go together")
     if not arguments.report and (arguments.corner, arguments.vcc, arguments.temp) != \
             (RECIPE_CORNER, RECIPE_VDD, RECIPE_TEMP):
         parser.error(f"recipes take the {RECIPE_CORNER} run at {RECIPE_VDD} V and {RECIPE_TEMP} C; "
@@ -444,10 +562,23 @@ def main():
                     results[cell] = net_currents(ports, devices, points)
                 except ValueError as error:
                     raise CellError(cell, str(error))
-        recipes = {cell: recipe_text(cell, currents) for cell, currents in results.items()}
+        if arguments.check:
+            problems = {cell: check_recipe(cell, committed_text(cell), currents)
+                        for cell, currents in results.items()}
+        else:
+            recipes = {cell: recipe_text(cell, currents) for cell, currents in results.items()}
     except CellError as error:
         print(f"net_currents: {error}", file=sys.stderr)
         return 1
+
+    if arguments.check:
+        for cell, found in problems.items():
+            path = shown(recipe_path(cell))
+            for problem in found:
+                print(f"net_currents: {cell}: {path}: {problem}", file=sys.stderr)
+            if not found:
+                print(f"{cell}: {len(results[cell])} nets agree with {path}")
+        return 1 if any(problems.values()) else 0
 
     for cell, (path, text) in recipes.items():
         note = "" if path.exists() else " (new file)"

@@ -10,7 +10,7 @@ XR1 VCC Y_N VEE rppd w=1.8u l=1.82u b=0
 XR2 VCC Y VEE rppd w=1.8u l=1.82u b=0
 
 * XRS drops about one VBE between pair and source. Without it the source
-* of this one-level cell would sit near 2.3 V collector-emitter at 3.36 V.
+* of this one-level cell would see over 2.2 V collector-emitter at 3.36 V.
 XRS pair tail VEE rppd w=1.8u l=6.0u b=0
 
 * current source

@@ -210,8 +210,7 @@ impl Router {
         let mut joined: BTreeSet<Cell> = spec.terminals[0].cells.iter().copied().collect();
         for target in 1..spec.terminals.len() {
             let terminal = &spec.terminals[target];
-            let side = via_side(terminal.vias);
-            let tracks = terminal.tracks.map(|layer_tracks| layer_tracks.max(side).max(1));
+            let tracks = terminal.tracks.map(|layer_tracks| layer_tracks.max(1));
             self.search(spec, target, &tracks, &joined, &mut route)?;
             joined.extend(terminal.cells.iter().copied());
             joined.extend(route.cells.iter().copied());
@@ -388,11 +387,16 @@ impl Router {
             if !lower_ok(cell.layer, on_source) {
                 continue;
             }
+            // a change of layer widens both wires to the via array where it stands
+            let landing = |layer: usize| tracks[layer].max(via_side(vias));
+            if !on_source && !self.block_free(net, cell.layer, landing(cell.layer), cell.column, cell.row) {
+                continue;
+            }
             if is_source.contains(&next) {
                 continue;
             }
             let target_metal = via_cells.iter().all(|&(c, r)| target_of[self.index(other, c, r)].is_some());
-            if !target_metal && !self.block_free(net, other, tracks[other], cell.column, cell.row) {
+            if !target_metal && !self.block_free(net, other, landing(other), cell.column, cell.row) {
                 continue;
             }
             let total = here_cost + 40;
@@ -428,6 +432,18 @@ impl Router {
             if prior.layer != cell.layer {
                 for cell_with_via in self.via_cells(vias, cell.column, cell.row).unwrap_or_default() {
                     route.vias.insert(cell_with_via);
+                }
+                let side = via_side(vias);
+                for (state, layer) in [(at, cell.layer), (before, prior.layer)] {
+                    if is_source.contains(&state) || bare[state] {
+                        continue;
+                    }
+                    for (c, r) in Router::block(tracks[layer].max(side), cell.column, cell.row) {
+                        let index = self.index(layer, c as usize, r as usize);
+                        if self.own[index] != Some(net) {
+                            route.cells.insert(Cell { layer, column: c as usize, row: r as usize });
+                        }
+                    }
                 }
             }
             at = before;

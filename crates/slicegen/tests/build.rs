@@ -1,0 +1,113 @@
+mod common;
+
+use slicegen::cell::CellLayout;
+use slicegen::output;
+use slicegen::recipe::Recipe;
+use slicegen::schematic::Schematic;
+
+fn build_bytes(test: &str) -> (Vec<u8>, String) {
+    let folder = common::scratch(test);
+    common::write_devices(&folder);
+    let layout = CellLayout::build("tiny_pair", &common::cases(), &folder).expect("tiny_pair builds");
+    let gds = folder.join("tiny_pair.gds");
+    output::write_gds(&layout, &gds).unwrap();
+    let bytes = std::fs::read(&gds).unwrap();
+    let lef = output::cell_lef(&layout).unwrap();
+    std::fs::remove_dir_all(&folder).unwrap();
+    (bytes, lef)
+}
+
+#[test]
+fn two_runs_give_identical_gds_and_lef() {
+    let (first_gds, first_lef) = build_bytes("first");
+    let (second_gds, second_lef) = build_bytes("second");
+    assert!(first_gds == second_gds, "GDS differs between runs");
+    assert_eq!(first_lef, second_lef);
+    assert!(first_lef.contains("MACRO tiny_pair\n"));
+    assert!(first_lef.contains("SITE cml_site ;"));
+    assert!(first_lef.contains("CLASS CORE"));
+}
+
+#[test]
+fn lef_pins_follow_the_schematic_port_order() {
+    let (_, lef) = build_bytes("order");
+    let positions: Vec<usize> = ["PIN A\n", "PIN Y\n", "PIN VB\n", "PIN VCC\n", "PIN VEE\n"]
+        .iter()
+        .map(|pin| lef.find(pin).unwrap_or_else(|| panic!("{pin} missing")))
+        .collect();
+    assert!(positions.windows(2).all(|pair| pair[0] < pair[1]));
+}
+
+#[test]
+fn garbled_recipe_fails_naming_the_file() {
+    let error = Recipe::read(&common::cases().join("garbled_recipe.toml"), "tiny_pair").unwrap_err();
+    let message = format!("{error:#}");
+    assert!(message.contains("tiny_pair") && message.contains("garbled_recipe.toml"), "{message}");
+}
+
+#[test]
+fn garbled_schematic_fails_naming_the_device() {
+    let error = Schematic::read(&common::cases().join("garbled_schematic.spice"), "tiny_pair").unwrap_err();
+    let message = format!("{error:#}");
+    assert!(message.contains("tiny_pair") && message.contains("XQ1") && message.contains("Nx=one"), "{message}");
+}
+
+#[test]
+fn missing_device_gds_fails_naming_device_and_file() {
+    let folder = common::scratch("missing");
+    let error = CellLayout::build("tiny_pair", &common::cases(), &folder).unwrap_err();
+    let message = format!("{error:#}");
+    assert!(message.contains("tiny_pair") && message.contains("XQ1") && message.contains("npn13G2_nx1.gds"), "{message}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn schematic_and_recipe_must_agree() {
+    let folder = common::scratch("agree");
+    common::write_devices(&folder);
+    let schematic = Schematic::read(&common::cases().join("tiny_pair/tiny_pair.spice"), "tiny_pair").unwrap();
+    let text = std::fs::read_to_string(common::cases().join("tiny_pair/recipe.toml")).unwrap();
+
+    let without_current = text.replace("tail = 1.0\n", "");
+    let recipe = Recipe::parse(&without_current).unwrap();
+    let message = format!("{:#}", CellLayout::from_sources("tiny_pair", &schematic, &recipe, &folder).unwrap_err());
+    assert!(message.contains("net tail"), "{message}");
+
+    let without_pin = text.replace("[pin.A]", "[pin.unused]");
+    let recipe = Recipe::parse(&without_pin).unwrap();
+    let message = format!("{:#}", CellLayout::from_sources("tiny_pair", &schematic, &recipe, &folder).unwrap_err());
+    assert!(message.contains("port A"), "{message}");
+
+    let crowded = text.replace("[device.XQ2]\ncolumn = 7\nrow = \"lower\"", "[device.XQ2]\ncolumn = 7\nrow = \"upper\"");
+    let recipe = Recipe::parse(&crowded).unwrap();
+    let message = format!("{:#}", CellLayout::from_sources("tiny_pair", &schematic, &recipe, &folder).unwrap_err());
+    assert!(message.contains("XQ1") && message.contains("XQ2"), "{message}");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
+#[test]
+fn npn_pitch_just_at_the_limit_passes_and_one_site_less_fails() {
+    let folder = common::scratch("pitch");
+    common::write_devices(&folder);
+    let schematic = Schematic::parse(
+        ".subckt two A B VB VCC VEE\nXQ1 VCC A VEE VEE npn13G2 Nx=1\nXQ2 VCC B VEE VEE npn13G2 Nx=1\n.ends\n",
+        "two",
+    )
+    .unwrap();
+    for (second, should_pass) in [(20, true), (19, false)] {
+        let recipe = Recipe::parse(&format!(
+            "cell = \"two\"\nsites = 30\n[device.XQ1]\ncolumn = 7\nrow = \"upper\"\n[device.XQ2]\ncolumn = {second}\nrow = \"upper\"\n\
+             [pin.A]\ncolumn = 2\nrow = 44\ndirection = \"input\"\n[pin.B]\ncolumn = 27\nrow = 44\ndirection = \"input\"\n\
+             [net_ma]\nA = 0.002\nB = 0.002\nVCC = 1.0\nVEE = 1.0\n"
+        ))
+        .unwrap();
+        let result = CellLayout::from_sources("two", &schematic, &recipe, &folder);
+        match (result, should_pass) {
+            (Ok(_), true) => {}
+            (Err(error), false) => assert!(format!("{error:#}").contains("too close"), "{error:#}"),
+            (Ok(_), false) => panic!("12 sites apart should fail"),
+            (Err(error), true) => panic!("13 sites apart should pass: {error:#}"),
+        }
+    }
+    std::fs::remove_dir_all(&folder).unwrap();
+}
