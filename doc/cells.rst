@@ -278,7 +278,10 @@ The testbench places a 0 V source in series with every device terminal. The figu
 the sum of the absolute currents of all terminals on it, and for a port the pin counts as one more
 terminal. The worst state is kept. For example, the tail that leaves XR2 for the collector of XQ2 is
 counted once on net Y. On VEE the tail enters from XRE and leaves through the pin, and because the
-pin counts as a terminal it is counted once there too. The script refuses to write anything when a
+pin counts as a terminal it is counted once there too. Each figure is rounded up to the next microampere, so that a
+recipe never understates a current. ``python3 flow/net_currents.py --check`` runs the same
+simulation, writes nothing and fails, naming the cell and the net, when a committed table differs
+from the run. ``make check`` runs it. The script refuses to write anything when a
 schematic or the fixture is missing, when ngspice reports an error, when a figure is missing or
 unreadable, when the currents on an internal net do not add up to zero, or when a state does not
 settle to the output that it should hold.

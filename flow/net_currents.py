@@ -256,11 +256,9 @@ def run_ngspice(cell, label, deck, folder):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise CellError(cell, "ngspice is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise CellError(cell, f"ngspice did not finish {label} in 300 s ({folder})")
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
 
@@ -371,7 +369,9 @@ def toml_key(name):
 
 
 def format_current(milliamps):
-    return f"{milliamps:.3f}"
+    # Round up to the next microampere, so that the router never sizes a wire below its current.
+    # The picoampere of slack keeps a value that is already whole from moving up by float noise.
+    return f"{math.ceil(milliamps * 1000 - 1e-6) / 1000:.3f}"
 
 
 def recipe_path(cell):

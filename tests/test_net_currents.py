@@ -1,0 +1,441 @@
+"""Tests of flow/net_currents.py."""
+
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+
+import net_currents as script  # noqa: E402
+
+SCHEMATIC = """\
+* small pair for the reader
+.subckt small A A_N Y Y_N VB VCC VEE
+XQ1 Y_N A tail VEE npn13G2 Nx=1
+XQ2 Y A_N tail VEE npn13G2 Nx=1
+XR1 VCC Y_N VEE rppd w=1.8u l=1.82u b=0
+XR2 VCC Y VEE rppd w=1.8u
++ l=1.82u b=0 ; continued
+XQ3 tail VB VEE VEE npn13G2 Nx=1
+.ends small
+"""
+
+RECIPE_HEAD = 'cell = "small"\nsites = 30\n\n[device.XQ1]\ncolumn = 7\nrow = "upper"\n\n'
+
+
+def resistor(name, first, second):
+    return script.Device(name, [first, second, "VEE"], "rppd", f"{name} {first} {second} VEE rppd")
+
+
+def npn(name, collector, base, emitter):
+    return script.Device(name, [collector, base, emitter, "VEE"], "npn13g2",
+                         f"{name} {collector} {base} {emitter} VEE npn13G2")
+
+
+def resistor_currents(flows):
+    """Probe values for resistors that each carry a current from their first terminal to their second."""
+    values = {}
+    for device, amps in flows:
+        values[script.current_vector(device, 0)] = amps
+        values[script.current_vector(device, 1)] = -amps
+        values[script.current_vector(device, 2)] = 0.0
+    return values
+
+
+def ngspice_output(values, index="[20]"):
+    return "\n".join(["Circuit: small", "No. of Data Rows : 21"] +
+                     [f"{name}{index} = {value}" for name, value in values.items()]) + "\n"
+
+
+class NetCurrentTest(unittest.TestCase):
+    def setUp(self):
+        self.upper_a = resistor("XR1", "VCC", "a")
+        self.lower_a = resistor("XR2", "a", "VEE")
+        self.upper_b = resistor("XR3", "VCC", "b")
+        self.lower_b = resistor("XR4", "b", "VEE")
+        self.devices = [self.upper_a, self.lower_a, self.upper_b, self.lower_b]
+        self.ports = ["VCC", "VEE"]
+
+    def branches(self, a, b):
+        return resistor_currents([(self.upper_a, a), (self.lower_a, a),
+                                  (self.upper_b, b), (self.lower_b, b)])
+
+    def test_each_net_keeps_its_own_worst_state(self):
+        first = ({"A": 1}, self.branches(1.0e-3, 0.2e-3))
+        second = ({"A": 0}, self.branches(0.3e-3, 1.5e-3))
+        for points in ([first, second], [second, first]):
+            currents = script.net_currents(self.ports, self.devices, points)
+            self.assertAlmostEqual(currents["a"], 1.0, places=9)
+            self.assertAlmostEqual(currents["b"], 1.5, places=9)
+            self.assertAlmostEqual(currents["VCC"], 1.8, places=9)
+            self.assertAlmostEqual(currents["VEE"], 1.8, places=9)
+
+    def test_pin_counts_as_a_terminal(self):
+        # 1 mA enters OUT from XR1 and 0.4 mA leaves through XR2, so 0.6 mA leaves through the pin
+        upper = resistor("XR1", "VCC", "OUT")
+        lower = resistor("XR2", "OUT", "VEE")
+        values = resistor_currents([(upper, 1.0e-3), (lower, 0.4e-3)])
+        for devices in ([upper, lower], [lower, upper]):
+            currents = script.net_currents(["VCC", "OUT", "VEE"], devices, [({}, values)])
+            self.assertAlmostEqual(currents["OUT"], 1.0, places=9)
+            self.assertAlmostEqual(currents["VCC"], 1.0, places=9)
+            self.assertAlmostEqual(currents["VEE"], 0.4, places=9)
+
+    def test_internal_net_with_unequal_branches(self):
+        upper = resistor("XR1", "VCC", "mid")
+        left = resistor("XR2", "mid", "VEE")
+        right = resistor("XR3", "mid", "VEE")
+        values = resistor_currents([(upper, 1.0e-3), (left, 0.6e-3), (right, 0.4e-3)])
+        for devices in ([upper, left, right], [right, left, upper]):
+            currents = script.net_currents(["VCC", "VEE"], devices, [({}, values)])
+            self.assertAlmostEqual(currents["mid"], 1.0, places=9)
+
+    def test_kirchhoff_tolerance(self):
+        # the allowance on a net with 2 mA of terminal current is 2.001 nA
+        values = self.branches(1.0e-3, 1.0e-3)
+        values[script.current_vector(self.lower_a, 0)] = 1.0e-3 - 1.9e-9
+        script.net_currents(self.ports, self.devices, [({}, values)])
+        values[script.current_vector(self.lower_a, 0)] = 1.0e-3 - 2.1e-9
+        with self.assertRaisesRegex(ValueError, "do not add up"):
+            script.net_currents(self.ports, self.devices, [({}, values)])
+
+    def test_no_operating_points(self):
+        with self.assertRaises(ValueError):
+            script.net_currents(self.ports, self.devices, [])
+
+    def test_current_not_a_number(self):
+        values = self.branches(1.0e-3, 1.0e-3)
+        values[script.current_vector(self.upper_b, 2)] = math.nan
+        with self.assertRaisesRegex(ValueError, "XR3"):
+            script.net_currents(self.ports, self.devices, [({}, values)])
+
+    def test_port_without_a_device(self):
+        with self.assertRaisesRegex(ValueError, "VB"):
+            script.net_currents(self.ports + ["VB"], self.devices, [({}, self.branches(1e-3, 1e-3))])
+
+
+class ParseTest(unittest.TestCase):
+    vectors = ["v(y)", "v(xcell.tail)", "i(v.xcell.vprobe_xq1_0)"]
+
+    def test_indexed_and_plain_figures(self):
+        for index in ("[20]", ""):
+            output = ngspice_output({"v(Y)": "3.3595043169e+00", "v(xcell.tail)": "1.63",
+                                     "i(v.xcell.vprobe_xq1_0)": "-1.026595475e-12"}, index)
+            values = script.parse_values("small", "state A=1", output, self.vectors)
+            self.assertEqual(values["v(y)"], 3.3595043169)
+            self.assertEqual(values["i(v.xcell.vprobe_xq1_0)"], -1.026595475e-12)
+
+    def test_missing_figure(self):
+        output = ngspice_output({"v(y)": "3.3", "v(xcell.tail)": "1.6"})
+        with self.assertRaisesRegex(script.CellError, "no figure for i"):
+            script.parse_values("small", "state A=1", output, self.vectors)
+
+    def test_unparsable_figures(self):
+        for garbled in ("1.6e+0x", "-nan", "inf", "1.6,"):
+            output = ngspice_output({"v(y)": "3.3", "v(xcell.tail)": garbled,
+                                     "i(v.xcell.vprobe_xq1_0)": "0"})
+            with self.assertRaisesRegex(script.CellError, "unreadable figure for v.xcell.tail"):
+                script.parse_values("small", "state A=1", output, self.vectors)
+
+    def test_figure_printed_twice(self):
+        output = ngspice_output({"v(y)": "3.3", "v(xcell.tail)": "1.6", "i(v.xcell.vprobe_xq1_0)": "0"})
+        output += "v(y)[20] = 3.1\n"
+        with self.assertRaisesRegex(script.CellError, "twice"):
+            script.parse_values("small", "state A=1", output, self.vectors)
+
+
+class StateTest(unittest.TestCase):
+    def test_margin_on_both_outputs(self):
+        margin = script.STATE_MARGIN
+        inside = math.nextafter(margin, 0.0)
+        script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": margin, "v(y_n)": 0.0})
+        script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": margin})
+        with self.assertRaisesRegex(script.CellError, "Y - Y_N"):
+            script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": inside, "v(y_n)": 0.0})
+        with self.assertRaisesRegex(script.CellError, "Y - Y_N"):
+            script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": inside})
+
+    def test_no_states(self):
+        stateless = {"inputs": {"A": 0}, "outputs": ["Y"], "states": []}
+        with mock.patch.dict(script.CELLS, {"stateless": stateless}):
+            with self.assertRaisesRegex(script.CellError, "input states .* is empty"):
+                script.operating_points("stateless", 3.36, 27, "tt", pathlib.Path("unused"))
+
+    def test_unknown_cell(self):
+        with self.assertRaisesRegex(script.CellError, "no input states"):
+            script.operating_points("nocell", 3.36, 27, "tt", pathlib.Path("unused"))
+
+
+class SchematicTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name) / "small.spice"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def read(self, text):
+        self.path.write_text(text)
+        return script.read_schematic("small", self.path)
+
+    def assertGarbled(self, text, message):
+        with self.assertRaisesRegex(script.CellError, message):
+            self.read(text)
+
+    def test_reads_ports_and_devices(self):
+        ports, devices = self.read(SCHEMATIC)
+        self.assertEqual(ports, ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"])
+        self.assertEqual([d.name for d in devices], ["XQ1", "XQ2", "XR1", "XR2", "XQ3"])
+        self.assertEqual(devices[3].nodes, ["VCC", "Y", "VEE"])
+        self.assertEqual(devices[3].line.split(), "XR2 VCC Y VEE rppd w=1.8u l=1.82u b=0".split())
+
+    def test_missing_schematic(self):
+        with self.assertRaisesRegex(script.CellError, "missing"):
+            script.read_schematic("small", self.path)
+
+    def test_garbled_lines(self):
+        cases = [
+            ("+ l=1.82u\n" + SCHEMATIC, "continuation"),
+            ("XQ0 a b c VEE npn13G2\n" + SCHEMATIC, "before .subckt"),
+            (SCHEMATIC.replace(".subckt small", ".subckt other"), "another subcircuit"),
+            (SCHEMATIC.replace("XQ3 tail", ".subckt small A VB VCC VEE\nXQ3 tail"), "second .subckt"),
+            (SCHEMATIC.replace("A A_N Y", "A A Y"), "port twice"),
+            (SCHEMATIC.replace(".ends small\n", ""), "no .ends"),
+            (SCHEMATIC.replace(" VB VCC VEE\n", " VCC VEE\n"), "no port VB"),
+            (SCHEMATIC.replace("XQ3 tail VB VEE VEE", "XQ3 tail VB VEE"), "3 nodes"),
+            (SCHEMATIC.replace("VEE VEE npn13G2", "VEE VEE npn13G2a"), "unknown device"),
+            (SCHEMATIC.replace("Nx=1\nXR1", "Nx = 1\nXR1"), "unknown device"),
+            (SCHEMATIC.replace("XQ3 tail", ".include other.spice\nXQ3 tail"), "only kit subcircuits"),
+            (SCHEMATIC.replace("XQ3 tail", "Q3 tail"), "only kit subcircuits"),
+            (SCHEMATIC.replace("XQ3 tail", "xq1 tail"), "appears twice"),
+            (".subckt small A VB VCC VEE\n.ends small\n", "no subcircuit with devices"),
+        ]
+        for text, message in cases:
+            with self.subTest(message=message):
+                self.assertGarbled(text, message)
+
+
+class RecipeTest(unittest.TestCase):
+    currents = {"VCC": 1.008218595612835, "Y": 1.008177643, "tail": 1.0097948962}
+
+    def generated(self, currents):
+        return script.updated_recipe("small", RECIPE_HEAD, currents)
+
+    def test_appends_below_the_hand_written_part(self):
+        text = self.generated(self.currents)
+        table = "\n[net_ma]\nVCC = 1.009\nY = 1.009\ntail = 1.010\n"
+        self.assertEqual(text, RECIPE_HEAD + script.MARKER + table)
+
+    def test_replaces_only_the_generated_part(self):
+        old = RECIPE_HEAD + script.MARKER + "\n[net_ma]\nVCC = 2.000\nold_net = 0.100\n"
+        self.assertEqual(script.updated_recipe("small", old, self.currents),
+                         self.generated(self.currents))
+
+    def test_order_does_not_follow_the_run(self):
+        reversed_currents = dict(reversed(list(self.currents.items())))
+        self.assertEqual(self.generated(reversed_currents), self.generated(self.currents))
+
+    def test_quoted_net_name(self):
+        text = self.generated({"VCC": 1.0, "x.y": 0.5})
+        self.assertIn('"x.y" = 0.500\n', text)
+        self.assertEqual(script.committed_currents("small", text), {"VCC": 1.0, "x.y": 0.5})
+
+    def test_new_recipe(self):
+        self.assertEqual(script.updated_recipe("small", "", {"VCC": 1.0}),
+                         script.MARKER + "\n[net_ma]\nVCC = 1.000\n")
+
+    def test_duplicated_marker(self):
+        text = self.generated(self.currents)
+        doubled = text + script.MARKER + "\n"
+        with self.assertRaisesRegex(script.CellError, "marker line 2 times"):
+            script.updated_recipe("small", doubled, self.currents)
+        with self.assertRaisesRegex(script.CellError, "marker line 2 times"):
+            script.committed_currents("small", doubled)
+
+    def test_table_below_the_marker_would_be_lost(self):
+        text = self.generated(self.currents) + "\n[pin.A]\ncolumn = 2\n"
+        with self.assertRaisesRegex(script.CellError, "more than"):
+            script.updated_recipe("small", text, self.currents)
+
+    def test_garbled_below_the_marker(self):
+        text = RECIPE_HEAD + script.MARKER + "\n[net_ma]\nVCC = \n"
+        with self.assertRaisesRegex(script.CellError, "garbled"):
+            script.updated_recipe("small", text, self.currents)
+        with self.assertRaisesRegex(script.CellError, "not valid TOML"):
+            script.committed_currents("small", text)
+
+    def test_table_without_marker(self):
+        text = RECIPE_HEAD + "[net_ma]\nVCC = 1.008\n"
+        with self.assertRaisesRegex(script.CellError, "would not be valid TOML"):
+            script.updated_recipe("small", text, self.currents)
+        with self.assertRaisesRegex(script.CellError, "no marker"):
+            script.committed_currents("small", text)
+
+    def test_committed_values_that_are_not_currents(self):
+        for value in ('"1.008"', "true", "nan", "[1.0]"):
+            text = RECIPE_HEAD + script.MARKER + f"\n[net_ma]\nVCC = {value}\n"
+            with self.subTest(value=value):
+                with self.assertRaisesRegex(script.CellError, "net VCC"):
+                    script.committed_currents("small", text)
+
+    def test_empty_committed_table(self):
+        with self.assertRaisesRegex(script.CellError, "no \\[net_ma\\] entries"):
+            script.committed_currents("small", RECIPE_HEAD + script.MARKER + "\n[net_ma]\n")
+
+
+class CheckTest(unittest.TestCase):
+    def test_rounding_boundary(self):
+        # rounded up, so a figure never understates the current
+        self.assertEqual(script.format_current(1.000), "1.000")
+        self.assertEqual(script.format_current(1.000 + 1e-6), "1.001")
+        self.assertEqual(script.format_current(1.001 - 1e-6), "1.001")
+        self.assertEqual(script.format_current(0.0625), "0.063")
+
+    def test_agreement_ends_at_the_rounding_boundary(self):
+        self.assertEqual(script.differences({"VCC": 1.000}, {"VCC": 1.000}), [])
+        self.assertEqual(script.differences({"VCC": 1.001}, {"VCC": 1.000 + 1e-6}), [])
+        self.assertEqual(script.differences({"VCC": 1.000}, {"VCC": 1.000 + 1e-6}),
+                         ["net VCC is 1.000 mA, the run gives 1.001 mA"])
+        self.assertEqual(script.differences({"VCC": 1.001}, {"VCC": 1.000}),
+                         ["net VCC is 1.001 mA, the run gives 1.000 mA"])
+
+    def test_nets_on_one_side_only(self):
+        found = script.differences({"VCC": 1.0, "old": 0.5}, {"VCC": 1.0, "new": 0.25})
+        self.assertEqual(found, ["net new is missing, the run gives 0.250 mA",
+                                 "net old is not in the schematic"])
+
+    def test_recipe_agrees_with_itself(self):
+        currents = {"VCC": 1.0082, "Y": 1.0081}
+        text = script.updated_recipe("small", RECIPE_HEAD, currents)
+        self.assertEqual(script.check_recipe("small", text, currents), [])
+
+    def test_changed_value_names_the_net(self):
+        currents = {"VCC": 1.0082, "Y": 1.0081}
+        text = script.updated_recipe("small", RECIPE_HEAD, currents).replace("Y = 1.009", "Y = 1.018")
+        self.assertEqual(script.check_recipe("small", text, currents),
+                         ["net Y is 1.018 mA, the run gives 1.009 mA"])
+
+    def test_same_values_written_differently(self):
+        currents = {"VCC": 1.01}
+        text = script.updated_recipe("small", RECIPE_HEAD, currents).replace("1.010", "1.01")
+        self.assertEqual(len(script.check_recipe("small", text, currents)), 1)
+
+
+class FigureTest(unittest.TestCase):
+    ports = ["Y", "Y_N", "VB", "VCC", "VEE"]
+    source = npn("XQ1", "Y", "VB", "VEE")
+    other = npn("XQ2", "Y_N", "VCC", "VEE")
+    cell = {"inputs": {"A": 0}, "outputs": ["Y"], "states": []}
+
+    def point(self, label, y, y_n, vb, tail):
+        values = {"v(y)": y, "v(y_n)": y_n, "v(vb)": vb, "v(vcc)": 3.36, "v(vee)": 0.0,
+                  script.current_vector(self.source, 0): tail}
+        return {"A": label}, values
+
+    def test_worst_over_states_in_both_orders(self):
+        first = self.point(1, 1.0, 2.0, 0.9, 1.0e-3)
+        second = self.point(0, 1.5, 0.5, 0.8, 1.2e-3)
+        with mock.patch.dict(script.CELLS, {"small": self.cell}):
+            for points in ([first, second], [second, first]):
+                figures = script.device_figures("small", self.ports, [self.source, self.other], points)
+                self.assertEqual(figures["tail"], (1.0e-3, 1.2e-3))
+                self.assertEqual(figures["swing"], {"Y": 0.5, "Y_N": 1.5})
+                self.assertEqual(figures["vce"], (2.0, "XQ2 at A=1"))
+                self.assertEqual(figures["source_vce"], (1.0, "XQ1 at A=1"))
+                self.assertEqual(figures["source_vbc"], (0.9 - 1.0, "XQ1 at A=1"))
+                self.assertEqual(figures["vbc"], (3.36 - 0.5, "XQ2 at A=0"))
+                self.assertEqual(figures["vbe_reverse"], (-0.8, "XQ1 at A=0"))
+
+    def test_no_current_source(self):
+        with mock.patch.dict(script.CELLS, {"small": self.cell}):
+            with self.assertRaisesRegex(script.CellError, "base on VB"):
+                script.device_figures("small", self.ports, [self.other],
+                                      [self.point(1, 1.0, 2.0, 0.9, 0.0)])
+
+
+class RunTest(unittest.TestCase):
+    """Runs of a copy of the script on cml_buf_1, in a scratch tree with ngspice and the kit."""
+
+    cell = "cml_buf_1"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.tree = pathlib.Path(self.folder.name)
+        for name in ("flow/net_currents.py", "tests/cases/vb_fixture.spice",
+                     f"cells/{self.cell}/{self.cell}.spice", f"cells/{self.cell}/recipe.toml"):
+            (self.tree / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / name, self.tree / name)
+        self.recipe = self.tree / "cells" / self.cell / "recipe.toml"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def run_script(self, *options):
+        command = [sys.executable, str(self.tree / "flow" / "net_currents.py"), *options,
+                   "--run-dir", str(self.tree / "build"), self.cell]
+        return subprocess.run(command, capture_output=True, text=True, timeout=120)
+
+    def assertRuns(self, *options):
+        result = self.run_script(*options)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return result
+
+    def test_write_then_check(self):
+        self.assertRuns()
+        written = self.recipe.read_text()
+        result = self.assertRuns("--check")
+        agreed = f"^{self.cell}: [0-9]+ nets agree with cells/{self.cell}/recipe.toml\\n$"
+        self.assertRegex(result.stdout, agreed)
+        self.assertRuns()
+        self.assertEqual(self.recipe.read_text(), written)
+
+    def test_check_names_the_changed_net(self):
+        self.assertRuns()
+        text = self.recipe.read_text()
+        self.recipe.write_text(text.replace("\nVCC = ", "\nVCC = 9"))
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertRegex(result.stderr, f"{self.cell}: .*net VCC is 9")
+
+    def test_duplicated_marker_stops_both_modes(self):
+        text = self.recipe.read_text() + script.MARKER + "\n"
+        self.recipe.write_text(text)
+        for options in ((), ("--check",)):
+            result = self.run_script(*options)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("marker line 2 times", result.stderr)
+        self.assertEqual(self.recipe.read_text(), text)
+
+    def test_garbled_schematic_writes_nothing(self):
+        schematic = self.tree / "cells" / self.cell / f"{self.cell}.spice"
+        schematic.write_text(schematic.read_text().replace("XRE degen VEE VEE", "XRE degen VEE"))
+        before = self.recipe.read_text()
+        for options in ((), ("--check",)):
+            result = self.run_script(*options)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("XRE has 2 nodes", result.stderr)
+        self.assertEqual(self.recipe.read_text(), before)
+
+    def test_check_without_recipe(self):
+        self.recipe.unlink()
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("recipe.toml is missing", result.stderr)
+
+    def test_check_and_report_together(self):
+        self.assertEqual(self.run_script("--check", "--report").returncode, 2)
+
+    def test_ngspice_error(self):
+        deck = "broken deck\nXQ1 a b c d nokit_device\n.control\nop\n.endc\n.end\n"
+        with self.assertRaisesRegex(script.CellError, "ngspice failed"):
+            script.run_ngspice(self.cell, "broken deck", deck, self.tree / "broken")
+
+
+if __name__ == "__main__":
+    unittest.main()
