@@ -4,8 +4,8 @@ Cells
 cml_buf_1 and cml_latch_1 are the first two drive-1 cells. Each one steers a 1.0 mA tail between
 two 300 ohm rppd loads, so an output swings 300 mV below VCC at the typical corner. The tail comes
 from one npn13G2 with Nx = 1 whose base sits on VB and whose emitter has 250 ohm of rppd
-degeneration to VEE. The schematics in ``cells/NAME/NAME.spice`` are written by hand and use the
-kit's subcircuits directly. The Verilog model beside each schematic has the same signal ports in
+degeneration to VEE. The schematics in ``cells/NAME/NAME.spice`` are written as source, never taken from a
+layout, and use the kit's subcircuits directly. The Verilog model beside each schematic has the same signal ports in
 the same order and carries no timing.
 
 Supply, levels and devices
@@ -102,8 +102,8 @@ XQ1 forward base-collector     0.30 V   0.301 V
 XQ3 collector current          0.997 mA 1.005 mA
 ============================== ======== ========
 
-The current source is closest to saturation with the slow models at 3.04 V and -40 C. By hand the
-pair's emitters then sit 0.94 V below VCC, XRS is about 10% high and drops 0.99 V, and VB rises to
+The current source is closest to saturation with the slow models at 3.04 V and -40 C. The hand calculation
+puts the pair's emitters 0.94 V below VCC, XRS is about 10% high and drops 0.99 V, and VB rises to
 1.215 V. The source is left with 0.84 V from collector to emitter and about 0.1 V of forward VBC,
 where ngspice gives 0.851 V and 0.091 V. That is well inside the limit.
 
@@ -208,7 +208,7 @@ Until cml_bias_1 exists, every run takes VB from ``tests/cases/vb_fixture.spice`
 ideal 1 mA from VCC into a diode-connected npn13G2 whose emitter has the same 250 ohm rppd as XRE.
 The fixture is testbench material and never goes into a cell.
 
-By hand the cell's source copies the reference, less the base currents of both transistors. Each
+In the hand calculation the cell's source copies the reference, less the base currents of both transistors. Each
 base takes under 2 uA at this current (the VB entry of the recipes rounds it to 0.002 mA), which
 leaves about 0.997 mA. ngspice gives 1.005 mA in the buffer and 1.007 mA in the latch at tt. The
 excess comes from the kit's self-heating model, because the source runs at a higher

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any cell was drawn, and it was changed where a reviewer could show a
-failing case. The first table holds those findings in our words. Each row gives the case that broke
-the plan, how serious it is, what we changed or why we changed nothing, and the test or run that
-covers it. Where that test is not built yet, the row names its key in ``signoff/pending``, so the
-gap stays visible until the test lands.
+Reviewers who had no part in the plan worked cases through it before any cell was drawn, and the
+plan was changed where a reviewer could show a failing case. The first table holds those findings
+in our words. Each row gives the case that broke the plan, how serious it is, what we changed or
+why we changed nothing, and the test or run that covers it. Where that test is not built yet, the
+row names its key in ``signoff/pending``, so the gap stays visible until the test lands.
 
 .. list-table:: Findings on the plan
    :header-rows: 1
@@ -75,7 +75,11 @@ gap stays visible until the test lands.
      - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
        grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
        one latch with its extracted neighbours.
-     - The step times that ``.ci/run`` prints.
+     - The step times that ``.ci/run`` prints. A clean clone run with an empty HOME took 55 s of
+       wall time on an 8-core machine: generator build 34 s, device PCells 5 s, cells under 1 s,
+       tests 4 s and ``signoff run`` about 12 s. A 2-core machine has not been measured, and
+       characterisation, the block and the decks are not built yet, so their shares of the budget
+       are still estimates (``library:views:liberty``, ``library:block:routed``).
    * - 7
      - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
        1.4 V. A one-level current source reached 1.41 V to 1.52 V.
@@ -172,7 +176,7 @@ bit-true model ``accmodel``.
    * - 3
      - Bias start-up is never tested cold, where headroom is least.
      - Not simulated, because ``cml_bias_1`` and the ``tail`` bench do not exist. The review's
-       arithmetic holds by hand. The helper's base needs 0.25 V plus two VBE, which leaves 0.91 V
+       arithmetic holds in a hand calculation. The helper's base needs 0.25 V plus two VBE, which leaves 0.91 V
        of the lowest supply at -40 C and 1.21 V at 125 C.
      - Not built yet, listed
      - ``library:rule:bias_startup_cold``, ``library:cell:cml_bias_1``, ``library:bench:tail``,

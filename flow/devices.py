@@ -16,6 +16,12 @@ import pya
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
+def fail(message):
+    # KLayout ends with status 0 on a SystemExit that carries a text, so print and exit with 1
+    sys.stderr.write(f"devices.py: {message}\n")
+    sys.exit(1)
+
+
 def number(text):
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
     if not match:
@@ -72,14 +78,17 @@ def main():
     out = globals().get("out", "build/devices")
     schematics = globals().get("schematics", "").split()
     if not schematics:
-        raise SystemExit("devices.py: no schematics given (-rd schematics=...)")
+        fail("no schematics given (-rd schematics=...)")
 
     wanted = {}
     for path in schematics:
         if not os.path.isfile(path):
-            raise SystemExit(f"devices.py: schematic {path} is missing")
+            fail(f"schematic {path} is missing")
         for name, model, params in instances(path):
-            found = variant(path, name, model, params)
+            try:
+                found = variant(path, name, model, params)
+            except ValueError as error:
+                fail(f"{path}: {name}: {error}")
             if found:
                 wanted[found[0]] = found[1:]
 
@@ -91,7 +100,7 @@ def main():
         layout.technology_name = "sg13g2"
         device = layout.create_cell(pcell, "SG13_dev", params)
         if device is None:
-            raise SystemExit(f"devices.py: the kit has no PCell {pcell} in SG13_dev")
+            fail(f"the kit has no PCell {pcell} in SG13_dev")
 
         # Keep the PCell's shapes as they are, under the variant's own name
         top = layout.create_cell(name)
@@ -99,7 +108,7 @@ def main():
         top.copy_instances(device)
         layout.delete_cell(device.cell_index())
         if top.bbox().empty():
-            raise SystemExit(f"devices.py: PCell {pcell} {params} drew nothing")
+            fail(f"PCell {pcell} {params} drew nothing")
 
         options = pya.SaveLayoutOptions()
         options.write_context_info = False
@@ -111,4 +120,4 @@ def main():
 try:
     main()
 except ValueError as error:
-    raise SystemExit(f"devices.py: {error}")
+    fail(str(error))

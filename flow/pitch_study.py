@@ -2,14 +2,16 @@
 #
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/pitch_study.py -rd out=build/pitch
 
-import collections
-import glob
+import math
 import os
 import shutil
 import subprocess
-import xml.etree.ElementTree as ElementTree
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drc_report import violations  # noqa: E402
 
 SITE = 0.48
 LOWER_ROW_Y = 7.44
@@ -42,8 +44,18 @@ SIDE_BY_SIDE = [(round(n * SITE, 2), n) for n in (11, 12, 13, 14, 15)] + [(6.30,
 TEMPLATE_PITCH = 13
 
 
+def fail(message):
+    # Exit through sys.exit(1), because KLayout ends with status 0 on a SystemExit that carries a text.
+    sys.stderr.write("pitch_study.py: " + message + "\n")
+    sys.exit(1)
+
+
 def nm(value):
     return int(round(value * 1000))
+
+
+def site_width(length):
+    return SITE * math.ceil(round(length / SITE, 6))
 
 
 class Case:
@@ -64,7 +76,7 @@ class Case:
         if self.npn is None:
             self.npn = self.layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
             if self.npn is None:
-                raise SystemExit("pitch_study.py: the kit has no PCell npn13G2 in SG13_dev")
+                fail("the kit has no PCell npn13G2 in SG13_dev")
         self.top.insert(pya.CellInstArray(self.npn.cell_index(), pya.Trans(nm(x), nm(y))))
         self.centres.append((x, y))
 
@@ -96,8 +108,7 @@ class Case:
                 self.box("Cont", x - CONT_HALF, TAP_CONT[0], x + CONT_HALF, TAP_CONT[1])
             column += 1
 
-    def tie_overlap(self):
-        # tie Activ of one device inside another device's ring, between ring and TRANS
+    def tie_ring(self):
         activ = pya.Region()
         for index in self.layout.layer_indexes():
             info = self.layout.get_info(index)
@@ -105,8 +116,15 @@ class Case:
                 activ += pya.Region(self.npn.begin_shapes_rec(index))
         rings = [polygon for polygon in activ.merged().each() if polygon.holes() > 0]
         if len(rings) != 1:
-            raise SystemExit("pitch_study.py: npn13G2 tie ring not found on Activ")
-        ring = rings[0]
+            fail("npn13G2 tie ring not found on Activ")
+        return rings[0]
+
+    def ring_overlap(self, pitch):
+        return self.tie_ring().bbox().width() / 1000 - pitch
+
+    def tie_inside_neighbour(self):
+        # tie Activ of one device between another device's ring and its TRANS
+        ring = self.tie_ring()
         hull = pya.Polygon(list(ring.each_point_hull()))
         for i, (xi, yi) in enumerate(self.centres):
             hole = pya.Region(hull.moved(nm(xi), nm(yi))) - pya.Region(ring.moved(nm(xi), nm(yi)))
@@ -127,7 +145,7 @@ class Case:
 def side_by_side(pitch):
     case = Case("pitch_%d" % nm(pitch))
     xs = [FIRST_X, FIRST_X + pitch]
-    width = SITE * int(-(-(xs[1] + FIRST_X) // SITE))
+    width = site_width(xs[1] + FIRST_X)
     for x in xs:
         tie_y = case.npn13g2(x, LOWER_ROW_Y)
         case.box("Metal1", x - WIRE_HALF, RAIL_HALF, x + WIRE_HALF, tie_y)
@@ -138,7 +156,7 @@ def side_by_side(pitch):
 def vertical():
     case = Case("rows")
     x = FIRST_X
-    width = SITE * int(-(-(2 * FIRST_X) // SITE))
+    width = site_width(2 * FIRST_X)
     lower_tie = case.npn13g2(x, LOWER_ROW_Y)
     case.box("Metal1", x - WIRE_HALF, RAIL_HALF, x + WIRE_HALF, lower_tie)
 
@@ -179,10 +197,10 @@ def run_drc(gds, name, folder):
     python = os.environ.get("PYTHON_EXE")
     pdk = os.environ.get("PDK_ROOT")
     if not python or not pdk:
-        raise SystemExit("pitch_study.py: PYTHON_EXE and PDK_ROOT must be set to run the kit's DRC")
+        fail("PYTHON_EXE and PDK_ROOT must be set to run the kit's DRC")
     script = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
     if not os.path.isfile(script):
-        raise SystemExit("pitch_study.py: %s is missing" % script)
+        fail("%s is missing" % script)
 
     run_dir = os.path.join(folder, "drc", name)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -196,36 +214,6 @@ def run_drc(gds, name, folder):
     return status, run_dir
 
 
-def violations(status, run_dir, name):
-    reports = glob.glob(os.path.join(run_dir, "*.lyrdb"))
-    if len(reports) != 1:
-        raise SystemExit("pitch_study.py: %s: expected one .lyrdb in %s, found %d" % (name, run_dir, len(reports)))
-    try:
-        root = ElementTree.parse(reports[0]).getroot()
-    except ElementTree.ParseError as error:
-        raise SystemExit("pitch_study.py: %s: cannot read %s (%s)" % (name, reports[0], error))
-
-    categories = root.find("categories")
-    items = root.find("items")
-    if categories is None or len(categories) == 0 or items is None:
-        raise SystemExit("pitch_study.py: %s: %s has no rule categories or no item list" % (name, reports[0]))
-    if root.findtext("top-cell") != name:
-        raise SystemExit("pitch_study.py: %s: report is for top cell %r" % (name, root.findtext("top-cell")))
-
-    counts = collections.Counter()
-    for item in items:
-        rule = (item.findtext("category") or "").strip("'")
-        if not rule:
-            raise SystemExit("pitch_study.py: %s: an item in %s has no rule" % (name, reports[0]))
-        counts[rule] += int(item.findtext("multiplicity") or 1)
-
-    # run_drc.py exits 1 on violations and 0 when clean; anything else is a failed run
-    if status not in (0, 1) or (status == 0) != (not counts):
-        raise SystemExit("pitch_study.py: %s: run_drc.py exit %d disagrees with %d items in the report"
-                         % (name, status, sum(counts.values())))
-    return counts
-
-
 def main():
     folder = os.path.abspath(globals().get("out", "build/pitch"))
     os.makedirs(folder, exist_ok=True)
@@ -236,7 +224,9 @@ def main():
     cases.append((vertical(), UPPER_ROW_Y - LOWER_ROW_Y, None, True))
     cases.append((strap(), None, None, True))
 
-    lines = ["%-11s %9s %6s %15s %22s  %s" % ("case", "pitch_um", "sites", "ring_overlap_um", "tie_in_neighbour_ring", "violations")]
+    row = "%-11s %9s %6s %15s %22s  %s"
+    lines = [row % ("case", "pitch_um", "sites", "ring_overlap_um", "tie_in_neighbour_ring", "violations")]
+    print(lines[0], flush=True)
     failed = []
     for case, pitch, sites, template in cases:
         gds = case.write(folder)
@@ -245,22 +235,20 @@ def main():
 
         overlap = "-"
         inside = "-"
-        if case.centres and pitch is not None:
-            inside = "yes" if case.tie_overlap() else "no"
-            if case.name.startswith("pitch_"):
-                overlap = "%.2f" % (6.30 - pitch)
+        if case.centres:
+            inside = "yes" if case.tie_inside_neighbour() else "no"
+        if case.name.startswith("pitch_"):
+            overlap = "%.2f" % case.ring_overlap(pitch)
         found = ", ".join("%s %d" % (rule, counts[rule]) for rule in sorted(counts)) or "none"
-        lines.append("%-11s %9s %6s %15s %22s  %s" % (
-            case.name, "-" if pitch is None else "%.2f" % pitch, sites or "-", overlap, inside, found))
+        lines.append(row % (case.name, "-" if pitch is None else "%.2f" % pitch, sites or "-", overlap, inside, found))
         print(lines[-1], flush=True)
         if template and counts:
             failed.append(case.name)
 
     with open(os.path.join(folder, "pitch_study.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
     if failed:
-        raise SystemExit("pitch_study.py: template cases with violations: " + ", ".join(failed))
+        fail("template cases with violations: " + ", ".join(failed))
 
 
 main()

@@ -246,7 +246,7 @@ MACRO cml_buf_1
                 RECT 7.2 14.96 7.92 15.28 ;
                 RECT 7.76 14.96 11.92 15.28 ;
             LAYER Metal2 ;
-                RECT 1.52 0.56 1.84 0.96 ;
+                RECT 1.52 0.24 1.84 0.96 ;
                 RECT 1.52 0.96 1.84 1.44 ;
                 RECT 1.52 1.44 1.84 1.92 ;
                 RECT 1.52 1.92 1.84 2.4 ;

@@ -609,7 +609,7 @@ MACRO cml_latch_1
                 RECT 19.68 14.96 20.4 15.28 ;
                 RECT 20.24 14.96 24.4 15.28 ;
             LAYER Metal2 ;
-                RECT 2.48 0.56 2.8 0.96 ;
+                RECT 2.48 0.24 2.8 0.96 ;
                 RECT 2.48 0.96 2.8 1.44 ;
                 RECT 2.48 1.44 2.8 1.92 ;
                 RECT 2.48 1.92 2.8 2.4 ;

@@ -400,7 +400,11 @@ impl CellLayout {
         let id_of = |net: &Option<String>| -> u32 {
             net.as_ref().and_then(|net| net_ids.get(net).copied()).unwrap_or(router::OBSTACLE)
         };
-        let fixed: Vec<&Shape> = layout.shapes.iter().chain(layout.device_metal.iter()).collect();
+        let keepouts = [
+            Shape { layer: layers::METAL2, rect: Rect::new(0, 0, width, t::STRAP_KEEPOUT), net: Some("VEE".into()) },
+            Shape { layer: layers::METAL2, rect: Rect::new(0, t::HEIGHT - t::STRAP_KEEPOUT, width, t::HEIGHT), net: Some("VCC".into()) },
+        ];
+        let fixed: Vec<&Shape> = layout.shapes.iter().chain(layout.device_metal.iter()).chain(keepouts.iter()).collect();
         for shape in &fixed {
             let Some(layer) = router_layer(shape.layer) else { continue };
             let id = id_of(&shape.net);
@@ -596,7 +600,8 @@ fn check_spacing(name: &str, layout: &CellLayout) -> Result<()> {
             };
             let clash = match pair {
                 ("npn13G2", "npn13G2") => {
-                    first.placement.y == second.placement.y && (first.placement.x - second.placement.x).abs() < t::NPN_PITCH
+                    let apart = (first.placement.x - second.placement.x).abs();
+                    first.placement.y == second.placement.y && apart != t::NPN_PITCH && apart < t::NPN_PITCH_APART
                 }
                 ("npn13G2", _) => poly(second).overlaps(&first.placement.rect(&trans).grown(t::POLY_TO_TRANS)),
                 (_, "npn13G2") => poly(first).overlaps(&second.placement.rect(&trans).grown(t::POLY_TO_TRANS)),

@@ -39,8 +39,14 @@ pub const UPPER_ROW_Y: i64 = OFFSET + 37 * PITCH;
 pub const BIAS_Y: i64 = LOWER_ROW_Y - 4 * PITCH;
 pub const BIAS_HALF: i64 = 250;
 
-/// Least distance between npn13G2 emitters in one row
+/// npn13G2 emitters in one row sit 13 sites apart, so that their tie rings overlap by 0.06 um, or
+/// at least 15 sites apart. At 14 sites the rings' pSD leaves a 0.02 um gap, which breaks pSD.b
+/// (flow/pitch_study.py).
 pub const NPN_PITCH: i64 = 13 * SITE_WIDTH;
+pub const NPN_PITCH_APART: i64 = 15 * SITE_WIDTH;
+
+/// Metal2 kept free above each rail for the block's strap via stacks
+pub const STRAP_KEEPOUT: i64 = 555;
 /// Least margin between device implants and the cell's left and right edges
 pub const EDGE_MARGIN: i64 = 200;
 

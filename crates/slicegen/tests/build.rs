@@ -86,7 +86,7 @@ fn schematic_and_recipe_must_agree() {
 }
 
 #[test]
-fn npn_pitch_just_at_the_limit_passes_and_one_site_less_fails() {
+fn npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails() {
     let folder = common::scratch("pitch");
     common::write_devices(&folder);
     let schematic = Schematic::parse(
@@ -94,9 +94,9 @@ fn npn_pitch_just_at_the_limit_passes_and_one_site_less_fails() {
         "two",
     )
     .unwrap();
-    for (second, should_pass) in [(20, true), (19, false)] {
+    for (second, should_pass) in [(20, true), (19, false), (21, false), (22, true)] {
         let recipe = Recipe::parse(&format!(
-            "cell = \"two\"\nsites = 30\n[device.XQ1]\ncolumn = 7\nrow = \"upper\"\n[device.XQ2]\ncolumn = {second}\nrow = \"upper\"\n\
+            "cell = \"two\"\nsites = 32\n[device.XQ1]\ncolumn = 7\nrow = \"upper\"\n[device.XQ2]\ncolumn = {second}\nrow = \"upper\"\n\
              [pin.A]\ncolumn = 2\nrow = 44\ndirection = \"input\"\n[pin.B]\ncolumn = 27\nrow = 44\ndirection = \"input\"\n\
              [net_ma]\nA = 0.002\nB = 0.002\nVCC = 1.0\nVEE = 1.0\n"
         ))
@@ -105,8 +105,8 @@ fn npn_pitch_just_at_the_limit_passes_and_one_site_less_fails() {
         match (result, should_pass) {
             (Ok(_), true) => {}
             (Err(error), false) => assert!(format!("{error:#}").contains("too close"), "{error:#}"),
-            (Ok(_), false) => panic!("12 sites apart should fail"),
-            (Err(error), true) => panic!("13 sites apart should pass: {error:#}"),
+            (Ok(_), false) => panic!("{} sites apart should fail", second - 7),
+            (Err(error), true) => panic!("{} sites apart should pass: {error:#}", second - 7),
         }
     }
     std::fs::remove_dir_all(&folder).unwrap();

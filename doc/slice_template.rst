@@ -1,0 +1,307 @@
+Slice template
+==============
+
+Every cell in the library is a row cell of one fixed height. Cells abut left to right, and rows
+stack in y with every other row flipped, so each VCC or VEE rail is shared by the two rows that meet
+on it. The lower device row holds the current sources and the level-1 pairs, and the upper row holds
+the level-0 pairs and the emitter followers. VB runs on its own Metal3 track low in the cell, over
+the base pads of the lower row. Signals leave a slice only through its left and right edges.
+
+The numbers live in ``crates/slicegen/src/template.rs``, and slicegen reads them for every cell it
+draws. This page gives the reason for each one and the run or hand calculation that set it. A later
+change to any of them is an architecture change and gets the same design review as the plan.
+
+.. list-table:: The template
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Item
+     - Value
+     - Set by
+   * - Site
+     - ``cml_site``, 0.48 um wide and 30.24 um high
+     - eight rows of the kit's CoreSite
+   * - Routing grid
+     - tracks at 0.24 + 0.48 k um in x and in y, 63 rows
+     - site width
+   * - Rails
+     - Metal1, 1.80 um wide, centred on the bottom edge (VEE) and the top edge (VCC)
+     - abutment run
+   * - Rail twins
+     - TopMetal1, 2.00 um wide, centred on each edge, not joined to the rail inside a cell
+     - rail calculation
+   * - Tap strip
+     - Activ from 0.25 to 0.65 um and pSD from 0 to 0.80 um under VEE, with Cont at every grid
+       column
+     - abutment run
+   * - Device ties
+     - 9 Cont and a 0.32 um Metal1 strip on the lower bar of every npn13G2 tie ring, routed to VEE
+     - LVS scouting, pitch study
+   * - Lower device row
+     - npn13G2 emitters at 7.44 um (grid row 15)
+     - pitch study
+   * - Upper device row
+     - npn13G2 emitters at 18.00 um (grid row 37)
+     - pitch study
+   * - Bias track
+     - VB on Metal3, 0.50 um wide, centred at 5.52 um (grid row 11), across the whole cell
+     - pad positions
+   * - Cell pins
+     - Metal2, 0.32 um by 1.28 um, on grid tracks
+     - routing grid
+   * - Slice-edge pins
+     - Metal2 on the left and right edges, at the heights given under Pins
+     - routing grid
+   * - Device pitch in a row
+     - 13 sites (6.24 um), or 15 sites and more
+     - pitch study
+   * - Strap pitch
+     - at most 26 sites (12.48 um)
+     - rail calculation, strap case
+   * - Vias per strap
+     - 9 in each of Via1, Via2, Via3 and Via4, and 3 TopVia1
+     - rail calculation, strap case
+   * - Twin feed pitch
+     - at most 16 straps (199.68 um)
+     - rail calculation
+
+Runs
+----
+
+Three kinds of evidence stand behind the table. The pitch study is ``flow/pitch_study.py``, run as
+
+.. code-block:: sh
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/pitch_study.py -rd out=build/pitch
+
+It draws each case with the kit's npn13G2 PCell (library SG13_dev, Nx = 1, not flattened) and the
+same pads, tie contacts and tie strips that slicegen draws, joins every tie to a Metal1 VEE rail
+with its tap strip, and runs the kit's ``run_drc.py`` on each case with ``--no_density --mp=1``. It
+prints one line per case with the violations by rule and writes the same table to
+``build/pitch/pitch_study.txt``. A report that it cannot read, or one that disagrees with the exit
+status of ``run_drc.py``, stops the script with an error. It also stops with an error when the
+template's own cases (13 sites, the two rows and the strap) are not clean.
+
+The abutment run is ``signoff run signoff/cml.toml --only drc,abutment`` on ``cml_buf_1`` and
+``cml_latch_1``. Both cells were clean in the kit's DRC, and the abutment check found no violation
+on 10 side-by-side junctions in 6 rows, with the rows flipped so that they share rails. This covers
+the rails, the twins, the tap strip and the empty outer columns where cells meet.
+
+The rail calculation is done by hand below, from the ratings in the SG13G2 process specification,
+Section 2.15.
+
+Rails, twins and taps
+---------------------
+
+VEE is at y = 0 and VCC at y = 30.24 um, and each rail is centred on its edge so that the flipped
+row completes it. Each rail has a TopMetal1 twin on top of it. Inside a cell the twin is not joined
+to the Metal1 rail. Both are labelled pins of the same net, and sign-off treats them as pieces that
+the level above joins (``joined = ["VCC", "VEE"]``). We keep the via stack out of the cell because a
+TopVia1 is 0.42 um square, needs 0.42 um of space and 0.42 um of TopMetal1 enclosure, so in a 2.00
+um twin it must sit between 0.16 and 0.58 um from the edge on the cell's own side. The flipped row
+puts its own via at the mirror position, 0.32 um away in y. That breaks the TopVia1 space wherever
+the two cells' vias come near each other in x, and row placement cannot keep them apart. The block's
+power grid joins rail and twin with via stacks at straps, which are sized below.
+
+The tap strip runs under VEE in every cell. Its Activ stops 0.12 um inside each side, so abutted
+strips are 0.24 um apart and clear the 0.21 um Activ space (Act.b). The strip is broken for 0.33 um
+on each side of a resistor that stands on VEE, because EXTBlock must keep 0.31 um from pSD (EXTB.c).
+
+Every npn13G2 also gets its own substrate tie in its own cell, with the Cont and the Metal1 strip on
+the lower bar of its tie ring, 2.88 um below the emitter. The kit's PCell draws the ring without
+contacts. In scouting before this study, an LVS run through sign-off on a single npn13G2 with a bare
+ring left the substrate as a net of its own (``untied_substrate``), while the kit's DRC passed the
+same layout. That scouting layout is not part of the project. The cells hold no NWell and no MOS, so
+the kit's latch-up rules for MOS do not apply and no tap cell is needed.
+
+Device rows and pitch
+---------------------
+
+The collector pads reach 2.56 um above an emitter and the base pads 2.08 um below it. The two rows
+are 10.56 um apart, which leaves the routing channel between the lower row's collector pads and the
+upper row's tie strips. Two npn13G2 in the two rows at the same x are clean in the pitch study (case
+``rows``).
+
+Substrate ties of neighbouring HBTs may overlap (SG13G2 layout rules, Section 6.1.3, rule npnG2.f),
+and that sets the pitch in a row. The tie ring's Activ is 6.30 um wide and its pSD 6.70 um. The
+pitch study placed two npn13G2 side by side in the lower row at these centre pitches.
+
+.. list-table:: Two npn13G2 side by side (``flow/pitch_study.py``)
+   :header-rows: 1
+   :widths: 14 10 26 20 30
+
+   * - Pitch (um)
+     - Sites
+     - Tie rings
+     - Tie inside the other ring
+     - Kit DRC
+   * - 5.28
+     - 11
+     - overlap 1.02 um
+     - yes
+     - Act.b 1, Act.e 1, LU.d1 1
+   * - 5.76
+     - 12
+     - overlap 0.54 um
+     - yes
+     - clean
+   * - 6.24
+     - 13
+     - overlap 0.06 um
+     - no
+     - clean
+   * - 6.30
+     - off grid
+     - touching
+     - no
+     - clean
+   * - 6.50
+     - off grid
+     - 0.20 um apart
+     - no
+     - Act.b 4
+   * - 6.72
+     - 14
+     - 0.42 um apart
+     - no
+     - pSD.b 1
+   * - 7.20
+     - 15
+     - 0.90 um apart
+     - no
+     - clean
+
+The failures follow from two rules. Separate rings must keep 0.21 um of Activ space, so pitches
+between 6.30 and 6.51 um fail Act.b. Their pSD must keep 0.31 um, so pitches between 6.70 and 7.01
+um fail pSD.b. On the site grid this rules out 14 sites alone, because its pSD rings are only 0.02
+um apart. Below 13 sites a tie's Activ lies inside the other device's ring, between the ring and
+TRANS. At 12 sites the deck passes, but the neighbour's pSD then reaches 0.04 um into TRANS, and we
+did not run the kit's LVS on that case. We therefore use 13 sites, or 15 sites and more. At 11 sites
+the merged ring also fails LU.d1, because part of it lies more than 6.00 um from a Cont.
+
+Bias track
+----------
+
+VB runs on Metal3, 0.50 um wide, across the whole cell at 5.52 um. That puts it over the base pads
+of the lower row, 1.92 um below the emitters, where every current source takes its base, so a drop
+is one Via2 onto a Metal2 landing. No rail and no other net uses Metal3, so VB can only reach a
+supply through a drawn via. Each row gets its own bias cell and its own VB net, so the track never
+leaves its row (second review, case 4, in ``doc/design_review.rst``).
+
+Pins
+----
+
+Cell pins are Metal2 rectangles, 0.32 um by 1.28 um, on the grid tracks. A grid wire is 0.32 um wide
+for one track and grows by 0.48 um for each extra track. Two nets never take neighbouring grid
+cells, not even diagonally, and the outer columns of a cell stay empty so that abutted cells keep
+their spacing.
+
+A slice-edge pin carries the carry or the clock from one slice to the next. It sits only on the left
+or right edge, because a pin on the top or bottom edge would meet the same pin of the flipped row.
+We put these pins on Metal2, on grid rows of the channel between the device rows, one empty row
+apart. Metal2 keeps them on the router's own layers and leaves Metal3 to VB alone.
+
+.. list-table:: Slice-edge pins, in the cell's own (unflipped) coordinates
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Signal
+     - Grid row
+     - Centre (um)
+   * - carry
+     - 22
+     - 10.80
+   * - carry complement
+     - 24
+     - 11.76
+   * - clock
+     - 26
+     - 12.72
+   * - clock complement
+     - 28
+     - 13.68
+
+Each pin is 0.32 um high and runs 0.88 um in from the edge, across the first two track columns.
+These pins are the one exception to the empty outer columns. Facing pins of abutted slices touch and
+join, so a carry output on the right edge of one slice meets the carry input on the left edge of the
+next, and the clock passes through at the same heights on both edges. No cell places these pins yet.
+The 4-bit slice of Release 3 is the first to use them, and the slice_edges deck checks that each
+facing pair is an output against an input.
+
+Rail current and straps
+-----------------------
+
+The kit's ratings hold at 105 C and the slow corner runs at 125 C, so we use half of each.
+
+.. list-table:: Ratings used here (SG13G2 process specification, Section 2.15)
+   :header-rows: 1
+   :widths: 28 22 22 28
+
+   * - Conductor
+     - At 105 C
+     - Used here
+     - For our shapes
+   * - Metal1
+     - 1 mA/um
+     - 0.5 mA/um
+     - 0.90 mA for the 1.80 um rail
+   * - TopMetal1
+     - 15 mA/um
+     - 7.5 mA/um
+     - 15 mA for the 2.00 um twin
+   * - Via1 to Via4
+     - 0.4 mA
+     - 0.2 mA
+     - per via
+   * - TopVia1
+     - 1.4 mA
+     - 0.7 mA
+     - per via
+   * - TopVia2
+     - 10 mA
+     - 5 mA
+     - per via
+
+The worst row that Release 3 builds is a bit row of the accumulator. It draws about 9 mA of tail
+current, and the skew flip-flops of the second review (case 1) add about 6 mA, so we take 15 mA per
+bit row. A shared rail serves two such rows.
+
+We take a bit row as 216 um wide. That is the width 15 mA would need at the density of
+``cml_buf_1``, our densest cell, with one 1 mA tail in 14.40 um. Counting the cells gives more. An
+AND, a sum of two XORs, a carry, the sum and carry latches and three flip-flops of two latches each
+make twelve cells of about the latch's 27.84 um, or 334 um, and at one 1 mA tail each they account
+for only about 12 of the 15 mA. A narrower row would need a cell denser than any we have, so 216 um
+is on the safe side. On a shared rail that gives 30 mA over 216 um, or 0.139 mA per um.
+
+Between two straps the device current flows along the Metal1 rail to the nearest strap, because the
+twin is joined to the rail only there. The Metal1 rail alone carries 0.90 mA, which is less than two
+``cml_buf_1`` facing each other across the rail. Their recipe gives 1.012 mA of VEE current each
+(``cells/cml_buf_1/recipe.toml``, tt at 3.36 V), so the pair puts 0.140 mA per um on the rail. The
+segment next to a strap carries half the current drawn between two straps, so the straps may be at
+most 2 x 0.90 / 0.140 = 12.8 um apart. We round down to 26 sites (12.48 um), where a segment carries
+0.88 mA. A strap then collects 1.75 mA, which needs 9 vias in each of Via1 to Via4 (8.8 rounded up)
+and 3 TopVia1 (2.5 rounded up). The rail also runs past the first and last straps of a row to its
+ends, so those straps must be no more than 13 sites (6.24 um) from the ends.
+
+The twin carries the row current from the straps to the points where the block's grid feeds it from
+above. At the bit row's 0.139 mA per um, a twin segment next to a feed stays within 15 mA if the
+feeds are at most 2 x 15 / 0.139 = 216 um apart. We take every 16th strap (199.68 um), where a
+segment carries 13.9 mA and a feed delivers 27.7 mA. A feed from TopMetal2 needs 6 TopVia2 for that.
+The first and last feeds must be no more than 108 um from the row's ends. The Metal1 rail could not
+do this job, since the twin carries more than 16 times its current.
+
+The strap case of the pitch study draws one strap on a 12.48 um piece of shared rail, with 3 by 3
+arrays of Via1 to Via4 (0.19 um vias, 0.22 um apart) on 1.11 um square landings of Metal2, Metal3
+and Metal4, and a row of three TopVia1 at a 0.84 um pitch on a Metal5 landing of 2.30 um by 1.11 um.
+It is clean in the kit's DRC. The Metal2 landing reaches 0.555 um from the edge, so Metal2 of any
+other net must stay out of grid rows 0, 1, 61 and 62 for a strap to land at any x. The GDS of
+``cml_buf_1`` and ``cml_latch_1`` has no Metal2 of another net there, but the router does not
+enforce it.
+
+Open points
+-----------
+
+``template.rs`` does not hold the slice-edge pin heights, the strap figures or the TopMetal1 and
+TopVia1 ratings yet. Its ``NPN_PITCH`` is a least pitch of 13 sites, and slicegen's spacing check
+would accept 14 sites, which fails pSD.b. ``cml_bufef_1`` is not built, and its followers may make
+it denser than ``cml_buf_1``. The strap pitch must be checked again against it when it lands.
