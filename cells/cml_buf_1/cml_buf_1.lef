@@ -237,6 +237,7 @@ MACRO cml_buf_1
         PORT
             LAYER Metal1 ;
                 RECT 0 -0.9 14.4 0.9 ;
+                RECT 1.52 0.72 1.84 1.36 ;
                 RECT 1.52 4.4 5.68 4.72 ;
                 RECT 1.52 14.96 5.68 15.28 ;
                 RECT 2.72 0.6 4.48 0.9 ;
@@ -246,8 +247,7 @@ MACRO cml_buf_1
                 RECT 7.2 14.96 7.92 15.28 ;
                 RECT 7.76 14.96 11.92 15.28 ;
             LAYER Metal2 ;
-                RECT 1.52 0.24 1.84 0.96 ;
-                RECT 1.52 0.96 1.84 1.44 ;
+                RECT 1.52 1.04 1.84 1.44 ;
                 RECT 1.52 1.44 1.84 1.92 ;
                 RECT 1.52 1.92 1.84 2.4 ;
                 RECT 1.52 2.4 1.84 2.88 ;

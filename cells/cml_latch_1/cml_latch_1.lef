@@ -574,6 +574,7 @@ MACRO cml_latch_1
             LAYER Metal1 ;
                 RECT 0 -0.9 27.84 0.9 ;
                 RECT 1.52 14.96 5.68 15.28 ;
+                RECT 2.48 0.72 2.8 1.36 ;
                 RECT 2.48 4.4 2.88 4.72 ;
                 RECT 2.88 4.4 3.36 4.72 ;
                 RECT 3.36 4.4 3.84 4.72 ;
@@ -609,8 +610,7 @@ MACRO cml_latch_1
                 RECT 19.68 14.96 20.4 15.28 ;
                 RECT 20.24 14.96 24.4 15.28 ;
             LAYER Metal2 ;
-                RECT 2.48 0.24 2.8 0.96 ;
-                RECT 2.48 0.96 2.8 1.44 ;
+                RECT 2.48 1.04 2.8 1.44 ;
                 RECT 2.48 1.44 2.8 1.92 ;
                 RECT 2.48 1.92 2.8 2.4 ;
                 RECT 2.48 2.4 2.8 2.88 ;

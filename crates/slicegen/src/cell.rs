@@ -401,11 +401,17 @@ impl CellLayout {
             net.as_ref().and_then(|net| net_ids.get(net).copied()).unwrap_or(router::OBSTACLE)
         };
         let keepouts = [
-            Shape { layer: layers::METAL2, rect: Rect::new(0, 0, width, t::STRAP_KEEPOUT), net: Some("VEE".into()) },
-            Shape { layer: layers::METAL2, rect: Rect::new(0, t::HEIGHT - t::STRAP_KEEPOUT, width, t::HEIGHT), net: Some("VCC".into()) },
+            Shape { layer: layers::METAL2, rect: Rect::new(0, 0, width, t::STRAP_KEEPOUT), net: None },
+            Shape { layer: layers::METAL2, rect: Rect::new(0, t::HEIGHT - t::STRAP_KEEPOUT, width, t::HEIGHT), net: None },
         ];
-        let fixed: Vec<&Shape> = layout.shapes.iter().chain(layout.device_metal.iter()).chain(keepouts.iter()).collect();
-        for shape in &fixed {
+        let fixed: Vec<(&Shape, bool)> = layout
+            .shapes
+            .iter()
+            .chain(layout.device_metal.iter())
+            .map(|shape| (shape, true))
+            .chain(keepouts.iter().map(|shape| (shape, false)))
+            .collect();
+        for (shape, drawn) in fixed {
             let Some(layer) = router_layer(shape.layer) else { continue };
             let id = id_of(&shape.net);
             let reach = shape.rect.grown(t::FIXED_SPACING + t::WIRE_HALF);
@@ -417,7 +423,7 @@ impl CellLayout {
                     }
                     let cell = Cell { layer, column, row };
                     router.set_near(cell, id);
-                    if id != router::OBSTACLE && shape.rect.contains(&footprint(column, row)) {
+                    if drawn && id != router::OBSTACLE && shape.rect.contains(&footprint(column, row)) {
                         router.set_own(cell, id);
                     }
                 }
