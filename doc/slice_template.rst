@@ -87,8 +87,8 @@ The abutment run is ``signoff run signoff/cml.toml --only drc,abutment`` on ``cm
 on 10 side-by-side junctions in 6 rows, with the rows flipped so that they share rails. This covers
 the rails, the twins, the tap strip and the empty outer columns where cells meet.
 
-The rail calculation is done by hand below, from the ratings in the SG13G2 process specification,
-Section 2.15.
+The rail calculation below is a hand calculation from the ratings in the SG13G2 process
+specification, Section 2.15.
 
 Rails, twins and taps
 ---------------------
@@ -295,13 +295,16 @@ arrays of Via1 to Via4 (0.19 um vias, 0.22 um apart) on 1.11 um square landings 
 and Metal4, and a row of three TopVia1 at a 0.84 um pitch on a Metal5 landing of 2.30 um by 1.11 um.
 It is clean in the kit's DRC. The Metal2 landing reaches 0.555 um from the edge, so Metal2 of any
 other net must stay out of grid rows 0, 1, 61 and 62 for a strap to land at any x. The GDS of
-``cml_buf_1`` and ``cml_latch_1`` has no Metal2 of another net there, but the router does not
-enforce it.
+``cml_buf_1`` and ``cml_latch_1`` has no other Metal2 there, because slicegen blocks Metal2 below
+0.555 um from each edge for every net (``STRAP_KEEPOUT`` in ``template.rs``).
 
 Open points
 -----------
 
-``template.rs`` does not hold the slice-edge pin heights, the strap figures or the TopMetal1 and
-TopVia1 ratings yet. Its ``NPN_PITCH`` is a least pitch of 13 sites, and slicegen's spacing check
-would accept 14 sites, which fails pSD.b. ``cml_bufef_1`` is not built, and its followers may make
-it denser than ``cml_buf_1``. The strap pitch must be checked again against it when it lands.
+``template.rs`` does not hold the slice-edge pin heights or the strap figures, because no cell or
+block uses them yet. The 4-bit slice takes the pin heights and ``flow/block.tcl`` the strap figures
+(``library:block:slice4`` and ``library:block:routed`` in ``signoff/pending``). slicegen accepts
+two npn13G2 in one row only at 13 sites or at 15 sites and more, and its test
+``npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails`` holds that. ``cml_bufef_1`` is not
+built, and its followers may make it denser than ``cml_buf_1``. The strap pitch must be checked
+again against it when it lands.
