@@ -463,11 +463,11 @@ impl CellLayout {
             .filter(|(_, list)| list.len() > 1)
             .map(|(net, list)| (net.clone(), list.iter().map(|(current, _)| *current).fold(0.0, f64::max)))
             .collect();
-        order.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
+        largest_first(&mut order, |(net, current)| (*current, net.clone()));
 
         for (net, _) in &order {
             let mut list = terminals[net].clone();
-            list.sort_by(|a, b| b.0.total_cmp(&a.0).then(a.1.name.cmp(&b.1.name)));
+            largest_first(&mut list, |(current, terminal)| (*current, terminal.name.clone()));
             // a drop can't start a route
             if let Some(first) = list.iter().position(|(_, terminal)| !terminal.cells.is_empty()) {
                 let start = list.remove(first);
@@ -571,6 +571,15 @@ impl CellLayout {
         }
         Ok(())
     }
+}
+
+/// Sorts by current, largest first, and by name where currents are equal
+pub fn largest_first<T>(items: &mut [T], key: impl Fn(&T) -> (f64, String)) {
+    items.sort_by(|a, b| {
+        let (current_a, name_a) = key(a);
+        let (current_b, name_b) = key(b);
+        current_b.total_cmp(&current_a).then(name_a.cmp(&name_b))
+    });
 }
 
 fn place_resistor(name: &str, instance: &Instance, device: &DeviceCell, column: usize, row: &Row, mirror: bool) -> Result<Placement> {

@@ -111,3 +111,18 @@ fn npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails() {
     }
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+#[test]
+fn wider_nets_route_first_whatever_the_input_order() {
+    use slicegen::cell::largest_first;
+    let key = |item: &(&str, f64)| (item.1, item.0.to_string());
+    for mut order in [vec![("base", 0.002), ("tail", 1.01)], vec![("tail", 1.01), ("base", 0.002)]] {
+        largest_first(&mut order, key);
+        assert_eq!(order[0].0, "tail");
+    }
+    // equal currents fall back to the name, in both orders
+    for mut order in [vec![("Y_N", 1.0), ("Y", 1.0)], vec![("Y", 1.0), ("Y_N", 1.0)]] {
+        largest_first(&mut order, key);
+        assert_eq!(order, [("Y", 1.0), ("Y_N", 1.0)]);
+    }
+}
