@@ -40,7 +40,7 @@ test: generator
 	$(call TIMED,cargo test --release --locked && $(PYTHON) -m unittest discover -s tests -p "test_*.py" && $(PYTHON) flow/net_currents.py --check)
 
 check: cells test
-	$(call TIMED,signoff run signoff/cml.toml; result=$$?; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .; exit $$result)
+	$(call TIMED,(signoff run signoff/cml.toml; result=$$?; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .; exit $$result))
 
 clean:
 	rm -rf build target
