@@ -161,7 +161,6 @@ impl CellLayout {
             labels: Vec::new(),
         };
         let mut pads: Vec<Pad> = Vec::new();
-        let mut merged_terminals: BTreeSet<String> = BTreeSet::new();
 
         // devices
         for instance in &schematic.instances {
@@ -276,7 +275,7 @@ impl CellLayout {
                                     placed.instance.name
                                 );
                             }
-                            merged_terminals.insert(format!("{}.{terminal}", placed.instance.name));
+                            // joined to its rail by overlap, so there is nothing to route
                             continue;
                         }
                         // the pad grows away from the body by as many rows as the net's vias need
@@ -455,7 +454,6 @@ impl CellLayout {
             let terminal = Terminal { name: "bias track".into(), cells: Vec::new(), drops, tracks, vias };
             terminals.entry(BIAS_NET.into()).or_default().push((current, terminal));
         }
-        let _ = &merged_terminals;
 
         // route nets with the largest current first, and in each net its largest branches first
         let mut order: Vec<(String, f64)> = terminals

@@ -14,7 +14,7 @@ pub struct DeviceCell {
     pub shapes: Vec<(Layer, Rect)>,
     /// Terminal name, layer and pin rectangle
     pub pins: Vec<(String, Layer, Rect)>,
-    /// Database units per nanometre check: the file must use 1 nm
+    /// Bounding box of all shapes
     pub outline: Rect,
 }
 

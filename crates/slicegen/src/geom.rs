@@ -25,18 +25,9 @@ impl Rect {
         self.y1 - self.y0
     }
 
-    pub fn area(&self) -> i64 {
-        self.width() * self.height()
-    }
-
     /// Shares area, not just an edge
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    /// Shares area or an edge
-    pub fn touches(&self, other: &Rect) -> bool {
-        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
 
     pub fn contains(&self, other: &Rect) -> bool {
@@ -58,10 +49,6 @@ impl Rect {
             x1: self.x1.max(other.x1),
             y1: self.y1.max(other.y1),
         }
-    }
-
-    pub fn shifted(&self, dx: i64, dy: i64) -> Rect {
-        Rect { x0: self.x0 + dx, y0: self.y0 + dy, x1: self.x1 + dx, y1: self.y1 + dy }
     }
 }
 
@@ -97,13 +84,5 @@ impl Placement {
         let (xa, ya) = self.point(rect.x0, rect.y0);
         let (xb, yb) = self.point(rect.x1, rect.y1);
         Rect::new(xa, ya, xb, yb)
-    }
-
-    /// Direction of the device's own +y after placement
-    pub fn up(&self) -> i64 {
-        match self.orient {
-            Orient::R0 | Orient::MY => 1,
-            Orient::MX | Orient::R180 => -1,
-        }
     }
 }

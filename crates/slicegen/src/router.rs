@@ -220,10 +220,6 @@ impl Router {
                 self.routed[index] = Some(spec.id);
             }
         }
-        for cell in &route.cells {
-            let index = self.index(cell.layer, cell.column, cell.row);
-            self.routed[index] = Some(spec.id);
-        }
         self.fix_lone_cells(spec, &mut route)?;
         Ok(route)
     }
@@ -271,9 +267,8 @@ impl Router {
         tracks: &[usize; LAYERS],
         joined: &BTreeSet<Cell>,
         route: &mut Route,
-    ) -> Result<usize, String> {
+    ) -> Result<(), String> {
         let net = spec.id;
-        let open = [target];
         let vias = spec.terminals[target].vias;
         let states = LAYERS * self.columns * self.rows;
         let mut cost = vec![u64::MAX; states];
@@ -282,17 +277,13 @@ impl Router {
         let mut bare = vec![false; states];
         let mut heap = BinaryHeap::new();
 
-        let mut target_of: Vec<Option<usize>> = vec![None; states];
-        let mut drop_of: Vec<Option<usize>> = vec![None; states];
-        for t in open {
-            for cell in &spec.terminals[t].cells {
-                let index = self.index(cell.layer, cell.column, cell.row);
-                target_of[index].get_or_insert(t);
-            }
-            for cell in &spec.terminals[t].drops {
-                let index = self.index(cell.layer, cell.column, cell.row);
-                drop_of[index].get_or_insert(t);
-            }
+        let mut is_target = vec![false; states];
+        let mut is_drop = vec![false; states];
+        for cell in &spec.terminals[target].cells {
+            is_target[self.index(cell.layer, cell.column, cell.row)] = true;
+        }
+        for cell in &spec.terminals[target].drops {
+            is_drop[self.index(cell.layer, cell.column, cell.row)] = true;
         }
         let is_source: BTreeSet<usize> = joined.iter().map(|c| self.index(c.layer, c.column, c.row)).collect();
 
@@ -308,7 +299,7 @@ impl Router {
             Cell { layer, column, row }
         };
 
-        let mut arrival: Option<(usize, usize, bool)> = None;
+        let mut arrival: Option<usize> = None;
         while let Some(Reverse((here_cost, here))) = heap.pop() {
             if here_cost > cost[here] {
                 continue;
@@ -316,31 +307,19 @@ impl Router {
             let cell = decode(here);
             let on_source = is_source.contains(&here);
 
+            // a bare state is only ever entered onto the target's metal
             if bare[here] {
-                let t = self
-                    .via_cells(vias, cell.column, cell.row)
-                    .and_then(|cells| cells.first().and_then(|&(c, r)| target_of[self.index(cell.layer, c, r)]));
-                if let Some(t) = t {
-                    arrival = Some((here, t, false));
-                    break;
-                }
-                continue;
+                arrival = Some(here);
+                break;
             }
 
             // arrival: the block touches a target's metal, or lands on a drop point
             if !on_source {
-                if let Some(t) = drop_of[here] {
-                    arrival = Some((here, t, true));
-                    break;
-                }
-                let hit = Router::block(tracks[cell.layer], cell.column, cell.row).find_map(|(c, r)| {
-                    if !self.inside(c, r) {
-                        return None;
-                    }
-                    target_of[self.index(cell.layer, c as usize, r as usize)]
-                });
-                if let Some(t) = hit {
-                    arrival = Some((here, t, false));
+                let hit = is_drop[here]
+                    || Router::block(tracks[cell.layer], cell.column, cell.row)
+                        .any(|(c, r)| self.inside(c, r) && is_target[self.index(cell.layer, c as usize, r as usize)]);
+                if hit {
+                    arrival = Some(here);
                     break;
                 }
             }
@@ -395,7 +374,7 @@ impl Router {
             if is_source.contains(&next) {
                 continue;
             }
-            let target_metal = via_cells.iter().all(|&(c, r)| target_of[self.index(other, c, r)].is_some());
+            let target_metal = via_cells.iter().all(|&(c, r)| is_target[self.index(other, c, r)]);
             if !target_metal && !self.block_free(net, other, landing(other), cell.column, cell.row) {
                 continue;
             }
@@ -408,7 +387,7 @@ impl Router {
             }
         }
 
-        let Some((end, reached, _)) = arrival else {
+        let Some(end) = arrival else {
             return Err(format!("net {}: no path to {}", spec.name, spec.terminals[target].name));
         };
 
@@ -424,7 +403,7 @@ impl Router {
                     }
                 }
             }
-            if drop_of[at].is_some() && at == end {
+            if is_drop[at] && at == end {
                 route.drops.insert((cell.column, cell.row));
             }
             let Some(before) = previous[at] else { break };
@@ -448,6 +427,6 @@ impl Router {
             }
             at = before;
         }
-        Ok(reached)
+        Ok(())
     }
 }

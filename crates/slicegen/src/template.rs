@@ -59,7 +59,6 @@ pub const NPN_TIE_CONTACTS: i64 = 4;
 pub const NPN_TRANS: (i64, i64, i64, i64) = (-2_450, -2_430, 2_450, 2_880);
 
 // rppd
-pub const RPPD_HEAD_CENTRE: i64 = 280;
 pub const RPPD_KEEPOUT: i64 = 200;
 pub const POLY_TO_TRANS: i64 = 900;
 
@@ -73,7 +72,6 @@ pub const BASE_MA: f64 = 0.1;
 pub const METAL1_MA_PER_UM: f64 = 1.0;
 pub const METAL2_MA_PER_UM: f64 = 2.0;
 pub const VIA_MA: f64 = 0.4;
-pub const CONTACT_MA: f64 = 0.3;
 /// The slow corner runs at 125 C, where Black's law gives 1.9 times less lifetime
 pub const DERATING: f64 = 0.5;
 
