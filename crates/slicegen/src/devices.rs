@@ -1,10 +1,19 @@
 //! Device cells written by flow/devices.py, read back for their pins and outline
 
 use crate::geom::Rect;
-use crate::layers::{self, Layer};
+use crate::layers::Layer;
 use anyhow::{bail, Context, Result};
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use std::path::Path;
+
+/// A text in a device cell, which names the pin under it
+#[derive(Clone, Debug)]
+pub struct Label {
+    pub layer: Layer,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
 
 #[derive(Clone, Debug)]
 pub struct DeviceCell {
@@ -59,9 +68,12 @@ impl DeviceCell {
                         shapes.push((Layer { number: gds_box.layer, datatype: gds_box.boxtype }, rect));
                     }
                 }
-                GdsElement::GdsTextElem(text) => {
-                    texts.push((Layer { number: text.layer, datatype: text.texttype }, text.string.clone(), text.xy.x as i64, text.xy.y as i64));
-                }
+                GdsElement::GdsTextElem(text) => texts.push(Label {
+                    layer: Layer { number: text.layer, datatype: text.texttype },
+                    text: text.string.clone(),
+                    x: text.xy.x as i64,
+                    y: text.xy.y as i64,
+                }),
                 GdsElement::GdsStructRef(_) | GdsElement::GdsArrayRef(_) => {
                     bail!("device GDS {}: cell {name} holds references; slicegen expects the PCell's flat shapes", path.display())
                 }
@@ -72,40 +84,8 @@ impl DeviceCell {
             bail!("device GDS {}: cell {name} is empty", path.display());
         };
 
-        let mut pins = Vec::new();
-        let pin_layers = [(layers::METAL1_PIN, layers::METAL1), (layers::METAL2_PIN, layers::METAL2)];
-        match model {
-            "npn13G2" => {
-                for terminal in ["C", "B", "E"] {
-                    let label = texts
-                        .iter()
-                        .find(|(layer, text, _, _)| *layer == layers::TEXT && text == terminal)
-                        .with_context(|| format!("device GDS {}: {name} has no label {terminal}", path.display()))?;
-                    let pin = shapes.iter().find_map(|(layer, rect)| {
-                        pin_layers
-                            .iter()
-                            .find(|(pin_layer, _)| pin_layer == layer)
-                            .filter(|_| rect.contains_point(label.2, label.3))
-                            .map(|(_, drawn)| (*drawn, *rect))
-                    });
-                    let Some((layer, rect)) = pin else {
-                        bail!("device GDS {}: {name} has no pin shape under label {terminal}", path.display());
-                    };
-                    pins.push((terminal.to_string(), layer, rect));
-                }
-            }
-            "rppd" => {
-                let mut heads: Vec<Rect> =
-                    shapes.iter().filter(|(layer, _)| *layer == layers::METAL1_PIN).map(|(_, rect)| *rect).collect();
-                if heads.len() != 2 {
-                    bail!("device GDS {}: {name} has {} Metal1 pins, an rppd has 2", path.display(), heads.len());
-                }
-                heads.sort_by_key(|rect| rect.y0);
-                pins.push(("1".to_string(), layers::METAL1, heads[0]));
-                pins.push(("2".to_string(), layers::METAL1, heads[1]));
-            }
-            other => bail!("device {name}: slicegen can't place {other}"),
-        }
+        let kind = crate::kinds::kind(model).with_context(|| format!("device {name}: slicegen can't place {model}"))?;
+        let pins = kind.pins(&shapes, &texts).with_context(|| format!("device GDS {}: {name}", path.display()))?;
         Ok(DeviceCell { name: name.to_string(), structure, shapes, pins, outline })
     }
 

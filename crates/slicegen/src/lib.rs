@@ -1,9 +1,15 @@
 pub mod cell;
 pub mod devices;
+pub mod frame;
 pub mod geom;
+pub mod kinds;
 pub mod layers;
+pub mod merge;
 pub mod output;
+pub mod placement;
 pub mod recipe;
+pub mod report;
 pub mod router;
 pub mod schematic;
 pub mod template;
+pub mod wiring;

@@ -3,6 +3,7 @@
 use crate::cell::CellLayout;
 use crate::geom::Rect;
 use crate::layers;
+use crate::merge::fewest_rectangles;
 use crate::template as t;
 use anyhow::{Context, Result};
 use gds21::{
@@ -89,41 +90,67 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(rect.x0), um(rect.y0)), LefPoint::new(um(rect.x1), um(rect.y1))))
 }
 
-fn geometries(shapes: &[(layers::Layer, Rect)]) -> Vec<LefLayerGeometries> {
-    let mut by_layer: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
-    for (layer, rect) in shapes {
-        if let Some(name) = layers::lef_name(*layer) {
-            by_layer.entry(name).or_default().push(*rect);
+/// LEF layers in the order they are written
+const LEF_LAYERS: [&str; 4] = ["Metal1", "Metal2", "Metal3", "TopMetal1"];
+
+/// Shapes of one pin or of the obstructions, by LEF layer, as drawn
+pub type LayerShapes = BTreeMap<&'static str, Vec<Rect>>;
+
+/// A cell's LEF abstract before its shapes are merged: each port's metal, then the metal of no port
+pub struct Abstract {
+    pub pins: Vec<(String, LayerShapes)>,
+    pub obstructions: LayerShapes,
+}
+
+pub fn abstract_of(layout: &CellLayout) -> Result<Abstract> {
+    let mut metal: BTreeMap<Option<String>, LayerShapes> = BTreeMap::new();
+    for shape in layout.shapes.iter().chain(layout.device_metal.iter()) {
+        if let Some(layer) = layers::lef_name(shape.layer) {
+            let net = shape.net.clone().filter(|net| layout.ports.contains(net));
+            metal.entry(net).or_default().entry(layer).or_default().push(shape.rect);
         }
     }
-    let order = ["Metal1", "Metal2", "Metal3", "TopMetal1"];
-    order
+    for rects in metal.values_mut().flat_map(|layers| layers.values_mut()) {
+        rects.sort();
+        rects.dedup();
+    }
+    let mut pins = Vec::new();
+    for port in &layout.ports {
+        let shapes = metal.remove(&Some(port.clone())).with_context(|| format!("cell {}: port {port} has no metal", layout.name))?;
+        pins.push((port.clone(), shapes));
+    }
+    let obstructions = metal.remove(&None).unwrap_or_default();
+    Ok(Abstract { pins, obstructions })
+}
+
+/// Each layer's shapes as the fewest rectangles that cover them
+fn geometries(shapes: &LayerShapes) -> Vec<LefLayerGeometries> {
+    LEF_LAYERS
         .iter()
-        .filter_map(|name| by_layer.get(name).map(|rects| (name, rects)))
-        .map(|(name, rects)| {
-            let mut rects = rects.clone();
-            rects.sort();
-            rects.dedup();
-            LefLayerGeometries {
-                layer_name: name.to_string(),
-                geometries: rects.iter().map(lef_rect).collect(),
-                ..Default::default()
-            }
+        .filter_map(|name| shapes.get(name).map(|rects| (name, rects)))
+        .map(|(name, rects)| LefLayerGeometries {
+            layer_name: name.to_string(),
+            geometries: fewest_rectangles(rects).iter().map(lef_rect).collect(),
+            ..Default::default()
         })
         .collect()
 }
 
 /// lef21 3.0.0-pre.2 ends the MACRO, SITE and END lines of a name with " ;", which the LEF
-/// grammar doesn't allow and OpenROAD's reader refuses, so those lines are written plainly.
-fn mend(text: String) -> String {
+/// grammar doesn't allow, and writes a site's class as "CLASS CORE;" with no space before the
+/// semicolon. OpenROAD's reader refuses both, so those lines are written plainly.
+pub fn mend(text: String) -> String {
     let mut lines = Vec::new();
     for line in text.lines() {
         let trimmed = line.trim_end();
+        let indent = &line[..line.len() - line.trim_start().len()];
         let words: Vec<&str> = trimmed.split_whitespace().collect();
         let named = words.len() == 3 && words[2] == ";" && ["MACRO", "SITE", "END"].contains(&words[0]);
         let inside_macro = line.starts_with("    ");
         if named && !(words[0] == "SITE" && inside_macro) {
-            lines.push(format!("{}{} {}", &line[..line.len() - line.trim_start().len()], words[0], words[1]));
+            lines.push(format!("{indent}{} {}", words[0], words[1]));
+        } else if trimmed.len() > 1 && trimmed.ends_with(';') && !trimmed.ends_with(" ;") {
+            lines.push(format!("{} ;", &trimmed[..trimmed.len() - 1]));
         } else {
             lines.push(trimmed.to_string());
         }
@@ -138,17 +165,9 @@ fn header(library: &mut LefLibrary) {
 }
 
 pub fn cell_lef(layout: &CellLayout) -> Result<String> {
-    let mut metal: BTreeMap<Option<String>, Vec<(layers::Layer, Rect)>> = BTreeMap::new();
-    for shape in layout.shapes.iter().chain(layout.device_metal.iter()) {
-        if layers::lef_name(shape.layer).is_some() {
-            let net = shape.net.clone().filter(|net| layout.ports.contains(net));
-            metal.entry(net).or_default().push((shape.layer, shape.rect));
-        }
-    }
-
+    let drawn = abstract_of(layout)?;
     let mut pins = Vec::new();
-    for port in &layout.ports {
-        let shapes = metal.get(&Some(port.clone())).with_context(|| format!("cell {}: port {port} has no metal", layout.name))?;
+    for (port, shapes) in &drawn.pins {
         let (direction, use_, shape) = match port.as_str() {
             "VCC" => (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment)),
             "VEE" => (LefPinDirection::Inout, LefPinUse::Ground, Some(LefPinShape::Abutment)),
@@ -167,7 +186,7 @@ pub fn cell_lef(layout: &CellLayout) -> Result<String> {
             ..Default::default()
         });
     }
-    let obstructions = metal.get(&None).map(|shapes| geometries(shapes)).unwrap_or_default();
+    let obstructions = geometries(&drawn.obstructions);
 
     let mut cell = LefMacro::new(layout.name.clone());
     cell.class = Some(LefMacroClass::Core { tp: None });

@@ -1,6 +1,7 @@
 //! Placement recipe of one cell (cells/NAME/recipe.toml)
 
-use anyhow::{Context, Result};
+use crate::template as t;
+use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -12,6 +13,15 @@ pub enum Row {
     Named(String),
     /// grid row of an rppd's lower head
     Track(usize),
+}
+
+impl std::fmt::Display for Row {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Row::Named(name) => write!(formatter, "\"{name}\""),
+            Row::Track(row) => write!(formatter, "{row}"),
+        }
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -44,18 +54,57 @@ pub struct Recipe {
     pub net_ma: BTreeMap<String, f64>,
 }
 
+/// Narrowest cell: an empty column on each side and one to route in
+pub const MIN_SITES: usize = 3;
+
 impl Recipe {
     pub fn read(path: &Path, cell: &str) -> Result<Recipe> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cell {cell}: cannot read recipe {}", path.display()))?;
-        Recipe::parse(&text).with_context(|| format!("cell {cell}: recipe {} is garbled", path.display()))
+        Recipe::parse(&text).with_context(|| format!("cell {cell}: recipe {}", path.display()))
     }
 
+    /// Reads a recipe and bounds every number in it by the template before anything uses it
     pub fn parse(text: &str) -> Result<Recipe> {
-        let recipe: Recipe = toml::from_str(text)?;
+        let recipe: Recipe = toml::from_str(text).context("the recipe is garbled")?;
+        if !(MIN_SITES..=t::MAX_SITES).contains(&recipe.sites) {
+            bail!("sites = {}; a cell is {MIN_SITES} to {} sites wide", recipe.sites, t::MAX_SITES);
+        }
+        let last_column = recipe.sites - 1;
+        for (device, spot) in &recipe.device {
+            if spot.column > last_column {
+                bail!(
+                    "device {device}: column = {} is off the cell; with sites = {} a column is 0 to {last_column}",
+                    spot.column,
+                    recipe.sites
+                );
+            }
+            if let Row::Track(row) = spot.row {
+                if row >= t::ROWS {
+                    bail!("device {device}: row = {row} is off the grid; grid rows run from 0 to {}", t::ROWS - 1);
+                }
+            }
+        }
+        for (pin, spot) in &recipe.pin {
+            // a pin is three grid cells high and keeps off the cell's outer columns
+            if spot.column < 1 || spot.column >= last_column {
+                bail!(
+                    "pin {pin}: column = {} is off the routing grid; with sites = {} a pin takes column 1 to {}",
+                    spot.column,
+                    recipe.sites,
+                    last_column - 1
+                );
+            }
+            if spot.row < 1 || spot.row >= t::ROWS - 1 {
+                bail!("pin {pin}: row = {} is off the routing grid; a pin takes row 1 to {}", spot.row, t::ROWS - 2);
+            }
+            if !["input", "output"].contains(&spot.direction.as_str()) {
+                bail!("pin {pin}: direction = \"{}\"; a pin is \"input\" or \"output\"", spot.direction);
+            }
+        }
         for (net, current) in &recipe.net_ma {
-            if !current.is_finite() || *current < 0.0 {
-                anyhow::bail!("net {net} has current {current} mA");
+            if !(*current > 0.0) || !current.is_finite() {
+                bail!("net {net}: {net} = {current} in [net_ma]; every net current is a positive number of mA (flow/net_currents.py writes them)");
             }
         }
         Ok(recipe)

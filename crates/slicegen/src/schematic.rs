@@ -1,6 +1,8 @@
-//! The hand-written SPICE schematic of one cell
+//! The hand-written SPICE schematic of one cell, the only reader of cells/NAME/NAME.spice
 
+use crate::kinds::{self, PcellValue, Variant};
 use anyhow::{bail, Context, Result};
+use serde_json::{json, Value};
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -9,7 +11,9 @@ pub struct Instance {
     pub name: String,
     pub model: String,
     pub nets: Vec<String>,
+    /// Parameters by lower-case name, with their text as written
     pub params: BTreeMap<String, String>,
+    pub line: usize,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -19,21 +23,17 @@ pub struct Schematic {
     pub instances: Vec<Instance>,
 }
 
-/// Terminal count of each kit device that slicegen can place
+/// Terminal names of each kit device that slicegen can place
 pub fn terminals(model: &str) -> Option<&'static [&'static str]> {
-    match model {
-        "npn13G2" => Some(&["C", "B", "E", "S"]),
-        "rppd" => Some(&["1", "2", "S"]),
-        _ => None,
-    }
+    kinds::kind(model).map(|kind| kind.terminals())
 }
 
+/// A SPICE number with its scale suffix; letters after the suffix are ignored, as ngspice does
 pub fn number(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
     let split = lower
         .find(|c: char| !(c.is_ascii_digit() || c == '.' || c == '-' || c == '+' || c == 'e'))
         .unwrap_or(lower.len());
-    // an exponent 'e' is part of the number only when digits follow
     let (mantissa, suffix) = lower.split_at(split);
     let value: f64 = mantissa.parse().ok()?;
     let scale = if suffix.starts_with("meg") {
@@ -51,7 +51,7 @@ pub fn number(text: &str) -> Option<f64> {
             Some(_) => return None,
         }
     };
-    Some(value * scale)
+    value.is_finite().then_some(value * scale)
 }
 
 impl Schematic {
@@ -79,6 +79,7 @@ impl Schematic {
             }
         }
 
+        // other subcircuits in the file are allowed and not read
         let mut found: Option<Schematic> = None;
         let mut inside = false;
         let mut in_cell = false;
@@ -98,7 +99,13 @@ impl Schematic {
                     if found.is_some() {
                         bail!("line {number_of_line}: subcircuit {cell} is defined twice");
                     }
-                    let ports = words[2..].iter().filter(|word| !word.contains('=')).map(|word| word.to_string()).collect();
+                    let ports: Vec<String> = words[2..].iter().filter(|word| !word.contains('=')).map(|word| word.to_string()).collect();
+                    if let Some(port) = ports.iter().enumerate().find_map(|(index, port)| ports[..index].contains(port).then_some(port)) {
+                        bail!("line {number_of_line}: subcircuit {cell} names port {port} twice");
+                    }
+                    if ports.is_empty() {
+                        bail!("line {number_of_line}: subcircuit {cell} has no ports");
+                    }
                     found = Some(Schematic { name: cell.to_string(), ports, instances: Vec::new() });
                 }
                 continue;
@@ -111,8 +118,11 @@ impl Schematic {
                 in_cell = false;
                 continue;
             }
-            if keyword.starts_with('.') {
-                continue;
+            if !inside {
+                if keyword == ".end" {
+                    continue;
+                }
+                bail!("line {number_of_line}: {} stands outside any subcircuit; a cell file holds subcircuits only", words[0]);
             }
             if !in_cell {
                 continue;
@@ -120,36 +130,19 @@ impl Schematic {
             let Some(current) = found.as_mut() else {
                 continue;
             };
-            if current.ports.is_empty() {
-                bail!("line {number_of_line}: subcircuit {cell} has no ports");
-            }
             if !keyword.starts_with('x') {
                 bail!("line {number_of_line}: {} is not a subcircuit instance; slicegen places only kit devices", words[0]);
             }
-            let positional: Vec<&str> = words[1..].iter().copied().filter(|word| !word.contains('=')).collect();
-            let Some((model, nets)) = positional.split_last() else {
-                bail!("line {number_of_line}: instance {} has no nets or model", words[0]);
-            };
-            let Some(expected) = terminals(model) else {
-                bail!("line {number_of_line}: instance {} uses {model}, which is not npn13G2 or rppd", words[0]);
-            };
-            if nets.len() != expected.len() {
-                bail!("line {number_of_line}: instance {} has {} nets, {model} takes {}", words[0], nets.len(), expected.len());
+            let instance = instance(*number_of_line, &words)?;
+            if let Some(first) = current.instances.iter().find(|other| other.name.eq_ignore_ascii_case(&instance.name)) {
+                bail!(
+                    "line {number_of_line}: device {} is named twice (lines {} and {number_of_line}); every device needs \
+                     a name of its own, and ngspice does not tell case apart",
+                    instance.name,
+                    first.line
+                );
             }
-            let mut params = BTreeMap::new();
-            for word in words.iter().filter(|word| word.contains('=')) {
-                let (key, value) = word.split_once('=').unwrap_or_default();
-                if key.is_empty() || value.is_empty() || number(value).is_none() {
-                    bail!("line {number_of_line}: instance {} has a garbled parameter {word}", words[0]);
-                }
-                params.insert(key.to_ascii_lowercase(), value.to_string());
-            }
-            current.instances.push(Instance {
-                name: words[0].to_string(),
-                model: model.to_string(),
-                nets: nets.iter().map(|net| net.to_string()).collect(),
-                params,
-            });
+            current.instances.push(instance);
         }
         if inside {
             bail!("a .subckt is not closed by .ends");
@@ -163,26 +156,80 @@ impl Schematic {
         Ok(schematic)
     }
 
-    /// Name of the device variant that flow/devices.py writes for an instance
+    /// Name of the drawn variant of an instance, the cell that build/devices holds for it
     pub fn variant(&self, instance: &Instance) -> Result<String> {
-        let get = |key: &str| -> Result<f64> {
-            let text = instance
+        Ok(variant(instance).with_context(|| format!("cell {}", self.name))?.name)
+    }
+
+    /// Ports and devices with their variants and PCell parameters, for the flow's Python scripts
+    pub fn to_json(&self) -> Result<Value> {
+        let mut devices = Vec::new();
+        for instance in &self.instances {
+            let variant = variant(instance).with_context(|| format!("cell {}", self.name))?;
+            let params: serde_json::Map<String, Value> = variant
                 .params
-                .get(key)
-                .with_context(|| format!("cell {}: device {} has no parameter {key}", self.name, instance.name))?;
-            number(text).with_context(|| format!("cell {}: device {} has a garbled {key}", self.name, instance.name))
-        };
-        match instance.model.as_str() {
-            "npn13G2" => {
-                let nx = if instance.params.contains_key("nx") { get("nx")? } else { 1.0 };
-                Ok(format!("npn13G2_nx{}", nx.round() as i64))
-            }
-            "rppd" => {
-                let width = (get("w")? * 1e9).round() as i64;
-                let length = (get("l")? * 1e9).round() as i64;
-                Ok(format!("rppd_w{width}_l{length}"))
-            }
-            other => bail!("cell {}: device {} uses {other}", self.name, instance.name),
+                .iter()
+                .map(|(key, value)| {
+                    let value = match value {
+                        PcellValue::Integer(number) => json!(number),
+                        PcellValue::Text(text) => json!(text),
+                    };
+                    (key.to_string(), value)
+                })
+                .collect();
+            devices.push(json!({
+                "name": instance.name,
+                "model": instance.model,
+                "nets": instance.nets,
+                "params": instance.params,
+                "line": instance.line,
+                "variant": variant.name,
+                "pcell": { "name": variant.pcell, "params": params },
+            }));
+        }
+        Ok(json!({ "cell": self.name, "ports": self.ports, "devices": devices }))
+    }
+}
+
+fn variant(instance: &Instance) -> Result<Variant> {
+    let kind = kinds::kind(&instance.model).with_context(|| format!("device {} uses {}", instance.name, instance.model))?;
+    kind.variant(instance)
+}
+
+fn instance(line: usize, words: &[&str]) -> Result<Instance> {
+    let name = words[0];
+    let positional: Vec<&str> = words[1..].iter().copied().filter(|word| !word.contains('=')).collect();
+    let Some((model, nets)) = positional.split_last() else {
+        bail!("line {line}: instance {name} has no nets or model");
+    };
+    let Some(kind) = kinds::kind(model) else {
+        bail!("line {line}: instance {name} uses {model}, which is not {}", kinds::known_models());
+    };
+    let expected = kind.terminals();
+    if nets.len() != expected.len() {
+        bail!("line {line}: instance {name} has {} nets, {model} takes {}", nets.len(), expected.len());
+    }
+    let mut params = BTreeMap::new();
+    for word in words.iter().filter(|word| word.contains('=')) {
+        let (key, value) = word.split_once('=').unwrap_or_default();
+        if key.is_empty() || value.is_empty() || number(value).is_none() {
+            bail!("line {line}: instance {name} has a garbled parameter {word}");
+        }
+        let key = key.to_ascii_lowercase();
+        if !kind.parameters().contains(&key.as_str()) {
+            bail!("line {line}: instance {name} has parameter {word}; slicegen draws {model} from {} only", kind.parameters().join(", "));
+        }
+        if params.insert(key, value.to_string()).is_some() {
+            bail!("line {line}: instance {name} gives {word} twice");
         }
     }
+    let instance = Instance {
+        name: name.to_string(),
+        model: model.to_string(),
+        nets: nets.iter().map(|net| net.to_string()).collect(),
+        params,
+        line,
+    };
+    kind.variant(&instance).with_context(|| format!("line {line}"))?;
+    Ok(instance)
 }

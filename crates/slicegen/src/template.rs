@@ -1,5 +1,8 @@
 //! The slice template in numbers (doc/slice_template.rst gives the reasons)
 
+use crate::geom::Rect;
+use anyhow::{bail, Result};
+
 /// Lengths are in nanometres, currents in milliamperes.
 pub const SITE_WIDTH: i64 = 480;
 pub const HEIGHT: i64 = 30_240;
@@ -28,8 +31,6 @@ pub const ACTIV_OVER_CONT: i64 = 70;
 /// Activ of the strip ends this far inside each side, so abutted strips are 0.24 um apart
 pub const TAP_SIDE_INSET: i64 = 120;
 pub const TAP_PSD_ENCLOSURE: i64 = 50;
-/// The strip's pSD keeps 0.31 um from a resistor's EXTBlock
-pub const TAP_TO_RESISTOR: i64 = 330;
 
 // device rows (emitter centre of each npn13G2)
 pub const LOWER_ROW_Y: i64 = OFFSET + 15 * PITCH;
@@ -50,18 +51,6 @@ pub const STRAP_KEEPOUT: i64 = 555;
 /// Least margin between device implants and the cell's left and right edges
 pub const EDGE_MARGIN: i64 = 200;
 
-// npn13G2 pads and tie in device coordinates
-pub const NPN_COLLECTOR_PAD_TOP: i64 = 2_560;
-pub const NPN_BASE_PAD_BOTTOM: i64 = -2_080;
-pub const NPN_TIE_Y: i64 = -6 * PITCH;
-pub const NPN_TIE_HALF_LENGTH: i64 = 2_080;
-pub const NPN_TIE_CONTACTS: i64 = 4;
-pub const NPN_TRANS: (i64, i64, i64, i64) = (-2_450, -2_430, 2_450, 2_880);
-
-// rppd
-pub const RPPD_KEEPOUT: i64 = 200;
-pub const POLY_TO_TRANS: i64 = 900;
-
 /// Least gap between a pad and fixed metal of another net (Metal1 wide-metal space)
 pub const PAD_SPACING: i64 = 220;
 
@@ -75,6 +64,14 @@ pub const VIA_MA: f64 = 0.4;
 /// The slow corner runs at 125 C, where Black's law gives 1.9 times less lifetime
 pub const DERATING: f64 = 0.5;
 
+/// Widest cell slicegen draws; anything wider is refused before any arithmetic on columns
+pub const MAX_SITES: usize = 1024;
+
+/// The strap pitch of doc/slice_template.rst rests on no cell drawing more rail current per um of
+/// width than cml_buf_1, whose recipe gives 1.015 mA of VEE current in 14.40 um.
+pub const RAIL_REFERENCE_MA: f64 = 1.015;
+pub const RAIL_REFERENCE_WIDTH: i64 = 14_400;
+
 pub fn track_x(column: usize) -> i64 {
     OFFSET + column as i64 * PITCH
 }
@@ -83,23 +80,52 @@ pub fn track_y(row: usize) -> i64 {
     OFFSET + row as i64 * PITCH
 }
 
+/// Square that one grid wire covers at a grid point
+pub fn footprint(column: usize, row: usize) -> Rect {
+    Rect::centred(track_x(column), track_y(row), WIRE_HALF, WIRE_HALF)
+}
+
+/// Nearest grid row to a y coordinate
+pub fn nearest_row(y: i64) -> usize {
+    let row = ((y - OFFSET) as f64 / PITCH as f64).round();
+    row.clamp(0.0, (ROWS - 1) as f64) as usize
+}
+
 /// Width in um of a wire that is `tracks` grid tracks wide
 pub fn wire_width_um(tracks: usize) -> f64 {
     ((tracks as i64 - 1) * PITCH + 2 * WIRE_HALF) as f64 / 1000.0
 }
 
-/// Tracks a wire of the given current needs on a layer rated at `ma_per_um`
-pub fn tracks_for(current_ma: f64, ma_per_um: f64) -> usize {
+/// Tracks a wire of the given current needs on a layer rated at `ma_per_um`, or None when even a
+/// wire as wide as the grid is high would not do
+pub fn tracks_for(current_ma: f64, ma_per_um: f64) -> Option<usize> {
     let need_um = current_ma / (ma_per_um * DERATING);
-    let mut tracks = 1;
-    while wire_width_um(tracks) + 1e-9 < need_um {
-        tracks += 1;
-    }
-    tracks
+    (1..=ROWS).find(|&tracks| wire_width_um(tracks) + 1e-9 >= need_um)
 }
 
-/// Vias a change of layer needs for the given current
-pub fn vias_for(current_ma: f64) -> usize {
-    let each = VIA_MA * DERATING;
-    ((current_ma / each) - 1e-9).ceil().max(1.0) as usize
+/// Vias a change of layer needs for the given current, or None past a grid-high square array
+pub fn vias_for(current_ma: f64) -> Option<usize> {
+    let vias = ((current_ma / (VIA_MA * DERATING)) - 1e-9).ceil().max(1.0);
+    (vias <= (ROWS * ROWS) as f64).then_some(vias as usize)
+}
+
+/// Width on each router layer and via count of a branch of `net`, refused when the cell has no room
+/// for it (`widest` is the side of the largest square of grid cells that fits)
+pub fn branch(net: &str, current_ma: f64, widest: usize) -> Result<([usize; 2], usize)> {
+    if !(current_ma >= 0.0) || !current_ma.is_finite() {
+        bail!("net {net} has a current of {current_ma} mA");
+    }
+    let fits = |tracks: Option<usize>| tracks.filter(|&tracks| tracks <= widest);
+    let metal1 = fits(tracks_for(current_ma, METAL1_MA_PER_UM));
+    let metal2 = fits(tracks_for(current_ma, METAL2_MA_PER_UM));
+    let vias = vias_for(current_ma).filter(|&vias| crate::router::via_side(vias) <= widest);
+    match (metal1, metal2, vias) {
+        (Some(metal1), Some(metal2), Some(vias)) => Ok(([metal1, metal2], vias)),
+        _ => bail!(
+            "net {net} carries {current_ma} mA, which no wire in this cell can carry: at half the ratings a wire \
+             or via array is at most {widest} tracks wide here ({:.2} um, {:.2} mA on Metal1)",
+            wire_width_um(widest),
+            wire_width_um(widest) * METAL1_MA_PER_UM * DERATING
+        ),
+    }
 }

@@ -104,7 +104,10 @@ fn npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails() {
         let result = CellLayout::from_sources("two", &schematic, &recipe, &folder);
         match (result, should_pass) {
             (Ok(_), true) => {}
-            (Err(error), false) => assert!(format!("{error:#}").contains("too close"), "{error:#}"),
+            (Err(error), false) => {
+                let message = format!("{error:#}");
+                assert!(message.contains(&format!("{} sites apart", second - 7)) && message.contains("exactly 13 sites apart or at least 15"), "{message}");
+            }
             (Ok(_), false) => panic!("{} sites apart should fail", second - 7),
             (Err(error), true) => panic!("{} sites apart should pass: {error:#}", second - 7),
         }
@@ -124,5 +127,17 @@ fn wider_nets_route_first_whatever_the_input_order() {
     for mut order in [vec![("Y_N", 1.0), ("Y", 1.0)], vec![("Y", 1.0), ("Y_N", 1.0)]] {
         largest_first(&mut order, key);
         assert_eq!(order, [("Y", 1.0), ("Y_N", 1.0)]);
+    }
+}
+
+#[test]
+fn every_lef_statement_has_a_space_before_its_semicolon() {
+    // OpenROAD's LEF reader refuses "CLASS CORE;", which lef21 writes for a site
+    assert_eq!(output::mend("SITE s ;\n    CLASS CORE;\nEND s ;\n".into()), "SITE s\n    CLASS CORE ;\nEND s\n");
+    let (_, cell) = build_bytes("semicolons");
+    for text in [output::site_lef().unwrap(), cell] {
+        for line in text.lines().filter(|line| line.ends_with(';')) {
+            assert!(line.ends_with(" ;"), "{line}");
+        }
     }
 }

@@ -23,8 +23,8 @@ fn terminal(name: &str, layer: usize, columns: std::ops::Range<usize>, row: usiz
         name: name.into(),
         cells: columns.map(|column| Cell { layer, column, row }).collect(),
         drops: Vec::new(),
-        tracks: [tracks_for(current, 1.0), tracks_for(current, METAL2_MA_PER_UM)],
-        vias: vias_for(current),
+        tracks: [tracks_for(current, 1.0).unwrap(), tracks_for(current, METAL2_MA_PER_UM).unwrap()],
+        vias: vias_for(current).unwrap(),
     }
 }
 
@@ -37,7 +37,7 @@ fn pads(router: &mut Router, net: u32, terminal: &Terminal) {
 #[test]
 fn net_that_just_fits_a_gap_passes_and_one_track_less_fails() {
     // 1 mA needs 1.0 um of Metal2 at the derated rating, which is three tracks
-    assert_eq!(tracks_for(1.0, METAL2_MA_PER_UM), 3);
+    assert_eq!(tracks_for(1.0, METAL2_MA_PER_UM), Some(3));
     for (gap, should_pass) in [(3, true), (2, false)] {
         let mut router = channel(gap);
         let bottom = terminal("bottom pad", METAL2, 4..7, 2, 1.0);
@@ -62,11 +62,11 @@ fn net_that_just_fits_a_gap_passes_and_one_track_less_fails() {
 #[test]
 fn via_count_steps_at_rating() {
     // a via carries 0.4 mA at 105 C, halved for 125 C
-    assert_eq!(vias_for(0.2), 1);
-    assert_eq!(vias_for(0.201), 2);
-    assert_eq!(vias_for(0.999), 5);
-    assert_eq!(vias_for(1.0), 5);
-    assert_eq!(vias_for(1.001), 6);
+    assert_eq!(vias_for(0.2), Some(1));
+    assert_eq!(vias_for(0.201), Some(2));
+    assert_eq!(vias_for(0.999), Some(5));
+    assert_eq!(vias_for(1.0), Some(5));
+    assert_eq!(vias_for(1.001), Some(6));
 
     for (current, expected) in [(1.0, 5), (1.001, 6)] {
         let mut router = Router::new(14, 14);
@@ -94,12 +94,12 @@ fn via_count_steps_at_rating() {
 fn width_follows_current() {
     // one Metal2 track is 0.32 um, rated 0.32 mA after derating
     assert!((wire_width_um(1) - 0.32).abs() < 1e-9);
-    assert_eq!(tracks_for(0.32, METAL2_MA_PER_UM), 1);
-    assert_eq!(tracks_for(0.321, METAL2_MA_PER_UM), 2);
-    assert_eq!(tracks_for(0.80, METAL2_MA_PER_UM), 2);
-    assert_eq!(tracks_for(0.801, METAL2_MA_PER_UM), 3);
+    assert_eq!(tracks_for(0.32, METAL2_MA_PER_UM), Some(1));
+    assert_eq!(tracks_for(0.321, METAL2_MA_PER_UM), Some(2));
+    assert_eq!(tracks_for(0.80, METAL2_MA_PER_UM), Some(2));
+    assert_eq!(tracks_for(0.801, METAL2_MA_PER_UM), Some(3));
     // Metal1 is rated at half of Metal2, so 1 mA needs 2.0 um: five tracks (2.24 um)
-    assert_eq!(tracks_for(1.0, 1.0), 5);
+    assert_eq!(tracks_for(1.0, 1.0), Some(5));
 
     // the drawn wire is as wide as its tracks
     for (current, width) in [(0.32, 1), (0.33, 2)] {

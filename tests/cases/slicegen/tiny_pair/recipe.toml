@@ -1,6 +1,6 @@
 # slicegen test case: a cell small enough to build from stand-in device cells
 cell = "tiny_pair"
-sites = 16
+sites = 32
 
 [device.XQ1]
 column = 7

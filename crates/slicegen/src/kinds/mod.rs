@@ -1,0 +1,107 @@
+//! Kit devices that slicegen can place, one file for each kind
+
+mod npn13g2;
+mod rppd;
+
+use crate::cell::{Pad, PlacedDevice, Shape};
+use crate::devices::{DeviceCell, Label};
+use crate::geom::{Placement, Rect};
+use crate::layers::Layer;
+use crate::recipe::DevicePlacement;
+use crate::schematic::Instance;
+use anyhow::Result;
+use std::collections::BTreeMap;
+
+pub use npn13g2::Npn13g2;
+pub use rppd::Rppd;
+
+/// A parameter value as the kit's PCell takes it
+#[derive(Clone, Debug, PartialEq)]
+pub enum PcellValue {
+    Integer(i64),
+    Text(String),
+}
+
+/// One drawn variant of a device: its cell name in build/devices and the PCell call that draws it
+#[derive(Clone, Debug, PartialEq)]
+pub struct Variant {
+    pub name: String,
+    pub pcell: &'static str,
+    pub params: Vec<(&'static str, PcellValue)>,
+}
+
+/// What the spacing rules see of a placed device
+#[derive(Clone, Debug)]
+pub struct Footprint {
+    pub name: String,
+    pub model: String,
+    pub column: usize,
+    pub placement: Placement,
+    pub outline: Rect,
+    /// The part that other devices keep their distance from (TRANS of an HBT, a resistor's poly)
+    pub body: Rect,
+}
+
+/// Everything a kind draws in the top cell for one device, and the router terminals it adds
+#[derive(Default)]
+pub struct Drawn {
+    pub shapes: Vec<Shape>,
+    pub pads: Vec<Pad>,
+}
+
+/// What a kind needs of the cell while it draws one device
+pub struct Context<'a> {
+    pub cell: &'a str,
+    pub net_ma: &'a BTreeMap<String, f64>,
+    /// Side of the widest square of grid cells that fits in this cell
+    pub widest: usize,
+}
+
+pub trait DeviceKind: Sync {
+    /// The kit's subcircuit name, as a schematic writes it
+    fn model(&self) -> &'static str;
+
+    /// Terminal names in the subcircuit's order
+    fn terminals(&self) -> &'static [&'static str];
+
+    /// Instance parameters that slicegen understands, in lower case
+    fn parameters(&self) -> &'static [&'static str];
+
+    fn variant(&self, instance: &Instance) -> Result<Variant>;
+
+    /// Terminal, drawn layer and pin rectangle of each terminal, read from the PCell's shapes
+    fn pins(&self, shapes: &[(Layer, Rect)], labels: &[Label]) -> Result<Vec<(String, Layer, Rect)>>;
+
+    /// The body that spacing rules measure from, in device coordinates
+    fn body(&self, device: &DeviceCell) -> Rect;
+
+    fn place(&self, device: &DeviceCell, spot: &DevicePlacement) -> Result<Placement>;
+
+    fn draw(&self, placed: &PlacedDevice, device: &DeviceCell, context: &Context) -> Result<Drawn>;
+
+    /// The rule of this kind that `other` breaks, if any; kinds without a rule for a pair say nothing
+    fn clash(&self, me: &Footprint, other: &Footprint) -> Option<String>;
+
+    /// Stretch of the VEE tap strip that must stay empty for this device
+    fn tap_strip_gap(&self, _outline: &Rect) -> Option<(i64, i64)> {
+        None
+    }
+}
+
+pub const KINDS: [&dyn DeviceKind; 2] = [&Npn13g2, &Rppd];
+
+pub fn kind(model: &str) -> Option<&'static dyn DeviceKind> {
+    KINDS.iter().copied().find(|kind| kind.model() == model)
+}
+
+/// Models slicegen places, for messages
+pub fn known_models() -> String {
+    KINDS.iter().map(|kind| kind.model()).collect::<Vec<_>>().join(" or ")
+}
+
+/// A length in um with no trailing zeros, as the PCells take it ("1.8u", "6u")
+pub fn micron_text(nanometres: i64) -> String {
+    let text = format!("{:.3}", nanometres as f64 / 1000.0);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    format!("{text}u")
+}

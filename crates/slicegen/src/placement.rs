@@ -1,0 +1,110 @@
+//! Devices on the slice grid, and the spacing rules between them
+
+use crate::cell::{CellLayout, PlacedDevice};
+use crate::devices::DeviceCell;
+use crate::geom::Placement;
+use crate::kinds::{self, DeviceKind, Footprint};
+use crate::layers;
+use crate::recipe::{DevicePlacement, Recipe};
+use crate::schematic::Schematic;
+use crate::template as t;
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+
+/// Where a placed device breaks the cell's margins, if it does
+enum Outside {
+    Side,
+    TopOrBottom,
+}
+
+fn outside(device: &DeviceCell, placement: &Placement, width: i64) -> Option<Outside> {
+    let outline = placement.rect(&device.outline);
+    let implant = placement.rect(&device.extent(layers::PSD).unwrap_or(device.outline));
+    if implant.x0 < t::EDGE_MARGIN || implant.x1 > width - t::EDGE_MARGIN {
+        Some(Outside::Side)
+    } else if outline.y0 < 0 || outline.y1 > t::HEIGHT {
+        Some(Outside::TopOrBottom)
+    } else {
+        None
+    }
+}
+
+/// Columns from which a device of this kind keeps the edge margin in a cell of `columns`
+fn legal_columns(kind: &dyn DeviceKind, device: &DeviceCell, spot: &DevicePlacement, columns: usize) -> Option<(usize, usize)> {
+    let width = columns as i64 * t::SITE_WIDTH;
+    let legal: Vec<usize> = (0..columns)
+        .filter(|&column| {
+            let trial = DevicePlacement { column, ..spot.clone() };
+            kind.place(device, &trial).is_ok_and(|placement| !matches!(outside(device, &placement, width), Some(Outside::Side)))
+        })
+        .collect();
+    Some((*legal.first()?, *legal.last()?))
+}
+
+pub fn place_devices(layout: &mut CellLayout, schematic: &Schematic, recipe: &Recipe, devices_dir: &Path) -> Result<()> {
+    for instance in &schematic.instances {
+        let variant = schematic.variant(instance)?;
+        if !layout.device_cells.contains_key(&variant) {
+            let path = devices_dir.join(format!("{variant}.gds"));
+            let device =
+                DeviceCell::read(&path, &variant, &instance.model).with_context(|| format!("device {}", instance.name))?;
+            layout.device_cells.insert(variant.clone(), device);
+        }
+        let device = &layout.device_cells[&variant];
+        let kind = kinds::kind(&instance.model).context("unknown device kind")?;
+        let spot = &recipe.device[&instance.name];
+        let placement = kind.place(device, spot).with_context(|| format!("device {}", instance.name))?;
+
+        match outside(device, &placement, layout.width) {
+            None => {}
+            Some(Outside::Side) => {
+                let range = match legal_columns(kind, device, spot, recipe.sites) {
+                    Some((first, last)) => format!("an {} there may take column {first} to {last}", kind.model()),
+                    None => format!("no column leaves an {} there inside the margins", kind.model()),
+                };
+                bail!(
+                    "device {}: column = {} puts it within {:.2} um of the cell's side; with sites = {} {range}",
+                    instance.name,
+                    spot.column,
+                    t::EDGE_MARGIN as f64 / 1000.0,
+                    recipe.sites
+                );
+            }
+            Some(Outside::TopOrBottom) => bail!(
+                "device {}: row = {} puts it past the top or bottom edge of the cell ({:.2} um high)",
+                instance.name,
+                spot.row,
+                t::HEIGHT as f64 / 1000.0
+            ),
+        }
+        layout.devices.push(PlacedDevice { instance: instance.clone(), variant, placement, column: spot.column });
+    }
+    Ok(())
+}
+
+fn footprint(layout: &CellLayout, placed: &PlacedDevice) -> Footprint {
+    let device = &layout.device_cells[&placed.variant];
+    Footprint {
+        name: placed.instance.name.clone(),
+        model: placed.instance.model.clone(),
+        column: placed.column,
+        placement: placed.placement,
+        outline: placed.placement.rect(&device.outline),
+        body: placed.placement.rect(&placed.kind().body(device)),
+    }
+}
+
+/// Every pair of devices against the rules of both kinds
+pub fn check_spacing(layout: &CellLayout) -> Result<()> {
+    let footprints: Vec<(Footprint, &dyn DeviceKind)> =
+        layout.devices.iter().map(|placed| (footprint(layout, placed), placed.kind())).collect();
+    for (index, (first, first_kind)) in footprints.iter().enumerate() {
+        for (second, second_kind) in &footprints[index + 1..] {
+            if let Some(rule) = first_kind.clash(first, second).or_else(|| second_kind.clash(second, first)) {
+                bail!("{rule}");
+            }
+        }
+    }
+    Ok(())
+}
