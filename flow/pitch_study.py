@@ -1,6 +1,7 @@
 # npn13G2 pitch study for the slice template, checked by the kit's DRC
 #
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/pitch_study.py -rd out=build/pitch
+#           [-rd devices=build/devices]
 
 import math
 import os
@@ -11,37 +12,25 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import slicegen  # noqa: E402
 from drc_report import violations  # noqa: E402
 
-SITE = 0.48
-LOWER_ROW_Y = 7.44
-UPPER_ROW_Y = 18.00
-RAIL_HALF = 0.90
-TWIN_HALF = 1.00
-TIE_Y = -2.88
-TIE_HALF_LENGTH = 2.08
-TIE_CONTACTS = 4
-WIRE_HALF = 0.16
-CONT_HALF = 0.08
-COLLECTOR_PAD_TOP = 2.56
-BASE_PAD_BOTTOM = -2.08
-TAP_ACTIV = (0.25, 0.65)
-TAP_PSD = (0.0, 0.80)
-TAP_CONT = (0.37, 0.53)
-TAP_SIDE_INSET = 0.12
-ACTIV_OVER_CONT = 0.07
-FIRST_X = 4.80
-STRAP_PITCH = 12.48
+VARIANT = "npn13G2_nx1"
+STRAP_SITES = 26
 
 LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Activ": (1, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
 }
 
-# centre pitches in um, with the site count where a pitch is on the site grid
-SIDE_BY_SIDE = [(round(n * SITE, 2), n) for n in (11, 12, 13, 14, 15)] + [(6.30, None), (6.50, None)]
-TEMPLATE_PITCH = 13
+# The VCC rail and the TopMetal1 twins stay out of the side-by-side and row cases: no device comes
+# near VCC, and a twin shares no layer with the devices or the ties.
+FRAME_KEPT = {("Metal1", "VEE"), ("pSD", None), ("Activ", None), ("Cont", None)}
+STRAP_FRAME_KEPT = {("Metal1", "VEE"), ("TopMetal1", "VEE")}
+
+# side-by-side site counts, then centre pitches in um off the site grid
+SIDE_BY_SIDE_SITES = (11, 12, 13, 14, 15)
+SIDE_BY_SIDE_OFF_GRID = (6.30, 6.50)
 
 
 def fail(message):
@@ -54,13 +43,37 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def site_width(length):
-    return SITE * math.ceil(round(length / SITE, 6))
+def geometry(devices, sites=None):
+    try:
+        found = slicegen.geometry(sites=sites, variant=VARIANT, devices=devices)
+    except slicegen.SlicegenError as error:
+        fail(str(error))
+    for key in ("template", "device") + (("frame",) if sites else ()):
+        if key not in found:
+            fail("slicegen's geometry has no %s" % key)
+    return found
+
+
+def first_x(template, implant):
+    # leftmost grid column that keeps the implant the edge margin inside the cell
+    offset = nm(template["grid_offset"])
+    pitch = nm(template["grid_pitch"])
+    least = nm(template["edge_margin"]) - nm(implant[0])
+    column = max(0, -((offset - least) // pitch))
+    return (offset + column * pitch) / 1000
+
+
+def sites_for(template, length):
+    return math.ceil(round(length / template["site_width"], 6))
 
 
 class Case:
-    def __init__(self, name):
+    def __init__(self, name, found):
         self.name = name
+        self.template = found["template"]
+        self.frame = found["frame"]
+        self.device = found["device"]
+        self.width = self.frame["width"]
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -72,6 +85,26 @@ class Case:
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(pya.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
 
+    def shape(self, shape, dx=0.0, dy=0.0):
+        x1, y1, x2, y2 = shape["rect"]
+        layer = self.layout.layer(*shape["gds"])
+        self.top.shapes(layer).insert(pya.Box(nm(x1 + dx), nm(y1 + dy), nm(x2 + dx), nm(y2 + dy)))
+        return [x1 + dx, y1 + dy, x2 + dx, y2 + dy]
+
+    def frame_shapes(self, kept):
+        drawn = {}
+        for shape in self.frame["shapes"]:
+            key = (shape["layer"], shape["net"])
+            if key in kept:
+                drawn[key] = self.shape(shape)
+        missing = kept - set(drawn)
+        if missing:
+            fail("%s: slicegen's frame has no %s" % (self.name, ", ".join("%s %s" % key for key in sorted(missing, key=str))))
+        return drawn
+
+    def vee_rail(self):
+        return self.frame_shapes(FRAME_KEPT)[("Metal1", "VEE")]
+
     def npn13g2(self, x, y):
         if self.npn is None:
             self.npn = self.layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
@@ -80,33 +113,19 @@ class Case:
         self.top.insert(pya.CellInstArray(self.npn.cell_index(), pya.Trans(nm(x), nm(y))))
         self.centres.append((x, y))
 
-        # pads as slicegen draws them
-        self.box("Metal1", x - 0.925, y + 1.01, x + 0.925, y + COLLECTOR_PAD_TOP)
-        self.box("Metal1", x - 0.975, y + BASE_PAD_BOTTOM, x + 0.975, y - 1.02)
+        # pads and substrate tie as slicegen draws them
+        tie = None
+        for shape in self.device["shapes"]:
+            drawn = self.shape(shape, x, y)
+            if shape["layer"] == "Metal1" and shape["net"] == "VEE":
+                tie = drawn
+        if tie is None:
+            fail("slicegen draws no VEE tie strip for %s" % VARIANT)
+        return tie
 
-        # substrate tie on the ring's lower bar
-        tie_y = y + TIE_Y
-        self.box("Metal1", x - TIE_HALF_LENGTH, tie_y - WIRE_HALF, x + TIE_HALF_LENGTH, tie_y + WIRE_HALF)
-        for index in range(-TIE_CONTACTS, TIE_CONTACTS + 1):
-            cx = x + index * SITE
-            self.box("Cont", cx - CONT_HALF, tie_y - CONT_HALF, cx + CONT_HALF, tie_y + CONT_HALF)
-        return tie_y
-
-    def vee_rail(self, width):
-        self.box("Metal1", 0, -RAIL_HALF, width, RAIL_HALF)
-
-        # tap strip under the rail
-        self.box("pSD", 0, TAP_PSD[0], width, TAP_PSD[1])
-        start, end = TAP_SIDE_INSET, width - TAP_SIDE_INSET
-        self.box("Activ", start, TAP_ACTIV[0], end, TAP_ACTIV[1])
-        column = 0
-        while True:
-            x = SITE / 2 + column * SITE
-            if x + CONT_HALF + ACTIV_OVER_CONT > end + 1e-9:
-                break
-            if x - CONT_HALF - ACTIV_OVER_CONT >= start - 1e-9:
-                self.box("Cont", x - CONT_HALF, TAP_CONT[0], x + CONT_HALF, TAP_CONT[1])
-            column += 1
+    def riser(self, x, bottom, top):
+        half = self.template["wire_half"]
+        self.box("Metal1", x - half, bottom, x + half, top)
 
     def tie_ring(self):
         activ = pya.Region()
@@ -142,30 +161,33 @@ class Case:
         return path
 
 
-def side_by_side(pitch):
-    case = Case("pitch_%d" % nm(pitch))
-    xs = [FIRST_X, FIRST_X + pitch]
-    width = site_width(xs[1] + FIRST_X)
+def middle(rect):
+    return (rect[1] + rect[3]) / 2
+
+
+def side_by_side(devices, template, left, pitch):
+    xs = [left, left + pitch]
+    case = Case("pitch_%d" % nm(pitch), geometry(devices, sites_for(template, xs[1] + left)))
+    rail = case.vee_rail()
     for x in xs:
-        tie_y = case.npn13g2(x, LOWER_ROW_Y)
-        case.box("Metal1", x - WIRE_HALF, RAIL_HALF, x + WIRE_HALF, tie_y)
-    case.vee_rail(width)
+        tie = case.npn13g2(x, template["lower_row_y"])
+        case.riser(x, rail[3], middle(tie))
     return case
 
 
-def vertical():
-    case = Case("rows")
-    x = FIRST_X
-    width = site_width(2 * FIRST_X)
-    lower_tie = case.npn13g2(x, LOWER_ROW_Y)
-    case.box("Metal1", x - WIRE_HALF, RAIL_HALF, x + WIRE_HALF, lower_tie)
+def vertical(devices, template, left):
+    case = Case("rows", geometry(devices, sites_for(template, 2 * left)))
+    rail = case.vee_rail()
+    lower_tie = case.npn13g2(left, template["lower_row_y"])
+    case.riser(left, rail[3], middle(lower_tie))
 
-    # upper tie runs left of the lower ring down to VEE
-    upper_tie = case.npn13g2(x, UPPER_ROW_Y)
-    drop = x - 4.0
-    case.box("Metal1", drop - WIRE_HALF, upper_tie - WIRE_HALF, x - TIE_HALF_LENGTH, upper_tie + WIRE_HALF)
-    case.box("Metal1", drop - WIRE_HALF, RAIL_HALF, drop + WIRE_HALF, upper_tie)
-    case.vee_rail(width)
+    # The upper tie drops to VEE on grid column 1, over the lower ring's left bar: column 0 is the
+    # only one left of the ring, and it stays empty for abutment.
+    upper_tie = case.npn13g2(left, template["upper_row_y"])
+    drop = template["grid_offset"] + template["grid_pitch"]
+    half = template["wire_half"]
+    case.box("Metal1", drop - half, middle(upper_tie) - half, upper_tie[0], middle(upper_tie) + half)
+    case.riser(drop, rail[3], middle(upper_tie))
     return case
 
 
@@ -178,12 +200,11 @@ def via_array(case, layer, x, y, columns, rows, size, space):
             case.box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
 
 
-def strap():
+def strap(devices):
     # one strap on a shared rail, with the via counts of doc/slice_template.rst
-    case = Case("strap")
-    x = STRAP_PITCH / 2
-    case.box("Metal1", 0, -RAIL_HALF, STRAP_PITCH, RAIL_HALF)
-    case.box("TopMetal1", 0, -TWIN_HALF, STRAP_PITCH, TWIN_HALF)
+    case = Case("strap", geometry(devices, STRAP_SITES))
+    case.frame_shapes(STRAP_FRAME_KEPT)
+    x = case.width / 2
     for metal in ("Metal2", "Metal3", "Metal4"):
         case.box(metal, x - 0.555, -0.555, x + 0.555, 0.555)
     case.box("Metal5", x - 1.15, -0.555, x + 1.15, 0.555)
@@ -216,19 +237,26 @@ def run_drc(gds, name, folder):
 
 def main():
     folder = os.path.abspath(globals().get("out", "build/pitch"))
+    devices = os.path.abspath(globals().get("devices", "build/devices"))
     os.makedirs(folder, exist_ok=True)
 
+    base = geometry(devices)
+    template = base["template"]
+    left = first_x(template, base["device"]["implant"])
+    pitches = [(round(sites * template["site_width"], 2), sites) for sites in SIDE_BY_SIDE_SITES]
+    pitches += [(pitch, None) for pitch in SIDE_BY_SIDE_OFF_GRID]
+
     cases = []
-    for pitch, sites in SIDE_BY_SIDE:
-        cases.append((side_by_side(pitch), pitch, sites, sites == TEMPLATE_PITCH))
-    cases.append((vertical(), UPPER_ROW_Y - LOWER_ROW_Y, None, True))
-    cases.append((strap(), None, None, True))
+    for pitch, sites in pitches:
+        cases.append((side_by_side(devices, template, left, pitch), pitch, sites, sites == template["npn_pitch_sites"]))
+    cases.append((vertical(devices, template, left), round(template["upper_row_y"] - template["lower_row_y"], 2), None, True))
+    cases.append((strap(devices), None, None, True))
 
     row = "%-11s %9s %6s %15s %22s  %s"
     lines = [row % ("case", "pitch_um", "sites", "ring_overlap_um", "tie_in_neighbour_ring", "violations")]
     print(lines[0], flush=True)
     failed = []
-    for case, pitch, sites, template in cases:
+    for case, pitch, sites, template_case in cases:
         gds = case.write(folder)
         status, run_dir = run_drc(gds, case.name, folder)
         counts = violations(status, run_dir, case.name)
@@ -242,7 +270,7 @@ def main():
         found = ", ".join("%s %d" % (rule, counts[rule]) for rule in sorted(counts)) or "none"
         lines.append(row % (case.name, "-" if pitch is None else "%.2f" % pitch, sites or "-", overlap, inside, found))
         print(lines[-1], flush=True)
-        if template and counts:
+        if template_case and counts:
             failed.append(case.name)
 
     with open(os.path.join(folder, "pitch_study.txt"), "w") as handle:

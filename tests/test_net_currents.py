@@ -1,7 +1,9 @@
 """Tests of flow/net_currents.py."""
 
 import math
+import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +12,7 @@ import unittest
 from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+SLICEGEN = ROOT / "target" / "release" / "slicegen"
 sys.path.insert(0, str(ROOT / "flow"))
 
 import net_currents as script  # noqa: E402
@@ -165,11 +168,11 @@ class StateTest(unittest.TestCase):
         stateless = {"inputs": {"A": 0}, "outputs": ["Y"], "states": []}
         with mock.patch.dict(script.CELLS, {"stateless": stateless}):
             with self.assertRaisesRegex(script.CellError, "input states .* is empty"):
-                script.operating_points("stateless", 3.36, 27, "tt", pathlib.Path("unused"))
+                script.read_cell("stateless")
 
     def test_unknown_cell(self):
         with self.assertRaisesRegex(script.CellError, "no input states"):
-            script.operating_points("nocell", 3.36, 27, "tt", pathlib.Path("unused"))
+            script.read_cell("nocell")
 
 
 class SchematicTest(unittest.TestCase):
@@ -185,40 +188,85 @@ class SchematicTest(unittest.TestCase):
         return script.read_schematic("small", self.path)
 
     def assertGarbled(self, text, message):
-        with self.assertRaisesRegex(script.CellError, message):
+        # slicegen's own "cell small: " is dropped, so the cell is named once
+        with self.assertRaisesRegex(script.CellError, message) as caught:
             self.read(text)
+        self.assertRegex(str(caught.exception), "^small: (?!cell small)")
 
     def test_reads_ports_and_devices(self):
         ports, devices = self.read(SCHEMATIC)
         self.assertEqual(ports, ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"])
         self.assertEqual([d.name for d in devices], ["XQ1", "XQ2", "XR1", "XR2", "XQ3"])
+        self.assertEqual([d.model for d in devices], ["npn13g2", "npn13g2", "rppd", "rppd", "npn13g2"])
         self.assertEqual(devices[3].nodes, ["VCC", "Y", "VEE"])
-        self.assertEqual(devices[3].line.split(), "XR2 VCC Y VEE rppd w=1.8u l=1.82u b=0".split())
+        tokens = devices[3].line.split()
+        self.assertEqual(tokens[:5], ["XR2", "VCC", "Y", "VEE", "rppd"])
+        self.assertEqual(sorted(tokens[5:]), ["b=0", "l=1.82u", "w=1.8u"])
+        self.assertEqual(devices[4].line.split(), ["XQ3", "tail", "VB", "VEE", "VEE", "npn13G2", "nx=1"])
 
     def test_missing_schematic(self):
-        with self.assertRaisesRegex(script.CellError, "missing"):
+        with self.assertRaisesRegex(script.CellError, "^small: cannot read schematic .*small.spice"):
             script.read_schematic("small", self.path)
 
     def test_garbled_lines(self):
         cases = [
-            ("+ l=1.82u\n" + SCHEMATIC, "continuation"),
-            ("XQ0 a b c VEE npn13G2\n" + SCHEMATIC, "before .subckt"),
-            (SCHEMATIC.replace(".subckt small", ".subckt other"), "another subcircuit"),
-            (SCHEMATIC.replace("XQ3 tail", ".subckt small A VB VCC VEE\nXQ3 tail"), "second .subckt"),
-            (SCHEMATIC.replace("A A_N Y", "A A Y"), "port twice"),
-            (SCHEMATIC.replace(".ends small\n", ""), "no .ends"),
-            (SCHEMATIC.replace(" VB VCC VEE\n", " VCC VEE\n"), "no port VB"),
-            (SCHEMATIC.replace("XQ3 tail VB VEE VEE", "XQ3 tail VB VEE"), "3 nodes"),
-            (SCHEMATIC.replace("VEE VEE npn13G2", "VEE VEE npn13G2a"), "unknown device"),
-            (SCHEMATIC.replace("Nx=1\nXR1", "Nx = 1\nXR1"), "unknown device"),
-            (SCHEMATIC.replace("XQ3 tail", ".include other.spice\nXQ3 tail"), "only kit subcircuits"),
-            (SCHEMATIC.replace("XQ3 tail", "Q3 tail"), "only kit subcircuits"),
-            (SCHEMATIC.replace("XQ3 tail", "xq1 tail"), "appears twice"),
-            (".subckt small A VB VCC VEE\n.ends small\n", "no subcircuit with devices"),
+            ("+ l=1.82u\n" + SCHEMATIC, "continuation line with nothing to continue"),
+            ("XQ0 a b c VEE npn13G2\n" + SCHEMATIC, "XQ0 stands outside any subcircuit"),
+            (SCHEMATIC.replace(".subckt small", ".subckt other"), "no subcircuit named small"),
+            (SCHEMATIC.replace("XQ3 tail", ".subckt small A VB VCC VEE\nXQ3 tail"),
+             ".subckt inside another subcircuit"),
+            (SCHEMATIC.replace("A A_N Y", "A A Y"), "names port A twice"),
+            (SCHEMATIC.replace(".ends small\n", ""), "not closed by .ends"),
+            (SCHEMATIC.replace(" VB VCC VEE\n", " VCC VEE\n"), "has no port VB"),
+            (SCHEMATIC.replace("XQ3 tail VB VEE VEE", "XQ3 tail VB VEE"), "XQ3 has 3 nets, npn13G2 takes 4"),
+            (SCHEMATIC.replace("VEE VEE npn13G2", "VEE VEE npn13G2a"), "npn13G2a, which is not npn13G2"),
+            (SCHEMATIC.replace("Nx=1\nXR1", "Nx = 1\nXR1"), "XQ2 uses 1, which is not npn13G2"),
+            (SCHEMATIC.replace("XQ3 tail", ".include other.spice\nXQ3 tail"),
+             ".include is not a subcircuit instance"),
+            (SCHEMATIC.replace("XQ3 tail", "Q3 tail"), "Q3 is not a subcircuit instance"),
+            (SCHEMATIC.replace("XQ3 tail", "xq1 tail"), "xq1 is named twice"),
+            (SCHEMATIC.replace("w=1.8u l=1.82u", "w=1.8u l=1.823u"), "l = 1.823u.*5 nm grid"),
+            (SCHEMATIC.replace("l=1.82u b=0", "l=1.82u b=1"), "b = 1"),
+            (SCHEMATIC.replace("Nx=1\nXR1", "Nx=1 m=2\nXR1"), "XQ2 has parameter m=2"),
+            (".subckt small A VB VCC VEE\n.ends small\n", "small has no devices"),
         ]
         for text, message in cases:
             with self.subTest(message=message):
                 self.assertGarbled(text, message)
+
+    def test_length_with_unknown_suffix(self):
+        self.assertGarbled(SCHEMATIC.replace("l=1.82u b=0", "l=1.8q b=0"),
+                           "XR1 has a garbled parameter l=1.8q")
+
+    def test_fractional_nx(self):
+        self.assertGarbled(SCHEMATIC.replace("VEE npn13G2 Nx=1\n.ends", "VEE npn13G2 Nx=1.6\n.ends"),
+                           "XQ3: Nx = 1.6")
+
+    def test_whole_nx_is_kept(self):
+        _, devices = self.read(SCHEMATIC.replace("VEE npn13G2 Nx=1\n.ends", "VEE npn13G2 Nx=2\n.ends"))
+        self.assertIn("nx=2", devices[4].line.split())
+
+    def test_only_the_named_subcircuit_is_read(self):
+        other = ".subckt other X VCC VEE\nXR9 X VCC VEE rppd w=1.8u l=1.82u b=0\n.ends other\n"
+        for text in (other + SCHEMATIC, SCHEMATIC + other):
+            with self.subTest(first=text.split()[1]):
+                ports, devices = self.read(text)
+                self.assertEqual(ports, ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"])
+                self.assertEqual([d.name for d in devices], ["XQ1", "XQ2", "XR1", "XR2", "XQ3"])
+
+    def test_device_that_slicegen_gives_without_nets(self):
+        found = {"cell": "small", "ports": ["VB", "VCC", "VEE"],
+                 "devices": [{"name": "XQ1", "model": "npn13G2", "params": {"nx": "1"}}]}
+        with mock.patch.object(script.slicegen, "schematic", return_value=found):
+            with self.assertRaisesRegex(script.CellError, "^small: slicegen gives a device .* without"):
+                script.read_schematic("small", self.path)
+
+    def test_missing_slicegen(self):
+        self.path.write_text(SCHEMATIC)
+        missing = pathlib.Path(self.folder.name) / "noslicegen"
+        with mock.patch.dict(os.environ, {"SLICEGEN": str(missing)}):
+            with self.assertRaisesRegex(script.CellError, "^small: slicegen is not built at " + re.escape(str(missing))):
+                script.read_schematic("small", self.path)
 
 
 class RecipeTest(unittest.TestCase):
@@ -278,11 +326,15 @@ class RecipeTest(unittest.TestCase):
             script.committed_currents("small", text)
 
     def test_committed_values_that_are_not_currents(self):
-        for value in ('"1.008"', "true", "nan", "[1.0]"):
+        for value in ('"1.008"', "true", "nan", "[1.0]", "0.000", "-1.008"):
             text = RECIPE_HEAD + script.MARKER + f"\n[net_ma]\nVCC = {value}\n"
             with self.subTest(value=value):
                 with self.assertRaisesRegex(script.CellError, "net VCC"):
                     script.committed_currents("small", text)
+
+    def test_least_committed_current(self):
+        text = RECIPE_HEAD + script.MARKER + "\n[net_ma]\nVCC = 0.001\n"
+        self.assertEqual(script.committed_currents("small", text), {"VCC": 0.001})
 
     def test_empty_committed_table(self):
         with self.assertRaisesRegex(script.CellError, "no \\[net_ma\\] entries"):
@@ -296,6 +348,13 @@ class CheckTest(unittest.TestCase):
         self.assertEqual(script.format_current(1.000 + 1e-6), "1.001")
         self.assertEqual(script.format_current(1.001 - 1e-6), "1.001")
         self.assertEqual(script.format_current(0.0625), "0.063")
+
+    def test_least_current_is_one_microampere(self):
+        # slicegen refuses a current that is not positive
+        self.assertEqual(script.format_current(0.0), "0.001")
+        self.assertEqual(script.format_current(1e-9), "0.001")
+        self.assertEqual(script.format_current(0.001), "0.001")
+        self.assertEqual(script.format_current(0.001 + 1e-6), "0.002")
 
     def test_agreement_ends_at_the_rounding_boundary(self):
         self.assertEqual(script.differences({"VCC": 1.000}, {"VCC": 1.000}), [])
@@ -325,6 +384,34 @@ class CheckTest(unittest.TestCase):
         currents = {"VCC": 1.01}
         text = script.updated_recipe("small", RECIPE_HEAD, currents).replace("1.010", "1.01")
         self.assertEqual(len(script.check_recipe("small", text, currents)), 1)
+
+
+class ConditionTest(unittest.TestCase):
+    cold = ("slow", 3.36, -40)
+    hot = ("tt", 3.36, 125)
+
+    def test_worst_over_conditions_in_both_orders(self):
+        cold = (self.cold, {"VCC": 1.010, "tail": 1.002, "VB": 0.002})
+        hot = (self.hot, {"VCC": 1.005, "tail": 1.014, "VB": 0.002})
+        for runs in ([cold, hot], [hot, cold]):
+            worst = script.worst_currents(runs)
+            self.assertEqual(worst["VCC"], (1.010, self.cold))
+            self.assertEqual(worst["tail"], (1.014, self.hot))
+            self.assertEqual(worst["VB"], (0.002, runs[0][0]))
+
+    def test_conditions_with_other_nets(self):
+        with self.assertRaisesRegex(ValueError, "tt 3.36 V 125 C gives other nets than slow 3.36 V -40 C"):
+            script.worst_currents([(self.cold, {"VCC": 1.0}), (self.hot, {"VCC": 1.0, "tail": 1.0})])
+
+    def test_no_conditions(self):
+        with self.assertRaises(ValueError):
+            script.worst_currents([])
+
+    def test_recipe_conditions(self):
+        self.assertEqual(sorted(script.RECIPE_CONDITIONS),
+                         sorted((corner, 3.36, temp) for corner in ("tt", "slow") for temp in (-40, 27, 125)))
+        folders = {script.condition_folder(condition) for condition in script.RECIPE_CONDITIONS}
+        self.assertEqual(len(folders), 6)
 
 
 class FigureTest(unittest.TestCase):
@@ -360,14 +447,16 @@ class FigureTest(unittest.TestCase):
 
 
 class RunTest(unittest.TestCase):
-    """Runs of a copy of the script on cml_buf_1, in a scratch tree with ngspice and the kit."""
+    """Runs of a copy of the script on cml_buf_1, in a scratch tree with ngspice, the kit and slicegen."""
 
     cell = "cml_buf_1"
 
     def setUp(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
         self.folder = tempfile.TemporaryDirectory()
         self.tree = pathlib.Path(self.folder.name)
-        for name in ("flow/net_currents.py", "tests/cases/vb_fixture.spice",
+        self.environment = dict(os.environ, SLICEGEN=str(SLICEGEN))
+        for name in ("flow/net_currents.py", "flow/slicegen.py", "tests/cases/vb_fixture.spice",
                      f"cells/{self.cell}/{self.cell}.spice", f"cells/{self.cell}/recipe.toml"):
             (self.tree / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(ROOT / name, self.tree / name)
@@ -379,11 +468,16 @@ class RunTest(unittest.TestCase):
     def run_script(self, *options):
         command = [sys.executable, str(self.tree / "flow" / "net_currents.py"), *options,
                    "--run-dir", str(self.tree / "build"), self.cell]
-        return subprocess.run(command, capture_output=True, text=True, timeout=120)
+        return subprocess.run(command, env=self.environment, capture_output=True, text=True, timeout=300)
 
     def assertRuns(self, *options):
         result = self.run_script(*options)
         self.assertEqual(result.returncode, 0, result.stderr)
+        return result
+
+    def assertStopped(self, *options):
+        result = self.run_script(*options)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
         return result
 
     def test_write_then_check(self):
@@ -394,6 +488,70 @@ class RunTest(unittest.TestCase):
         self.assertRegex(result.stdout, agreed)
         self.assertRuns()
         self.assertEqual(self.recipe.read_text(), written)
+
+    def test_one_folder_per_condition_and_state(self):
+        self.assertRuns()
+        outputs = sorted(path.relative_to(self.tree / "build" / self.cell).parent
+                         for path in (self.tree / "build" / self.cell).glob("*/*/ngspice.out"))
+        wanted = sorted(pathlib.Path(script.condition_folder(condition)) / f"state{index}"
+                        for condition in script.RECIPE_CONDITIONS for index in range(2))
+        self.assertEqual(outputs, wanted)
+
+    def test_table_names_the_worst_condition(self):
+        self.assertRuns()
+        result = self.assertRuns("--check", "--table")
+        lines = result.stdout.splitlines()
+        corners, supplies = (line.split() for line in lines[1:3])
+        heads = [f"{corner} {' '.join(supplies[4 * k:4 * k + 4])}" for k, corner in enumerate(corners)]
+        self.assertEqual(heads, [script.condition_label(c) for c in script.RECIPE_CONDITIONS])
+        tail = next(line.split(maxsplit=7) for line in lines if line.startswith("  tail "))
+        values = [float(value) for value in tail[1:7]]
+        worst, named = tail[7].removeprefix("worst ").split(" at ")
+        self.assertEqual(float(worst), max(values))
+        self.assertEqual(values[heads.index(named)], max(values))
+
+    def test_condition_options_need_report(self):
+        for options in (("--temp", "125"), ("--check", "--corner", "tt"), ("--vcc", "3.36")):
+            with self.subTest(options=options):
+                result = self.run_script(*options)
+                self.assertEqual(result.returncode, 2)
+                self.assertIn("need --report", result.stderr)
+
+    def test_failing_condition_writes_nothing(self):
+        # an ngspice that fails only with the slow models at 125 C, the last condition run
+        self.assertEqual(script.RECIPE_CONDITIONS[-1], ("slow", 3.36, 125))
+        ngspice = shutil.which("ngspice")
+        self.assertIsNotNone(ngspice, "ngspice is not on the PATH")
+        wrapper = self.tree / "bin" / "ngspice"
+        wrapper.parent.mkdir()
+        wrapper.write_text("#!/bin/sh\n"
+                           "if grep -q hbt_wcs deck.cir && grep -qx '.temp 125' deck.cir; then\n"
+                           "  echo 'Error: the test stops this condition'; exit 1\n"
+                           "fi\n"
+                           f"exec {ngspice} \"$@\"\n")
+        wrapper.chmod(0o755)
+        self.environment["PATH"] = f"{wrapper.parent}{os.pathsep}{os.environ['PATH']}"
+        text = self.recipe.read_text().replace("\nVCC = ", "\nVCC = 9")
+        self.recipe.write_text(text)
+        for options in ((), ("--check",)):
+            with self.subTest(options=options):
+                result = self.assertStopped(*options)
+                self.assertIn("ngspice failed on state A=1 Y=1 at slow 3.36 V 125 C", result.stderr)
+                self.assertEqual(result.stdout, "")
+        self.assertEqual(self.recipe.read_text(), text)
+        earlier = self.tree / "build" / self.cell / "slow_3.36V_27C" / "state1" / "ngspice.out"
+        self.assertTrue(earlier.is_file())
+
+    def test_missing_slicegen_writes_nothing(self):
+        missing = self.tree / "target" / "release" / "slicegen"
+        self.environment["SLICEGEN"] = str(missing)
+        text = self.recipe.read_text().replace("\nVCC = ", "\nVCC = 9")
+        self.recipe.write_text(text)
+        for options in ((), ("--check",), ("--report",)):
+            with self.subTest(options=options):
+                result = self.assertStopped(*options)
+                self.assertIn(f"net_currents: {self.cell}: slicegen is not built at {missing}", result.stderr)
+        self.assertEqual(self.recipe.read_text(), text)
 
     def test_check_names_the_changed_net(self):
         self.assertRuns()
@@ -419,7 +577,7 @@ class RunTest(unittest.TestCase):
         for options in ((), ("--check",)):
             result = self.run_script(*options)
             self.assertEqual(result.returncode, 1)
-            self.assertIn("XRE has 2 nodes", result.stderr)
+            self.assertIn("instance XRE has 2 nets, rppd takes 3", result.stderr)
         self.assertEqual(self.recipe.read_text(), before)
 
     def test_check_without_recipe(self):
@@ -431,10 +589,26 @@ class RunTest(unittest.TestCase):
     def test_check_and_report_together(self):
         self.assertEqual(self.run_script("--check", "--report").returncode, 2)
 
+    def test_table_and_report_together(self):
+        result = self.run_script("--report", "--table")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("--table goes with", result.stderr)
+
     def test_ngspice_error(self):
         deck = "broken deck\nXQ1 a b c d nokit_device\n.control\nop\n.endc\n.end\n"
         with self.assertRaisesRegex(script.CellError, "ngspice failed"):
             script.run_ngspice(self.cell, "broken deck", deck, self.tree / "broken")
+
+    def test_hung_ngspice_fails(self):
+        folder = self.tree / "fake"
+        folder.mkdir()
+        fake = folder / "ngspice"
+        fake.write_text("#!/bin/sh\nsleep 30\n")
+        fake.chmod(0o755)
+        path = f"{folder}:{os.environ['PATH']}"
+        with mock.patch.dict(os.environ, {"PATH": path}), mock.patch.object(script, "NGSPICE_TIMEOUT", 1):
+            with self.assertRaisesRegex(script.CellError, "did not finish"):
+                script.run_ngspice(self.cell, "hung deck", "hung\n.end\n", self.tree / "hung")
 
 
 if __name__ == "__main__":
