@@ -3,6 +3,7 @@
 import collections
 import glob
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -11,6 +12,17 @@ def fail(message):
     # Exit through sys.exit(1), because KLayout ends with status 0 on a SystemExit that carries a text.
     sys.stderr.write("drc_report: " + message + "\n")
     sys.exit(1)
+
+
+def multiplicity(item, name, report, rule):
+    # A missing element counts once; an empty one is garbled and fails
+    element = item.find("multiplicity")
+    if element is None:
+        return 1
+    text = (element.text or "").strip()
+    if not re.fullmatch("[0-9]+", text) or int(text) < 1:
+        fail("%s: an item of rule %s in %s has multiplicity %r, not a whole number of at least 1" % (name, rule, report, element.text or ""))
+    return int(text)
 
 
 def violations(status, run_dir, name):
@@ -34,7 +46,7 @@ def violations(status, run_dir, name):
         rule = (item.findtext("category") or "").strip("'")
         if not rule:
             fail("%s: an item in %s has no rule" % (name, reports[0]))
-        counts[rule] += int(item.findtext("multiplicity") or 1)
+        counts[rule] += multiplicity(item, name, reports[0], rule)
 
     # run_drc.py exits 1 on violations and 0 when clean; anything else is a failed run
     if status not in (0, 1) or (status == 0) != (not counts):

@@ -1,5 +1,7 @@
 """Tests of flow/drc_report.py, the reader of the kit DRC's reports."""
 
+import contextlib
+import io
 import pathlib
 import sys
 import tempfile
@@ -85,6 +87,41 @@ class ViolationsTest(unittest.TestCase):
         self.write(report(["<item><category></category><multiplicity>1</multiplicity></item>"]))
         with self.assertRaises(SystemExit):
             drc_report.violations(1, str(self.run_dir), "pair")
+
+    def assert_bad_multiplicity(self, multiplicity):
+        self.write(report([item("Act.b", multiplicity)]))
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr), self.assertRaises(SystemExit) as raised:
+            drc_report.violations(1, str(self.run_dir), "pair")
+        self.assertEqual(raised.exception.code, 1)
+        message = stderr.getvalue()
+        self.assertTrue(message.startswith("drc_report: pair: "), message)
+        self.assertIn("pair_full.lyrdb", message)
+        self.assertIn("Act.b", message)
+        self.assertIn(repr(str(multiplicity)), message)
+
+    def test_multiplicity_one_passes(self):
+        self.write(report([item("Act.b", 1)]))
+        self.assertEqual(dict(drc_report.violations(1, str(self.run_dir), "pair")), {"Act.b": 1})
+
+    def test_multiplicity_zero_fails(self):
+        self.assert_bad_multiplicity(0)
+
+    def test_negative_multiplicity_fails(self):
+        self.assert_bad_multiplicity(-1)
+
+    def test_non_numeric_multiplicity_fails(self):
+        self.assert_bad_multiplicity("two")
+
+    def test_fractional_multiplicity_fails(self):
+        self.assert_bad_multiplicity("1.5")
+
+    def test_empty_multiplicity_fails(self):
+        self.assert_bad_multiplicity("")
+
+    def test_missing_multiplicity_counts_once(self):
+        self.write(report(["<item><category>'pSD.b'</category><cell>pair</cell></item>"]))
+        self.assertEqual(dict(drc_report.violations(1, str(self.run_dir), "pair")), {"pSD.b": 1})
 
 
 if __name__ == "__main__":
