@@ -17,7 +17,8 @@ is high at VCC and low at VCC - 0.3 V. A level-1 signal is one VBE lower, as an 
 would give it. A pair driven at level 0 is the top pair of its cell, and the pair below it is driven
 at level 1. Our runs drive level-0 inputs between VCC - 0.3 V and VCC, and level-1 inputs between
 VCC - 1.15 V and VCC - 0.85 V. The 0.85 V stands for a follower's VBE at 1 mA, which the runs
-below put at 0.88 V at tt and 0.82 V at the slow corner (D minus ``track`` in the latch).
+below put at 0.88 V at tt (3.2 V, 27 C) and 0.82 V at the slow corner (3.04 V, 125 C), taken as D
+minus ``track`` in the latch.
 
 Every single-ended output must stay between 250 mV and 400 mV of swing. Every HBT must stay at or
 below 1.6 V collector-emitter, 0.40 V forward base-collector and 1.0 V reverse base-emitter.
@@ -269,8 +270,11 @@ Net currents
 Each cell's ``recipe.toml`` ends in a ``[net_ma]`` table that holds the worst DC current of every
 net in mA, which the router uses to size wires and vias. ``python3 flow/net_currents.py`` (one cell
 by name, or every cell under ``cells/``) runs an ngspice operating point of the schematic at 3.36 V
-and 27 C with tt models and the VB fixture, in every static input state. The latch has six such
-states. It is transparent with D high or low, or it holds either value with D high or low. A held
+with the tt and the slow models at -40, 27 and 125 C, with the VB fixture, in every static input
+state, and keeps each net's largest current over all of them. The VB fixture stands in for
+cml_bias_1 until that cell exists. ``--table`` prints each net at every condition. In the current
+recipes the tail, degeneration and supply nets peak with tt models at 125 C, and the input and VB
+nets (base currents) with slow models at 125 C. The latch has six static states. It is transparent with D high or low, or it holds either value with D high or low. A held
 state is written first with CLK high, and a DC sweep then lowers CLK and changes D, so that each
 point starts from the one before.
 
@@ -278,10 +282,12 @@ The testbench places a 0 V source in series with every device terminal. The figu
 the sum of the absolute currents of all terminals on it, and for a port the pin counts as one more
 terminal. The worst state is kept. For example, the tail that leaves XR2 for the collector of XQ2 is
 counted once on net Y. On VEE the tail enters from XRE and leaves through the pin, and because the
-pin counts as a terminal it is counted once there too. Each figure is rounded up to the next microampere, so that a
-recipe never understates a current. ``python3 flow/net_currents.py --check`` runs the same
-simulation, writes nothing and fails, naming the cell and the net, when a committed table differs
-from the run. ``make check`` runs it. The script refuses to write anything when a
+pin counts as a terminal it is counted once there too. Each figure is rounded up to the next
+microampere, and to at least 1 uA, so that a recipe never understates a current and slicegen, which
+refuses a current that is not positive, always gets one. ``python3 flow/net_currents.py --check`` runs the same
+simulations, writes nothing and fails, naming the cell and the net, when a committed table differs
+from the run. Every make target that draws a cell runs it first, so ``make`` stops before any GDS
+is written from an out-of-date recipe. The script refuses to write anything when a
 schematic or the fixture is missing, when ngspice reports an error, when a figure is missing or
 unreadable, when the currents on an internal net do not add up to zero, or when a state does not
 settle to the output that it should hold.

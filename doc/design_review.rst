@@ -57,9 +57,10 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - ``cml_buf_1`` in this issue. Pending: ``library:doc:datasheet`` and
        ``library:deck:stack_depth``.
    * - 5
-     - Tails, emitter nodes and conducting collectors all carry 1 mA, while a minimum Metal1 track
-       is rated for 0.36 mA and a single Metal2 track for 0.68 mA. No deck, neither the kit's nor
-       ours, looked at current density.
+     - Tails, emitter nodes and conducting collectors all carry 1 mA, while at the kit's ratings
+       (1 mA/um for Metal1 and 2 mA/um for Metal2 at 105 C) a 0.16 um Metal1 wire carries 0.16 mA
+       and a 0.32 um Metal2 track 0.64 mA. No deck, neither the kit's nor ours, looked at current
+       density.
      - High
      - Each recipe holds the worst DC current of every net from an operating point at 3.36 V. The
        router sizes widths and via counts from the kit ratings halved for 125 C, and a deck checks
@@ -68,7 +69,7 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
        (``crates/slicegen``) and the net currents in each recipe. Pending:
        ``library:deck:current_density`` and ``library:fault:one_track_1ma_net``.
    * - 6
-     - The CI estimate of 40 minutes on 8 cores is 224 core-minutes, about 124 minutes on a 2-core
+     - The plan's step estimates added up to 224 core-minutes, which is 112 minutes on a 2-core
        machine against the 60 allowed. Characterisation alone was near 6,500 runs, and the
        critical-charge study of a whole slice was not counted.
      - High

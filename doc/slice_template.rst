@@ -8,7 +8,8 @@ the level-0 pairs and the emitter followers. VB runs on its own Metal3 track low
 the base pads of the lower row. Signals leave a slice only through its left and right edges.
 
 The numbers live in ``crates/slicegen/src/template.rs``, and slicegen reads them for every cell it
-draws. This page gives the reason for each one and the run or hand calculation that set it. A later
+draws. The pads, ties and spacing rules of each device kind live in that kind's own file under
+``crates/slicegen/src/kinds/``. This page gives the reason for each one and the run or hand calculation that set it. A later
 change to any of them is an architecture change and gets the same design review as the plan.
 
 .. list-table:: The template
@@ -32,7 +33,7 @@ change to any of them is an architecture change and gets the same design review 
      - rail calculation
    * - Tap strip
      - Activ from 0.25 to 0.65 um and pSD from 0 to 0.80 um under VEE, with Cont at every grid
-       column
+       column but the outer one on each side
      - abutment run
    * - Device ties
      - 9 Cont and a 0.32 um Metal1 strip on the lower bar of every npn13G2 tie ring, routed to VEE
@@ -74,11 +75,14 @@ Three kinds of evidence stand behind the table. The pitch study is ``flow/pitch_
 
    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/pitch_study.py -rd out=build/pitch
 
-It draws each case with the kit's npn13G2 PCell (library SG13_dev, Nx = 1, not flattened) and the
-same pads, tie contacts and tie strips that slicegen draws, joins every tie to a Metal1 VEE rail
-with its tap strip, and runs the kit's ``run_drc.py`` on each case with ``--no_density --mp=1``. It
-prints one line per case with the violations by rule and writes the same table to
-``build/pitch/pitch_study.txt``. A report that it cannot read, or one that disagrees with the exit
+It draws each case with the kit's npn13G2 PCell (library SG13_dev, Nx = 1, not flattened). The
+pads, tie contacts and tie strip of each device, and the VEE rail with its tap strip, come from
+``slicegen geometry``, so they are the shapes that slicegen draws in a cell and not a copy of its
+numbers. The study therefore needs the device cells that ``make devices`` writes. The first device
+sits at grid column 7 (3.60 um), the leftmost column that keeps its pSD 0.20 um inside the cell.
+Every tie is joined to the VEE rail, and the kit's ``run_drc.py`` runs on each case with
+``--no_density --mp=1``. The script prints one line per case with the violations by rule and writes
+the same table to ``build/pitch/pitch_study.txt``. A report that it cannot read, or one that disagrees with the exit
 status of ``run_drc.py``, stops the script with an error. It also stops with an error when the
 template's own cases (13 sites, the two rows and the strap) are not clean.
 
@@ -104,7 +108,8 @@ the two cells' vias come near each other in x, and row placement cannot keep the
 power grid joins rail and twin with via stacks at straps, which are sized below.
 
 The tap strip runs under VEE in every cell. Its Activ stops 0.12 um inside each side, so abutted
-strips are 0.24 um apart and clear the 0.21 um Activ space (Act.b). The strip is broken for 0.33 um
+strips are 0.24 um apart and clear the 0.21 um Activ space (Act.b). A Cont needs 0.07 um of Activ
+around it, so the outer grid column on each side, 0.24 um from the edge, has none. The strip is broken for 0.33 um
 on each side of a resistor that stands on VEE, because EXTBlock must keep 0.31 um from pSD (EXTB.c).
 
 Every npn13G2 also gets its own substrate tie in its own cell, with the Cont and the Metal1 strip on
@@ -124,7 +129,10 @@ upper row's tie strips. Two npn13G2 in the two rows at the same x are clean in t
 
 Substrate ties of neighbouring HBTs may overlap (SG13G2 layout rules, Section 6.1.3, rule npnG2.f),
 and that sets the pitch in a row. The tie ring's Activ is 6.30 um wide and its pSD 6.70 um. The
-pitch study placed two npn13G2 side by side in the lower row at these centre pitches.
+pitch study placed two npn13G2 side by side in the lower row at these centre pitches. The table is
+the output of its last run, with its geometry taken from slicegen (1 min 45 s on 8 cores). An
+earlier run with copied numbers and the first device at 4.80 um, off the grid, gave the same
+results. In that run the ``rows`` case and the strap case are clean too.
 
 .. list-table:: Two npn13G2 side by side (``flow/pitch_study.py``)
    :header-rows: 1
@@ -275,11 +283,12 @@ is on the safe side. On a shared rail that gives 30 mA over 216 um, or 0.139 mA 
 
 Between two straps the device current flows along the Metal1 rail to the nearest strap, because the
 twin is joined to the rail only there. The Metal1 rail alone carries 0.90 mA, which is less than two
-``cml_buf_1`` facing each other across the rail. Their recipe gives 1.012 mA of VEE current each
-(``cells/cml_buf_1/recipe.toml``, tt at 3.36 V), so the pair puts 0.140 mA per um on the rail. The
-segment next to a strap carries half the current drawn between two straps, so the straps may be at
-most 2 x 0.90 / 0.140 = 12.8 um apart. We round down to 26 sites (12.48 um), where a segment carries
-0.88 mA. A strap then collects 1.75 mA, which needs 9 vias in each of Via1 to Via4 (8.8 rounded up)
+``cml_buf_1`` facing each other across the rail. Its recipe gives 1.015 mA of VEE current
+(``cells/cml_buf_1/recipe.toml``, the worst of the tt and slow models at 3.36 V and -40, 27 and
+125 C, reached with tt models at 125 C), so the pair puts 0.141 mA per um on the rail. The segment
+next to a strap carries half the current drawn between two straps, so the straps may be at most
+2 x 0.90 / 0.141 = 12.8 um apart. We round down to 26 sites (12.48 um), where a segment carries
+0.88 mA. A strap then collects 1.76 mA, which needs 9 vias in each of Via1 to Via4 (8.8 rounded up)
 and 3 TopVia1 (2.5 rounded up). The rail also runs past the first and last straps of a row to its
 ends, so those straps must be no more than 13 sites (6.24 um) from the ends.
 
@@ -305,6 +314,9 @@ Open points
 block uses them yet. The 4-bit slice takes the pin heights and ``flow/block.tcl`` the strap figures
 (``library:block:slice4`` and ``library:block:routed`` in ``signoff/pending``). slicegen accepts
 two npn13G2 in one row only at 13 sites or at 15 sites and more, and its test
-``npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails`` holds that. ``cml_bufef_1`` is not
-built, and its followers may make it denser than ``cml_buf_1``. The strap pitch must be checked
-again against it when it lands.
+``npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails`` holds that. The strap pitch above holds
+only while no cell draws more VCC or VEE current per um of width than ``cml_buf_1``, so slicegen
+refuses a denser cell and names this figure (1.015 mA in 14.40 um, ``RAIL_REFERENCE_MA`` in
+``template.rs``). Its test ``rail_current_per_um_stops_just_past_cml_buf_1`` builds a cell just
+under and just over the figure. ``cml_bufef_1`` is not built, and its followers may make it denser
+than ``cml_buf_1``. The strap pitch must then be worked out again before slicegen draws it.

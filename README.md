@@ -30,13 +30,22 @@ built yet. No routed block exists yet, so `make` builds the cells only.
 `make` writes GDS to build/gds, LEF to build/lef and the extracted netlists to build/extracted.
 The committed LEF views in cells/NAME are compared with the rebuilt ones by sign-off, so after a
 change to a cell run `make views` and commit the LEF. The net currents in each recipe are written by
-`python3 flow/net_currents.py`, and `make check` fails when they are out of date.
+`python3 flow/net_currents.py`. Every target that draws a cell first runs it with `--check`, so a
+recipe whose currents are out of date stops `make` before any GDS is written. A failed cell build
+leaves neither GDS nor LEF of that cell in build/.
 
-The build also needs KLayout, ngspice, Magic, netgen, Rust with cargo, Python 3.11 or later and the
-IHP SG13G2 kit under `$PDK_ROOT`. None of these come from Debian's packages on our machines, so
-`.ci/run` checks that they are there and stops if one is missing. The Rust crates gds21 and lef21 are
-used at version 3.0.0-pre.2 from crates.io. That lef21 writes " ;" after the names in MACRO, SITE and
-END lines, which OpenROAD's LEF reader refuses, so slicegen writes those lines plainly.
+slicegen is also the only reader of the schematics. `slicegen schematic NAME` prints a cell's ports
+and devices as JSON, and the Python scripts in flow/ take their devices from it. `slicegen geometry`
+prints the template's numbers and the shapes it draws for a cell frame or a device, which the pitch
+study draws from.
+
+The build also needs KLayout, ngspice, Magic, netgen, OpenROAD, Rust with cargo, Python 3.11 or later and the
+IHP SG13G2 kit under `$PDK_ROOT`, and the tests read every LEF in OpenROAD. None of these come from
+Debian's packages on our machines, so `.ci/run` checks that they are there and stops if one is
+missing. The Rust crates gds21 and lef21 are used at version 3.0.0-pre.2 from the Rust package
+registry. That lef21 writes " ;" after the names in MACRO, SITE and END lines and "CLASS CORE;" in a
+site, both of which OpenROAD's LEF reader refuses, so slicegen writes those lines as the LEF grammar
+has them.
 
 ## Folders
 
