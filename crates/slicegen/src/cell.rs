@@ -133,7 +133,7 @@ impl CellLayout {
     /// Device metal with its nets, and each kind's pads and ties
     fn draw_devices(&mut self, recipe: &Recipe) -> Result<Vec<Pad>> {
         let mut pads = Vec::new();
-        let context = kinds::Context { cell: &self.name, net_ma: &recipe.net_ma, widest: self.widest() };
+        let context = kinds::Context { net_ma: &recipe.net_ma, widest: self.widest() };
         for placed in &self.devices {
             let device = &self.device_cells[&placed.variant];
             let pins: Vec<(String, Layer, Rect)> =
@@ -270,7 +270,7 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
             bail!("the schematic has no port {rail}");
         }
     }
-    for net in nets.iter().chain(RAIL_NETS.iter().map(|rail| rail.to_string()).collect::<Vec<_>>().iter()) {
+    for net in nets.iter().map(String::as_str).chain(RAIL_NETS) {
         if !recipe.net_ma.contains_key(net) {
             bail!("net {net} has no current in the recipe's [net_ma] (run flow/net_currents.py)");
         }

@@ -91,7 +91,7 @@ fn device_json(variant: &str, devices: &Path) -> Result<Value> {
     };
     let placed = PlacedDevice { instance, variant: variant.into(), placement: Placement { orient: Orient::R0, x: 0, y: 0 }, column: 0 };
     let net_ma = BTreeMap::new();
-    let context = KindContext { cell: "geometry", net_ma: &net_ma, widest: t::ROWS };
+    let context = KindContext { net_ma: &net_ma, widest: t::ROWS };
     let drawn = kind.draw(&placed, &device, &context)?;
     let implant = device.extent(layers::PSD).unwrap_or(device.outline);
     Ok(json!({

@@ -51,7 +51,6 @@ pub struct Drawn {
 
 /// What a kind needs of the cell while it draws one device
 pub struct Context<'a> {
-    pub cell: &'a str,
     pub net_ma: &'a BTreeMap<String, f64>,
     /// Side of the widest square of grid cells that fits in this cell
     pub widest: usize,
