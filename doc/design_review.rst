@@ -76,9 +76,10 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
        grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
        one latch with its extracted neighbours.
-     - The step times that ``.ci/run`` prints. A clean clone run with an empty HOME took 55 s of
-       wall time on an 8-core machine: generator build 34 s, device PCells 5 s, cells under 1 s,
-       tests 4 s and ``signoff run`` about 12 s. A 2-core machine has not been measured, and
+     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit 85888d0 with an
+       empty HOME took 84 s of wall time on an 8-core machine: generator build 27 s, device PCells
+       4 s, the recipe current check 4 s, cells under 1 s, tests 39 s and ``signoff run`` 10 s. A
+       2-core machine has not been measured, and
        characterisation, the block and the decks are not built yet, so their shares of the budget
        are still estimates (``library:views:liberty``, ``library:block:routed``).
    * - 7
