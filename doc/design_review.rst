@@ -79,9 +79,8 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - The step times that ``.ci/run`` prints. Its run on a clean clone of commit 85888d0 with an
        empty HOME took 84 s of wall time on an 8-core machine: generator build 27 s, device PCells
        4 s, the recipe current check 4 s, cells under 1 s, tests 39 s and ``signoff run`` 10 s. A
-       2-core machine has not been measured, and
-       characterisation, the block and the decks are not built yet, so their shares of the budget
-       are still estimates (``library:views:liberty``, ``library:block:routed``).
+       2-core machine has not been measured, and characterisation, the block and the decks are not
+       built yet, so their shares of the budget are still estimates (``library:views:liberty``, ``library:block:routed``).
    * - 7
      - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
        1.4 V. A one-level current source reached 1.41 V to 1.52 V.
