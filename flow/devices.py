@@ -32,10 +32,7 @@ def variants(paths):
         except SlicegenError as error:
             fail(str(error))
         for device in found["devices"]:
-            pcell = device.get("pcell") or {}
-            if not device.get("variant") or "name" not in pcell or "params" not in pcell:
-                fail(f"{path}: slicegen gave {device.get('name')} no variant or no PCell")
-            wanted[device["variant"]] = (pcell["name"], pcell["params"])
+            wanted[device["variant"]] = (device["pcell"]["name"], device["pcell"]["params"])
     return wanted
 
 

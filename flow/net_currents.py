@@ -105,9 +105,6 @@ def read_schematic(cell, path):
     ports = found["ports"]
     devices = []
     for entry in found["devices"]:
-        if any(key not in entry for key in ("name", "model", "nets", "params")):
-            raise CellError(cell, f"slicegen gives a device of {path.name} without a name, model, nets "
-                                  "or parameters")
         parameters = [f"{key}={value}" for key, value in entry["params"].items()]
         line = " ".join([entry["name"], *entry["nets"], entry["model"], *parameters])
         devices.append(Device(entry["name"], list(entry["nets"]), entry["model"].lower(), line))

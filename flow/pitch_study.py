@@ -45,13 +45,9 @@ def nm(value):
 
 def geometry(devices, sites=None):
     try:
-        found = slicegen.geometry(sites=sites, variant=VARIANT, devices=devices)
+        return slicegen.geometry(sites=sites, variant=VARIANT, devices=devices)
     except slicegen.SlicegenError as error:
         fail(str(error))
-    for key in ("template", "device") + (("frame",) if sites else ()):
-        if key not in found:
-            fail("slicegen's geometry has no %s" % key)
-    return found
 
 
 def first_x(template, implant):

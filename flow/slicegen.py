@@ -41,6 +41,12 @@ def schematic(cell, path):
     for key in ("cell", "ports", "devices"):
         if key not in found:
             raise SlicegenError(f"slicegen's schematic of {cell} has no {key}")
+    for device in found["devices"]:
+        missing = [key for key in ("name", "model", "nets", "params", "variant", "pcell") if key not in device]
+        missing += [f"pcell {key}" for key in ("name", "params") if key not in device.get("pcell", {})]
+        if missing:
+            raise SlicegenError(f"slicegen's schematic of {cell} gives device {device.get('name')} "
+                                f"no {', '.join(missing)}")
     return found
 
 
@@ -53,4 +59,9 @@ def geometry(sites=None, variant=None, devices=None):
         arguments += ["--variant", variant]
     if devices is not None:
         arguments += ["--devices", str(devices)]
-    return run(*arguments)
+    found = run(*arguments)
+    wanted = ["template"] + (["frame"] if sites is not None else []) + (["device"] if variant is not None else [])
+    for key in wanted:
+        if key not in found:
+            raise SlicegenError(f"slicegen's geometry has no {key}")
+    return found

@@ -254,13 +254,6 @@ class SchematicTest(unittest.TestCase):
                 self.assertEqual(ports, ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"])
                 self.assertEqual([d.name for d in devices], ["XQ1", "XQ2", "XR1", "XR2", "XQ3"])
 
-    def test_device_that_slicegen_gives_without_nets(self):
-        found = {"cell": "small", "ports": ["VB", "VCC", "VEE"],
-                 "devices": [{"name": "XQ1", "model": "npn13G2", "params": {"nx": "1"}}]}
-        with mock.patch.object(script.slicegen, "schematic", return_value=found):
-            with self.assertRaisesRegex(script.CellError, "^small: slicegen gives a device .* without"):
-                script.read_schematic("small", self.path)
-
     def test_missing_slicegen(self):
         self.path.write_text(SCHEMATIC)
         missing = pathlib.Path(self.folder.name) / "noslicegen"

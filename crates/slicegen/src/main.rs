@@ -80,7 +80,7 @@ fn run() -> Result<()> {
                 let _ = std::fs::remove_file(&lef_path);
             }
             let layout = layout?;
-            println!("slicegen: {name} {:.2} x {:.2} um, {} devices", layout.width as f64 / 1000.0, 30.24, layout.devices.len());
+            println!("slicegen: {name} {:.2} x {:.2} um, {} devices", layout.width as f64 / 1000.0, slicegen::template::HEIGHT as f64 / 1000.0, layout.devices.len());
         }
         Command::Site { out } => {
             let text = output::site_lef()?;

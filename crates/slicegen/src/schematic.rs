@@ -23,11 +23,6 @@ pub struct Schematic {
     pub instances: Vec<Instance>,
 }
 
-/// Terminal names of each kit device that slicegen can place
-pub fn terminals(model: &str) -> Option<&'static [&'static str]> {
-    kinds::kind(model).map(|kind| kind.terminals())
-}
-
 /// A SPICE number with its scale suffix; letters after the suffix are ignored, as ngspice does
 pub fn number(text: &str) -> Option<f64> {
     let lower = text.to_ascii_lowercase();
