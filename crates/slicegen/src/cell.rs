@@ -101,12 +101,7 @@ impl CellLayout {
         let (rails, rail_pads) = frame::rails(layout.width);
         layout.shapes.extend(rails);
         pads.extend(rail_pads);
-        let gaps: Vec<(i64, i64)> = layout
-            .devices
-            .iter()
-            .filter_map(|placed| placed.kind().tap_strip_gap(&placed.placement.rect(&layout.device_cells[&placed.variant].outline)))
-            .collect();
-        layout.shapes.extend(frame::tap_strip(layout.width, &gaps));
+        layout.shapes.extend(frame::tap_strip(layout.width));
         let uses_bias = schematic.ports.iter().any(|port| port == BIAS_NET);
         if uses_bias {
             layout.shapes.push(frame::bias_track(layout.width));
@@ -133,7 +128,7 @@ impl CellLayout {
     /// Device metal with its nets, and each kind's pads and ties
     fn draw_devices(&mut self, recipe: &Recipe) -> Result<Vec<Pad>> {
         let mut pads = Vec::new();
-        let context = kinds::Context { net_ma: &recipe.net_ma, widest: self.widest() };
+        let context = kinds::Context { net_ma: &recipe.net_ma, terminal_ma: &recipe.terminal_ma, widest: self.widest() };
         for placed in &self.devices {
             let device = &self.device_cells[&placed.variant];
             let pins: Vec<(String, Layer, Rect)> =
@@ -242,6 +237,14 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
             bail!("device {} has no placement in the recipe", instance.name);
         }
         let substrate = instance.nets.last().map(String::as_str).unwrap_or("");
+        let kind = kinds::kind(&instance.model).with_context(|| format!("device {} has no kind", instance.name))?;
+        for key in recipe.terminal_ma.keys() {
+            if let Some(terminal) = key.strip_prefix(&format!("{}.", instance.name)) {
+                if !kind.terminals().contains(&terminal) {
+                    bail!("\"{key}\" in [terminal_ma]: an {} has terminals {}", kind.model(), kind.terminals().join(", "));
+                }
+            }
+        }
         if substrate != "VEE" {
             bail!("device {} has its substrate on {substrate}, not VEE", instance.name);
         }

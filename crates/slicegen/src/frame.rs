@@ -20,47 +20,23 @@ pub fn rails(width: i64) -> (Vec<Shape>, Vec<Pad>) {
     (shapes, pads)
 }
 
-/// Tap strip under VEE, broken at each gap. Activ stops short of the cell's sides so that abutted
-/// strips keep the Activ space, while pSD runs on and merges.
-pub fn tap_strip(width: i64, gaps: &[(i64, i64)]) -> Vec<Shape> {
-    let mut pieces = vec![(0, width)];
-    for &(gap_start, gap_end) in gaps {
-        pieces = pieces
-            .into_iter()
-            .flat_map(|(start, end)| {
-                let mut kept = Vec::new();
-                if gap_start > start {
-                    kept.push((start, gap_start.min(end)));
-                }
-                if gap_end < end {
-                    kept.push((gap_end.max(start), end));
-                }
-                kept
-            })
-            .filter(|(start, end)| end > start)
-            .collect();
-    }
-
-    let mut shapes = Vec::new();
-    let columns = (width / t::SITE_WIDTH) as usize;
-    for (start, end) in pieces {
-        let edge = |x: i64| x == 0 || x == width;
-        let activ_start = if edge(start) { start + t::TAP_SIDE_INSET } else { start + t::TAP_PSD_ENCLOSURE };
-        let activ_end = if edge(end) { end - t::TAP_SIDE_INSET } else { end - t::TAP_PSD_ENCLOSURE };
-        if end - start < 2 * t::PITCH || activ_end - activ_start < t::PITCH {
-            continue;
-        }
-        shapes.push(Shape { layer: layers::PSD, rect: Rect::new(start, t::TAP_PSD.0, end, t::TAP_PSD.1), net: None });
-        shapes.push(Shape { layer: layers::ACTIV, rect: Rect::new(activ_start, t::TAP_ACTIV.0, activ_end, t::TAP_ACTIV.1), net: None });
-        for column in 0..columns {
-            let x = t::track_x(column);
-            if x - t::CONT_HALF - t::ACTIV_OVER_CONT >= activ_start && x + t::CONT_HALF + t::ACTIV_OVER_CONT <= activ_end {
-                shapes.push(Shape {
-                    layer: layers::CONT,
-                    rect: Rect::new(x - t::CONT_HALF, t::TAP_CONT.0, x + t::CONT_HALF, t::TAP_CONT.1),
-                    net: None,
-                });
-            }
+/// Tap strip under VEE. Activ stops short of the cell's sides so that abutted strips keep the Activ
+/// space, while pSD runs on and merges.
+pub fn tap_strip(width: i64) -> Vec<Shape> {
+    let activ_start = t::TAP_SIDE_INSET;
+    let activ_end = width - t::TAP_SIDE_INSET;
+    let mut shapes = vec![
+        Shape { layer: layers::PSD, rect: Rect::new(0, t::TAP_PSD.0, width, t::TAP_PSD.1), net: None },
+        Shape { layer: layers::ACTIV, rect: Rect::new(activ_start, t::TAP_ACTIV.0, activ_end, t::TAP_ACTIV.1), net: None },
+    ];
+    for column in 0..(width / t::SITE_WIDTH) as usize {
+        let x = t::track_x(column);
+        if x - t::CONT_HALF - t::ACTIV_OVER_CONT >= activ_start && x + t::CONT_HALF + t::ACTIV_OVER_CONT <= activ_end {
+            shapes.push(Shape {
+                layer: layers::CONT,
+                rect: Rect::new(x - t::CONT_HALF, t::TAP_CONT.0, x + t::CONT_HALF, t::TAP_CONT.1),
+                net: None,
+            });
         }
     }
     shapes

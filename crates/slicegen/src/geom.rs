@@ -86,3 +86,10 @@ impl Placement {
         Rect::new(xa, ya, xb, yb)
     }
 }
+
+/// Two rectangles that overlap or come nearer than `space`, corner to corner included
+pub fn too_close(a: &Rect, b: &Rect, space: i64) -> bool {
+    let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
+    let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
+    dx * dx + dy * dy < space * space
+}

@@ -2,7 +2,7 @@
 
 use crate::cell::{CellLayout, PlacedDevice};
 use crate::devices::DeviceCell;
-use crate::geom::Placement;
+use crate::geom::{too_close, Placement, Rect};
 use crate::kinds::{self, DeviceKind, Footprint};
 use crate::layers;
 use crate::recipe::{DevicePlacement, Recipe};
@@ -103,6 +103,49 @@ pub fn check_spacing(layout: &CellLayout) -> Result<()> {
         for (second, second_kind) in &footprints[index + 1..] {
             if let Some(rule) = first_kind.clash(first, second).or_else(|| second_kind.clash(second, first)) {
                 bail!("{rule}");
+            }
+        }
+    }
+    check_implant_space(layout)?;
+    check_tap_strip(layout)
+}
+
+/// A broken strip meets the flipped row's strip with pSD corners closer than pSD.b wherever the two
+/// rows happen to line up, so nothing may break it
+fn check_tap_strip(layout: &CellLayout) -> Result<()> {
+    for placed in &layout.devices {
+        let outline = placed.placement.rect(&layout.device_cells[&placed.variant].outline);
+        if placed.kind().tap_strip_gap(&outline).is_some() {
+            bail!(
+                "device {} (column {}) comes too close to the tap strip under VEE and would break it; stand it on \
+                 VEE (row = \"bottom\") or place it higher",
+                placed.instance.name,
+                placed.column
+            );
+        }
+    }
+    Ok(())
+}
+
+/// pSD of two devices either overlaps or keeps the pSD space (pSD.b), because a narrower gap is a
+/// notch that the kit's deck refuses and that no kind's own rule sees across kinds
+fn check_implant_space(layout: &CellLayout) -> Result<()> {
+    let implants: Vec<(&PlacedDevice, Rect)> = layout
+        .devices
+        .iter()
+        .filter_map(|placed| layout.device_cells[&placed.variant].extent(layers::PSD).map(|rect| (placed, placed.placement.rect(&rect))))
+        .collect();
+    for (index, (first, first_rect)) in implants.iter().enumerate() {
+        for (second, second_rect) in &implants[index + 1..] {
+            if !first_rect.overlaps(second_rect) && too_close(first_rect, second_rect, t::PSD_SPACING) {
+                bail!(
+                    "the pSD of {} (column {}) and {} (column {}) come closer than {:.2} um (pSD.b)",
+                    first.instance.name,
+                    first.column,
+                    second.instance.name,
+                    second.column,
+                    t::PSD_SPACING as f64 / 1000.0
+                );
             }
         }
     }

@@ -52,6 +52,9 @@ pub struct Recipe {
     pub pin: BTreeMap<String, PinPlacement>,
     #[serde(default)]
     pub net_ma: BTreeMap<String, f64>,
+    /// Worst current of one device terminal's branch, keyed "DEVICE.TERMINAL"
+    #[serde(default)]
+    pub terminal_ma: BTreeMap<String, f64>,
 }
 
 /// Narrowest cell: an empty column on each side and one to route in
@@ -105,6 +108,15 @@ impl Recipe {
         for (net, current) in &recipe.net_ma {
             if !(*current > 0.0) || !current.is_finite() {
                 bail!("net {net}: {net} = {current} in [net_ma]; every net current is a positive number of mA (flow/net_currents.py writes them)");
+            }
+        }
+        for (key, current) in &recipe.terminal_ma {
+            let device = key.split_once('.').map(|(device, _)| device).unwrap_or("");
+            if !recipe.device.contains_key(device) {
+                bail!("\"{key}\" in [terminal_ma] names no placed device; a key is DEVICE.TERMINAL");
+            }
+            if !(*current > 0.0) || !current.is_finite() {
+                bail!("\"{key}\" = {current} in [terminal_ma]; every terminal current is a positive number of mA (flow/net_currents.py writes them)");
             }
         }
         Ok(recipe)

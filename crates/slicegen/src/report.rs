@@ -91,7 +91,8 @@ fn device_json(variant: &str, devices: &Path) -> Result<Value> {
     };
     let placed = PlacedDevice { instance, variant: variant.into(), placement: Placement { orient: Orient::R0, x: 0, y: 0 }, column: 0 };
     let net_ma = BTreeMap::new();
-    let context = KindContext { net_ma: &net_ma, widest: t::ROWS };
+    let terminal_ma = BTreeMap::new();
+    let context = KindContext { net_ma: &net_ma, terminal_ma: &terminal_ma, widest: t::ROWS };
     let drawn = kind.draw(&placed, &device, &context)?;
     let implant = device.extent(layers::PSD).unwrap_or(device.outline);
     Ok(json!({
@@ -112,7 +113,7 @@ pub fn geometry(sites: Option<usize>, variant: Option<&str>, devices: &Path) -> 
         anyhow::ensure!((1..=t::MAX_SITES).contains(&sites), "--sites {sites}; a frame is 1 to {} sites wide", t::MAX_SITES);
         let width = sites as i64 * t::SITE_WIDTH;
         let (mut shapes, _) = frame::rails(width);
-        shapes.extend(frame::tap_strip(width, &[]));
+        shapes.extend(frame::tap_strip(width));
         result.insert("frame".into(), json!({ "sites": sites, "width": um(width), "shapes": shapes_json(&shapes) }));
     }
     if let Some(variant) = variant {

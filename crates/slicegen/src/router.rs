@@ -55,6 +55,8 @@ pub struct Router {
     routed: Vec<Option<u32>>,
     own: Vec<Option<u32>>,
     near: Vec<Vec<u32>>,
+    /// Grid points where no Via1 of ours may stand
+    no_via: Vec<bool>,
 }
 
 fn via_order(side: usize) -> Vec<(i64, i64)> {
@@ -77,7 +79,14 @@ pub fn via_side(vias: usize) -> usize {
 impl Router {
     pub fn new(columns: usize, rows: usize) -> Router {
         let size = LAYERS * columns * rows;
-        Router { columns, rows, routed: vec![None; size], own: vec![None; size], near: vec![Vec::new(); size] }
+        Router {
+            columns,
+            rows,
+            routed: vec![None; size],
+            own: vec![None; size],
+            near: vec![Vec::new(); size],
+            no_via: vec![false; columns * rows],
+        }
     }
 
     fn index(&self, layer: usize, column: usize, row: usize) -> usize {
@@ -96,6 +105,11 @@ impl Router {
         if !self.near[index].contains(&net) {
             self.near[index].push(net);
         }
+    }
+
+    /// Keeps every change of layer off a grid point, such as one beside a via inside a device
+    pub fn forbid_via(&mut self, column: usize, row: usize) {
+        self.no_via[row * self.columns + column] = true;
     }
 
     pub fn routed_net(&self, cell: Cell) -> Option<u32> {
@@ -178,6 +192,21 @@ impl Router {
 
     fn block_free(&self, net: u32, layer: usize, tracks: usize, column: usize, row: usize) -> bool {
         Router::block(tracks, column, row).all(|(c, r)| self.free_for(net, layer, c, r))
+    }
+
+    /// A drop to the bias track is a line of vias along the track, centred on the drop point
+    fn drop_columns(vias: usize, column: usize) -> impl Iterator<Item = i64> {
+        let low = -(((vias as i64) - 1) / 2);
+        (0..vias as i64).map(move |offset| column as i64 + low + offset)
+    }
+
+    fn drop_fits(&self, net: u32, vias: usize, cell: Cell, is_drop: &[bool]) -> bool {
+        is_drop[self.index(cell.layer, cell.column, cell.row)]
+            && Router::drop_columns(vias, cell.column).all(|column| {
+                self.inside(column, cell.row as i64)
+                    && is_drop[self.index(cell.layer, column as usize, cell.row)]
+                    && self.free_for(net, cell.layer, column, cell.row as i64)
+            })
     }
 
     fn via_cells(&self, vias: usize, column: usize, row: usize) -> Option<Vec<(usize, usize)>> {
@@ -315,7 +344,7 @@ impl Router {
 
             // arrival: the block touches a target's metal, or lands on a drop point
             if !on_source {
-                let hit = is_drop[here]
+                let hit = self.drop_fits(net, vias, cell, &is_drop)
                     || Router::block(tracks[cell.layer], cell.column, cell.row)
                         .any(|(c, r)| self.inside(c, r) && is_target[self.index(cell.layer, c as usize, r as usize)]);
                 if hit {
@@ -353,6 +382,9 @@ impl Router {
             let Some(via_cells) = self.via_cells(vias, cell.column, cell.row) else {
                 continue;
             };
+            if via_cells.iter().any(|&(c, r)| self.no_via[r * self.columns + c]) {
+                continue;
+            }
             let lower_ok = |layer: usize, at_source: bool| -> bool {
                 if at_source {
                     via_cells.iter().all(|&(c, r)| {
@@ -404,7 +436,13 @@ impl Router {
                 }
             }
             if is_drop[at] && at == end {
-                route.drops.insert((cell.column, cell.row));
+                for column in Router::drop_columns(vias, cell.column) {
+                    let column = column as usize;
+                    route.drops.insert((column, cell.row));
+                    if self.own[self.index(cell.layer, column, cell.row)] != Some(net) {
+                        route.cells.insert(Cell { layer: cell.layer, column, row: cell.row });
+                    }
+                }
             }
             let Some(before) = previous[at] else { break };
             let prior = decode(before);

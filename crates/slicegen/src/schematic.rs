@@ -161,6 +161,7 @@ impl Schematic {
         let mut devices = Vec::new();
         for instance in &self.instances {
             let variant = variant(instance).with_context(|| format!("cell {}", self.name))?;
+            let terminals = kinds::kind(&instance.model).map(|kind| kind.terminals().to_vec()).unwrap_or_default();
             let params: serde_json::Map<String, Value> = variant
                 .params
                 .iter()
@@ -176,6 +177,7 @@ impl Schematic {
                 "name": instance.name,
                 "model": instance.model,
                 "nets": instance.nets,
+                "terminals": terminals,
                 "params": instance.params,
                 "line": instance.line,
                 "variant": variant.name,

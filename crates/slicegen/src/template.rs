@@ -17,6 +17,10 @@ pub const WIRE_HALF: i64 = 160;
 /// Clearance kept between a grid wire and fixed metal of another net (above the 0.24 um wide-metal space)
 pub const FIXED_SPACING: i64 = 250;
 pub const VIA_HALF: i64 = 95;
+/// pSD space (pSD.b)
+pub const PSD_SPACING: i64 = 310;
+/// Via1 to Via1 space (V1.b)
+pub const VIA1_SPACING: i64 = 220;
 
 // rails
 pub const RAIL_HALF: i64 = 900;
@@ -30,7 +34,6 @@ pub const CONT_HALF: i64 = 80;
 pub const ACTIV_OVER_CONT: i64 = 70;
 /// Activ of the strip ends this far inside each side, so abutted strips are 0.24 um apart
 pub const TAP_SIDE_INSET: i64 = 120;
-pub const TAP_PSD_ENCLOSURE: i64 = 50;
 
 // device rows (emitter centre of each npn13G2)
 pub const LOWER_ROW_Y: i64 = OFFSET + 15 * PITCH;
@@ -68,8 +71,8 @@ pub const DERATING: f64 = 0.5;
 pub const MAX_SITES: usize = 1024;
 
 /// The strap pitch of doc/slice_template.rst rests on no cell drawing more rail current per um of
-/// width than cml_buf_1, whose recipe gives 1.015 mA of VEE current in 14.40 um.
-pub const RAIL_REFERENCE_MA: f64 = 1.015;
+/// width than cml_buf_1, whose recipe gives 1.051 mA of VEE current in 14.40 um.
+pub const RAIL_REFERENCE_MA: f64 = 1.051;
 pub const RAIL_REFERENCE_WIDTH: i64 = 14_400;
 
 pub fn track_x(column: usize) -> i64 {

@@ -1,7 +1,7 @@
 //! The cell's nets on the grid router: blockages, terminals sized by current, route order and drawn wires
 
 use crate::cell::{CellLayout, Pad, Shape, BIAS_NET};
-use crate::geom::Rect;
+use crate::geom::{too_close, Rect};
 use crate::layers::{self, Layer};
 use crate::recipe::Recipe;
 use crate::router::{self, Cell, NetSpec, Router, Terminal};
@@ -52,6 +52,7 @@ pub fn route(layout: &mut CellLayout, nets: &BTreeSet<String>, recipe: &Recipe, 
         .map(|(index, net)| (net.clone(), index as u32))
         .collect();
     block_fixed_metal(layout, &mut router, &net_ids, columns);
+    forbid_vias_beside_device_vias(layout, &mut router, columns);
 
     // terminals, each with the width its branch needs
     let mut terminals: BTreeMap<String, Vec<(f64, Terminal)>> = BTreeMap::new();
@@ -70,7 +71,10 @@ pub fn route(layout: &mut CellLayout, nets: &BTreeSet<String>, recipe: &Recipe, 
     if uses_bias {
         let row = t::nearest_row(t::BIAS_Y);
         let drops = (1..columns - 1).map(|column| Cell { layer: router::METAL2, column, row }).collect();
-        let current = recipe.net_ma.get(BIAS_NET).copied().unwrap_or(0.0).min(t::BASE_MA);
+        // the track feeds bases only, unless something in the cell drives VB, as the bias cell does
+        let net_current = recipe.net_ma.get(BIAS_NET).copied().unwrap_or(0.0);
+        let driven = pads.iter().any(|pad| pad.net == BIAS_NET && pad.current.map_or(true, |own| own > t::BASE_MA));
+        let current = if driven { net_current } else { net_current.min(t::BASE_MA) };
         let (tracks, vias) = t::branch(BIAS_NET, current, widest)?;
         let terminal = Terminal { name: "bias track".into(), cells: Vec::new(), drops, tracks, vias };
         terminals.entry(BIAS_NET.into()).or_default().push((current, terminal));
@@ -136,6 +140,28 @@ fn block_fixed_metal(layout: &CellLayout, router: &mut Router, net_ids: &BTreeMa
                 router.set_near(cell, id);
                 if drawn && id != router::OBSTACLE && shape.rect.contains(&t::footprint(column, row)) {
                     router.set_own(cell, id);
+                }
+            }
+        }
+    }
+}
+
+/// A via of ours closer than V1.b to a Via1 that a device cell draws would break the rule, and the
+/// router does not see vias inside device cells otherwise
+fn forbid_vias_beside_device_vias(layout: &CellLayout, router: &mut Router, columns: usize) {
+    for placed in &layout.devices {
+        let device = &layout.device_cells[&placed.variant];
+        for (layer, rect) in &device.shapes {
+            if *layer != layers::VIA1 {
+                continue;
+            }
+            let theirs = placed.placement.rect(rect);
+            for row in 0..t::ROWS {
+                for column in 0..columns {
+                    let ours = Rect::centred(t::track_x(column), t::track_y(row), t::VIA_HALF, t::VIA_HALF);
+                    if ours != theirs && too_close(&ours, &theirs, t::VIA1_SPACING) {
+                        router.forbid_via(column, row);
+                    }
                 }
             }
         }

@@ -141,3 +141,77 @@ fn every_lef_statement_has_a_space_before_its_semicolon() {
         }
     }
 }
+
+#[test]
+fn a_collector_on_a_rail_takes_the_current_of_its_emitter_net() {
+    // VCC is set to 1.3 mA, as if the rail fed other devices too; a branch that wide does not fit the
+    // collector pad
+    let folder = common::scratch("follower");
+    common::write_devices(&folder);
+    let layout = CellLayout::build("follower", &common::cases(), &folder);
+    std::fs::remove_dir_all(&folder).unwrap();
+    let layout = layout.unwrap_or_else(|error| panic!("the follower does not build: {error:#}"));
+    let widest_vcc_wire = layout
+        .shapes
+        .iter()
+        .filter(|shape| shape.net.as_deref() == Some("VCC") && shape.layer == slicegen::layers::METAL2)
+        .map(|shape| shape.rect.width().min(shape.rect.height()))
+        .max()
+        .unwrap_or(0);
+    // Y's 0.8 mA needs 0.8 um of Metal2 at the derated rating, three tracks of 0.48 um
+    assert!(widest_vcc_wire <= 3 * slicegen::template::PITCH, "VCC wire {widest_vcc_wire} nm wide");
+}
+
+#[test]
+fn vias_closer_than_the_via_space_are_too_close() {
+    use slicegen::geom::{too_close, Rect};
+    let via = Rect::new(0, 0, 190, 190);
+    // side by side: 220 nm is legal, 219 nm is not, in either order
+    for (gap, close) in [(220, false), (219, true)] {
+        let other = Rect::new(190 + gap, 0, 380 + gap, 190);
+        assert_eq!(too_close(&via, &other, 220), close, "gap {gap}");
+        assert_eq!(too_close(&other, &via, 220), close, "gap {gap}, swapped");
+    }
+    // corner to corner: 156 nm each way is 220.6 nm, 155 nm each way is 219.2 nm
+    for (offset, close) in [(156, false), (155, true)] {
+        let other = Rect::new(190 + offset, 190 + offset, 380 + offset, 380 + offset);
+        assert_eq!(too_close(&via, &other, 220), close, "diagonal {offset}");
+    }
+    assert!(too_close(&via, &Rect::new(100, 100, 290, 290), 220), "overlap");
+}
+
+#[test]
+fn a_resistor_on_vee_clears_the_tap_strip_and_straps_to_the_rail() {
+    let folder = common::scratch("standing");
+    common::write_devices(&folder);
+    let layout = CellLayout::build("follower", &common::cases(), &folder);
+    std::fs::remove_dir_all(&folder).unwrap();
+    let layout = layout.unwrap_or_else(|error| panic!("the follower does not build: {error:#}"));
+    // one unbroken strip of pSD under VEE
+    let strip: Vec<_> = layout.shapes.iter().filter(|shape| shape.layer == slicegen::layers::PSD).collect();
+    assert_eq!(strip.len(), 1, "{strip:?}");
+    assert_eq!((strip[0].rect.x0, strip[0].rect.x1), (0, layout.width));
+    // the resistor's lower head reaches the rail through Metal1 of VEE from y = 0
+    let resistor = layout.devices.iter().find(|placed| placed.instance.name == "XR1").unwrap();
+    let head = layout.device_cells[&resistor.variant].pins.iter().map(|(_, _, rect)| resistor.placement.rect(rect)).min_by_key(|rect| rect.y0).unwrap();
+    assert!(head.y0 > slicegen::template::RAIL_HALF, "the head still sits on the rail");
+    assert!(layout.shapes.iter().any(|shape| shape.layer == slicegen::layers::METAL1
+        && shape.net.as_deref() == Some("VEE")
+        && shape.rect.y0 == 0
+        && shape.rect.y1 >= head.y1
+        && shape.rect.x0 <= head.x0
+        && shape.rect.x1 >= head.x1));
+}
+
+#[test]
+fn a_cell_that_drives_vb_sizes_its_track_drops_for_the_net() {
+    let folder = common::scratch("tiny_bias");
+    common::write_devices(&folder);
+    let layout = CellLayout::build("tiny_bias", &common::cases(), &folder);
+    std::fs::remove_dir_all(&folder).unwrap();
+    let layout = layout.unwrap_or_else(|error| panic!("tiny_bias does not build: {error:#}"));
+    let drops = layout.shapes.iter().filter(|shape| shape.layer == slicegen::layers::VIA2).count();
+    // 0.6 mA takes three Via2 at 0.2 mA each; a track that fed bases only would take one
+    assert_eq!(slicegen::template::vias_for(0.6), Some(3));
+    assert_eq!(drops, 3);
+}

@@ -52,20 +52,22 @@ fn width_search_ends_and_names_the_net() {
     assert!(message.contains("net tail") && message.contains("7.121 mA") && message.contains("30 tracks"), "{message}");
     assert!(branch("tail", f64::NAN, 30).is_err());
 
+    // a branch is bounded by the net at the device's other end too, so both ends of XQ1 carry it
     let (_, text) = tiny_pair();
-    let message = build("huge", &text.replace("tail = 1.0\n", "tail = 1e12\n")).unwrap_err();
-    assert!(message.contains("net tail") && message.contains("1000000000000 mA"), "{message}");
+    let huge = text.replace("Y = 1.0\n", "Y = 1e12\n").replace("tail = 1.0\n", "tail = 1e12\n");
+    let message = build("huge", &huge).unwrap_err();
+    assert!(message.contains("net Y") && message.contains("1000000000000 mA"), "{message}");
 }
 
 #[test]
 fn rail_current_per_um_stops_just_past_cml_buf_1() {
-    // 32 sites are 15.36 um, and cml_buf_1's 1.015 mA in 14.40 um allows 1.0827 mA there
+    // 32 sites are 15.36 um, and cml_buf_1's 1.051 mA in 14.40 um allows 1.1211 mA there
     let (_, text) = tiny_pair();
     for rail in ["VCC", "VEE"] {
         let line = format!("{rail} = 1.0\n");
-        build(&format!("{rail}-at"), &text.replace(&line, &format!("{rail} = 1.082\n"))).unwrap();
-        let message = build(&format!("{rail}-past"), &text.replace(&line, &format!("{rail} = 1.083\n"))).unwrap_err();
-        assert!(message.contains(rail) && message.contains("cml_buf_1") && message.contains("1.015 mA in 14.40 um"), "{message}");
+        build(&format!("{rail}-at"), &text.replace(&line, &format!("{rail} = 1.121\n"))).unwrap();
+        let message = build(&format!("{rail}-past"), &text.replace(&line, &format!("{rail} = 1.122\n"))).unwrap_err();
+        assert!(message.contains(rail) && message.contains("cml_buf_1") && message.contains("1.051 mA in 14.40 um"), "{message}");
         let message = build(&format!("{rail}-huge"), &text.replace(&line, &format!("{rail} = 1e6\n"))).unwrap_err();
         assert!(message.contains("strap pitch"), "{message}");
     }
@@ -129,4 +131,48 @@ fn a_device_named_twice_is_refused_by_the_reader() {
     let text = ".subckt cell A VCC VEE\nXRE A VEE VEE rppd w=1.8u l=1.47u\nXQ1 VCC A VEE VEE npn13G2\nxre A VEE VEE rppd w=1.8u l=1.47u\n.ends\n";
     let message = format!("{:#}", Schematic::parse(text, "cell").unwrap_err());
     assert!(message.contains("xre is named twice") && message.contains("lines 2 and 4"), "{message}");
+}
+
+#[test]
+fn implants_of_two_devices_keep_the_psd_space() {
+    // XR1 over XQ1: at grid row 46 the stand-in implants are 0.21 um apart, at row 47 0.69 um
+    let (_, text) = tiny_pair();
+    let moved = |row: usize| text.replace("[device.XR1]\ncolumn = 7\nrow = \"top\"\nmirror = true", &format!("[device.XR1]\ncolumn = 7\nrow = {row}\nmirror = true"));
+    assert!(moved(46) != text, "the recipe edit did not apply");
+    let message = build("psd-near", &moved(46)).unwrap_err();
+    assert!(message.contains("pSD of XQ1") && message.contains("XR1") && message.contains("pSD.b"), "{message}");
+    if let Err(message) = build("psd-apart", &moved(47)) {
+        assert!(!message.contains("pSD"), "{message}");
+    }
+}
+
+#[test]
+fn terminal_currents_name_a_placed_device_and_are_positive() {
+    let (_, text) = tiny_pair();
+    Recipe::parse(&format!("{text}\n[terminal_ma]\n\"XQ1.C\" = 0.5\n")).unwrap();
+    let message = parse_error(&format!("{text}\n[terminal_ma]\n\"XQ9.C\" = 0.5\n"));
+    assert!(message.contains("XQ9.C") && message.contains("no placed device"), "{message}");
+    let message = parse_error(&format!("{text}\n[terminal_ma]\n\"XQ1C\" = 0.5\n"));
+    assert!(message.contains("DEVICE.TERMINAL"), "{message}");
+    for value in ["0", "-0.1", "nan"] {
+        let message = parse_error(&format!("{text}\n[terminal_ma]\n\"XQ1.C\" = {value}\n"));
+        assert!(message.contains("XQ1.C") && message.contains("positive"), "{value}: {message}");
+    }
+    let message = build("bad-terminal", &format!("{text}\n[terminal_ma]\n\"XQ1.D\" = 0.5\n")).unwrap_err();
+    assert!(message.contains("XQ1.D") && message.contains("C, B, E, S"), "{message}");
+}
+
+#[test]
+fn a_resistor_that_would_break_the_tap_strip_is_refused() {
+    // at grid row 2 the stand-in resistor's outline reaches within 0.33 um of the strip's pSD
+    let (_, text) = tiny_pair();
+    let low = text.replace("[device.XR1]\ncolumn = 7\nrow = \"top\"\nmirror = true", "[device.XR1]\ncolumn = 20\nrow = 2\nmirror = true");
+    assert!(low != text, "the recipe edit did not apply");
+    let message = build("strip", &low).unwrap_err();
+    assert!(message.contains("XR1") && message.contains("tap strip"), "{message}");
+    // at row 3 its outline is 1.35 um up, 0.22 um more than the strip's pSD and EXTB.c ask for
+    let higher = low.replace("row = 2\nmirror", "row = 3\nmirror");
+    if let Err(message) = build("strip-clear", &higher) {
+        assert!(!message.contains("tap strip"), "{message}");
+    }
 }

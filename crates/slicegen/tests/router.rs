@@ -140,3 +140,30 @@ fn nets_keep_one_empty_track_between_them() {
     let route = router.route(&NetSpec { id: 2, name: "b".into(), terminals: second.to_vec() }).expect("b");
     assert!(route.cells.iter().all(|cell| cell.column >= 6));
 }
+
+#[test]
+fn a_change_of_layer_keeps_off_forbidden_points() {
+    let (columns, rows) = (12, 20);
+    let route_with = |allowed_column: Option<usize>| {
+        let mut router = Router::new(columns, rows);
+        for row in 0..rows {
+            for column in 0..columns {
+                if Some(column) != allowed_column {
+                    router.forbid_via(column, row);
+                }
+            }
+        }
+        let low = terminal("low pad", METAL1, 4..7, 2, 0.1);
+        let high = terminal("high pad", METAL2, 4..7, 17, 0.1);
+        pads(&mut router, 1, &low);
+        pads(&mut router, 1, &high);
+        router.route(&NetSpec { id: 1, name: "signal".into(), terminals: vec![low, high] })
+    };
+
+    let route = route_with(Some(9)).expect("one free column is enough");
+    assert!(!route.vias.is_empty());
+    assert!(route.vias.iter().all(|&(column, _)| column == 9), "vias at {:?}", route.vias);
+
+    let error = route_with(None).expect_err("no point may take a via");
+    assert!(error.contains("net signal"), "{error}");
+}

@@ -52,8 +52,16 @@ pub struct Drawn {
 /// What a kind needs of the cell while it draws one device
 pub struct Context<'a> {
     pub net_ma: &'a BTreeMap<String, f64>,
+    pub terminal_ma: &'a BTreeMap<String, f64>,
     /// Side of the widest square of grid cells that fits in this cell
     pub widest: usize,
+}
+
+impl Context<'_> {
+    /// A terminal's own figure where the recipe has one, else the bound that the kind gives
+    pub fn branch_current(&self, device: &str, terminal: &str, bound: Option<f64>) -> Option<f64> {
+        self.terminal_ma.get(&format!("{device}.{terminal}")).copied().or(bound)
+    }
 }
 
 pub trait DeviceKind: Sync {
@@ -81,7 +89,7 @@ pub trait DeviceKind: Sync {
     /// The rule of this kind that `other` breaks, if any; kinds without a rule for a pair say nothing
     fn clash(&self, me: &Footprint, other: &Footprint) -> Option<String>;
 
-    /// Stretch of the VEE tap strip that must stay empty for this device
+    /// Stretch of the VEE tap strip that this device would need empty, which slicegen refuses
     fn tap_strip_gap(&self, _outline: &Rect) -> Option<(i64, i64)> {
         None
     }

@@ -96,7 +96,7 @@ impl DeviceKind for Npn13g2 {
         Ok(Placement { orient, x: t::track_x(spot.column), y })
     }
 
-    fn draw(&self, placed: &PlacedDevice, device: &DeviceCell, _context: &Context) -> Result<Drawn> {
+    fn draw(&self, placed: &PlacedDevice, device: &DeviceCell, context: &Context) -> Result<Drawn> {
         let mut drawn = Drawn::default();
         let name = &placed.instance.name;
         let pin = |terminal: &str| device.pin(terminal).map(|(_, rect)| rect).with_context(|| format!("npn13G2 without pin {terminal}"));
@@ -111,7 +111,14 @@ impl DeviceKind for Npn13g2 {
             if terminal != "E" {
                 drawn.shapes.push(Shape { layer, rect, net: Some(net.clone()) });
             }
-            let current = (terminal == "B").then_some(t::BASE_MA);
+            let bound = match terminal {
+                "B" => Some(t::BASE_MA),
+                // the collector carries no more than the emitter net, and the emitter no more than the
+                // collector net and one base current, so a branch to a rail is not sized for the rail
+                "C" => context.net_ma.get(&placed.net_of("E")).copied(),
+                _ => context.net_ma.get(&placed.net_of("C")).map(|collector| collector + t::BASE_MA),
+            };
+            let current = context.branch_current(name, terminal, bound);
             drawn.pads.push(Pad { net, name: format!("{name}.{terminal}"), layer, rect, current });
         }
 

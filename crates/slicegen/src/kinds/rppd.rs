@@ -96,7 +96,8 @@ impl DeviceKind for Rppd {
         };
         let y = match &spot.row {
             Row::Named(named) if named == "top" => (t::HEIGHT - t::RAIL_HALF + high_head.height()) - high_head.y1,
-            Row::Named(named) if named == "bottom" => (t::RAIL_HALF - low_head.height()) - low_head.y0,
+            // clear of the tap strip, so that the strip runs unbroken and the router joins the head to VEE
+            Row::Named(named) if named == "bottom" => (t::TAP_PSD.1 + TAP_STRIP_SPACING) - trial.rect(&device.outline).y0,
             Row::Track(track) if *track < t::ROWS => t::track_y(*track) - (low_head.y0 + low_head.y1) / 2,
             Row::Track(track) => bail!("row = {track}; grid rows run from 0 to {}", t::ROWS - 1),
             Row::Named(named) => bail!("row = \"{named}\"; an rppd takes row \"top\", \"bottom\" or a grid row"),
@@ -109,9 +110,11 @@ impl DeviceKind for Rppd {
         let name = &placed.instance.name;
         let heads: Vec<(String, Rect)> =
             device.pins.iter().map(|(terminal, _, rect)| (terminal.clone(), placed.placement.rect(rect))).collect();
+        let standing = placed.placement.rect(&device.outline).y0 == t::TAP_PSD.1 + TAP_STRIP_SPACING;
+        let lowest = heads.iter().map(|(_, head)| head.y0).min().unwrap_or(0);
         for (terminal, head) in &heads {
             let net = placed.net_of(terminal);
-            let on_rail = if head.y1 <= t::RAIL_HALF {
+            let on_rail = if head.y1 <= t::RAIL_HALF || (standing && head.y0 == lowest) {
                 Some("VEE")
             } else if head.y0 >= t::HEIGHT - t::RAIL_HALF {
                 Some("VCC")
@@ -122,13 +125,23 @@ impl DeviceKind for Rppd {
                 if net != rail {
                     bail!("resistor {name} has its {rail} end on net {net}");
                 }
-                // joined to its rail by overlap, so there is nothing to route
+                // a resistor that stands on VEE keeps clear of the tap strip and reaches the rail by a
+                // strap as wide as its head; one that hangs from VCC overlaps its rail
+                if rail == "VEE" && head.y0 > t::RAIL_HALF {
+                    let strap = Rect::new(head.x0, 0, head.x1, head.y1);
+                    drawn.shapes.push(Shape { layer: layers::METAL1, rect: strap, net: Some(rail.into()) });
+                }
                 continue;
             }
 
             // the pad grows away from the body by as many rows as the net's vias need
             let downward = heads.iter().any(|(other, rect)| other != terminal && rect.y0 > head.y0);
-            let current = context.net_ma.get(&net).copied().unwrap_or(0.0);
+            // a resistor carries one current, so neither end needs more than the other end's net
+            let other_net = heads.iter().find(|(other, _)| other != terminal).map(|(other, _)| placed.net_of(other));
+            let other_current = other_net.and_then(|other| context.net_ma.get(&other).copied());
+            let own_current = context.net_ma.get(&net).copied().unwrap_or(0.0);
+            let bound = other_current.map_or(own_current, |other| other.min(own_current));
+            let current = context.branch_current(name, terminal, Some(bound)).unwrap_or(bound).min(own_current);
             let (_, vias) = t::branch(&net, current, context.widest)?;
             let rows = crate::router::via_side(vias) as i64;
             let row = t::nearest_row((head.y0 + head.y1) / 2) as i64;
@@ -139,7 +152,7 @@ impl DeviceKind for Rppd {
             let span = t::footprint(0, row as usize).union(&t::footprint(0, far as usize));
             let pad = head.union(&Rect::new(head.x0, span.y0, head.x1, span.y1));
             drawn.shapes.push(Shape { layer: layers::METAL1, rect: pad, net: Some(net.clone()) });
-            drawn.pads.push(Pad { net, name: format!("{name}.{terminal}"), layer: layers::METAL1, rect: pad, current: None });
+            drawn.pads.push(Pad { net, name: format!("{name}.{terminal}"), layer: layers::METAL1, rect: pad, current: Some(current) });
         }
         Ok(drawn)
     }
