@@ -1,6 +1,6 @@
 # arrayslicecheck: every view of every cell, then the tests and sign-off
 
-CELLS := cml_buf_1 cml_latch_1
+CELLS := cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 SLICEGEN := target/release/slicegen
 PYTHON ?= /usr/bin/python3

@@ -57,13 +57,13 @@ change to any of them is an architecture change and gets the same design review 
      - 13 sites (6.24 um), or 15 sites and more
      - pitch study
    * - Strap pitch
-     - at most 26 sites (12.48 um)
+     - at most 25 sites (12.00 um)
      - rail calculation, strap case
    * - Vias per strap
      - 9 in each of Via1, Via2, Via3 and Via4, and 3 TopVia1
      - rail calculation, strap case
    * - Twin feed pitch
-     - at most 16 straps (199.68 um)
+     - at most 16 straps (192.00 um)
      - rail calculation
 
 Runs
@@ -109,8 +109,14 @@ power grid joins rail and twin with via stacks at straps, which are sized below.
 
 The tap strip runs under VEE in every cell. Its Activ stops 0.12 um inside each side, so abutted
 strips are 0.24 um apart and clear the 0.21 um Activ space (Act.b). A Cont needs 0.07 um of Activ
-around it, so the outer grid column on each side, 0.24 um from the edge, has none. The strip is broken for 0.33 um
-on each side of a resistor that stands on VEE, because EXTBlock must keep 0.31 um from pSD (EXTB.c).
+around it, so the outer grid column on each side, 0.24 um from the edge, has none. The strip is never
+broken. A resistor that stands on VEE keeps its EXTBlock 0.33 um above the strip's pSD, because
+EXTBlock must keep 0.31 um from pSD (EXTB.c), and a Metal1 strap as wide as its head joins the head
+to the rail. We used to break the strip beside such a resistor instead. In the abutment run with all
+four cells, the broken strip of one row then met the strip of the flipped row with pSD corners less
+than 0.31 um apart in x (pSD.b), and where two rows meet depends on placement, so no cell can avoid
+it. A grid-row resistor that comes within 0.33 um of the strip still breaks it, and no cell places
+one there.
 
 Every npn13G2 also gets its own substrate tie in its own cell, with the Cont and the Metal1 strip on
 the lower bar of its tie ring, 2.88 um below the emitter. The kit's PCell draws the ring without
@@ -130,9 +136,10 @@ upper row's tie strips. Two npn13G2 in the two rows at the same x are clean in t
 Substrate ties of neighbouring HBTs may overlap (SG13G2 layout rules, Section 6.1.3, rule npnG2.f),
 and that sets the pitch in a row. The tie ring's Activ is 6.30 um wide and its pSD 6.70 um. The
 pitch study placed two npn13G2 side by side in the lower row at these centre pitches. The table is
-the output of its last run, with its geometry taken from slicegen (1 min 45 s on 8 cores). An
-earlier run with copied numbers and the first device at 4.80 um, off the grid, gave the same
-results. In that run the ``rows`` case and the strap case are clean too.
+the output of its last run, with its geometry taken from slicegen and the strap case at 25 sites
+(2 min 8 s on 8 cores that other runs shared). In that run the ``rows`` case and the strap case are
+clean too. An earlier run with copied numbers and the first device at 4.80 um, off the grid, gave
+the same pitch results.
 
 .. list-table:: Two npn13G2 side by side (``flow/pitch_study.py``)
    :header-rows: 1
@@ -274,32 +281,34 @@ The worst row that Release 3 builds is a bit row of the accumulator. It draws ab
 current, and the skew flip-flops of the second review (case 1) add about 6 mA, so we take 15 mA per
 bit row. A shared rail serves two such rows.
 
-We take a bit row as 216 um wide. That is the width 15 mA would need at the density of
-``cml_buf_1``, our densest cell, with one 1 mA tail in 14.40 um. Counting the cells gives more. An
+We take a bit row as 205 um wide. That is the width 15 mA would need at the density of
+``cml_buf_1``, our densest cell, with 1.051 mA in 14.40 um. Counting the cells gives more. An
 AND, a sum of two XORs, a carry, the sum and carry latches and three flip-flops of two latches each
 make twelve cells of about the latch's 27.84 um, or 334 um, and at one 1 mA tail each they account
-for only about 12 of the 15 mA. A narrower row would need a cell denser than any we have, so 216 um
-is on the safe side. On a shared rail that gives 30 mA over 216 um, or 0.139 mA per um.
+for only about 12 of the 15 mA. A narrower row would need a cell denser than any we have, so 205 um
+is on the safe side. On a shared rail that gives 30 mA over 205 um, or 0.146 mA per um.
 
 Between two straps the device current flows along the Metal1 rail to the nearest strap, because the
 twin is joined to the rail only there. The Metal1 rail alone carries 0.90 mA, which is less than two
-``cml_buf_1`` facing each other across the rail. Its recipe gives 1.015 mA of VEE current
-(``cells/cml_buf_1/recipe.toml``, the worst of the tt and slow models at 3.36 V and -40, 27 and
-125 C, reached with tt models at 125 C), so the pair puts 0.141 mA per um on the rail. The segment
-next to a strap carries half the current drawn between two straps, so the straps may be at most
-2 x 0.90 / 0.141 = 12.8 um apart. We round down to 26 sites (12.48 um), where a segment carries
-0.88 mA. A strap then collects 1.76 mA, which needs 9 vias in each of Via1 to Via4 (8.8 rounded up)
-and 3 TopVia1 (2.5 rounded up). The rail also runs past the first and last straps of a row to its
-ends, so those straps must be no more than 13 sites (6.24 um) from the ends.
+``cml_buf_1`` facing each other across the rail. Its recipe gives 1.051 mA of VEE current
+(``cells/cml_buf_1/recipe.toml``, the worst over the tt and slow models, 3.04 to 3.36 V and -40 to
+125 C with VB from ``cml_bias_1``, reached with tt models at 3.36 V and 125 C), so the pair puts
+0.146 mA per um on the rail. The segment next to a strap carries half the current drawn between two
+straps, so the straps may be at most 2 x 0.90 / 0.146 = 12.3 um apart. We round down to 25 sites
+(12.00 um), where a segment carries 0.88 mA. A strap then collects 1.75 mA, which needs 9 vias in
+each of Via1 to Via4 (8.8 rounded up) and 3 TopVia1 (2.5 rounded up). The rail also runs past the
+first and last straps of a row to its ends, so those straps must be no more than 12 sites (5.76 um)
+from the ends. Until the bias cell replaced the ideal 1 mA fixture the buffer drew 1.015 mA, and the
+straps could be 26 sites apart. The bias cell's tail current is 4% higher at 3.36 V and 125 C.
 
 The twin carries the row current from the straps to the points where the block's grid feeds it from
-above. At the bit row's 0.139 mA per um, a twin segment next to a feed stays within 15 mA if the
-feeds are at most 2 x 15 / 0.139 = 216 um apart. We take every 16th strap (199.68 um), where a
-segment carries 13.9 mA and a feed delivers 27.7 mA. A feed from TopMetal2 needs 6 TopVia2 for that.
-The first and last feeds must be no more than 108 um from the row's ends. The Metal1 rail could not
+above. At the bit row's 0.146 mA per um, a twin segment next to a feed stays within 15 mA if the
+feeds are at most 2 x 15 / 0.146 = 205 um apart. We take every 16th strap (192.00 um), where a
+segment carries 14.0 mA and a feed delivers 28.0 mA. A feed from TopMetal2 needs 6 TopVia2 for that.
+The first and last feeds must be no more than 102 um from the row's ends. The Metal1 rail could not
 do this job, since the twin carries more than 16 times its current.
 
-The strap case of the pitch study draws one strap on a 12.48 um piece of shared rail, with 3 by 3
+The strap case of the pitch study draws one strap on a 12.00 um piece of shared rail, with 3 by 3
 arrays of Via1 to Via4 (0.19 um vias, 0.22 um apart) on 1.11 um square landings of Metal2, Metal3
 and Metal4, and a row of three TopVia1 at a 0.84 um pitch on a Metal5 landing of 2.30 um by 1.11 um.
 It is clean in the kit's DRC. The Metal2 landing reaches 0.555 um from the edge, so Metal2 of any
@@ -316,7 +325,7 @@ block uses them yet. The 4-bit slice takes the pin heights and ``flow/block.tcl`
 two npn13G2 in one row only at 13 sites or at 15 sites and more, and its test
 ``npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails`` holds that. The strap pitch above holds
 only while no cell draws more VCC or VEE current per um of width than ``cml_buf_1``, so slicegen
-refuses a denser cell and names this figure (1.015 mA in 14.40 um, ``RAIL_REFERENCE_MA`` in
+refuses a denser cell and names this figure (1.051 mA in 14.40 um, ``RAIL_REFERENCE_MA`` in
 ``template.rs``). Its test ``rail_current_per_um_stops_just_past_cml_buf_1`` builds a cell just
-under and just over the figure. ``cml_bufef_1`` is not built, and its followers may make it denser
-than ``cml_buf_1``. The strap pitch must then be worked out again before slicegen draws it.
+under and just over the figure. ``cml_bufef_1`` draws 2.581 mA of VEE current in 37.44 um and
+``cml_bias_1`` 2.833 mA in 48.00 um, so both are less dense than the buffer.

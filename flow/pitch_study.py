@@ -16,7 +16,7 @@ import slicegen  # noqa: E402
 from drc_report import violations  # noqa: E402
 
 VARIANT = "npn13G2_nx1"
-STRAP_SITES = 26
+STRAP_SITES = 25
 
 LAYERS = {
     "Activ": (1, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),

@@ -42,11 +42,14 @@ def schematic(cell, path):
         if key not in found:
             raise SlicegenError(f"slicegen's schematic of {cell} has no {key}")
     for device in found["devices"]:
-        missing = [key for key in ("name", "model", "nets", "params", "variant", "pcell") if key not in device]
+        missing = [key for key in ("name", "model", "nets", "terminals", "params", "variant", "pcell") if key not in device]
         missing += [f"pcell {key}" for key in ("name", "params") if key not in device.get("pcell", {})]
         if missing:
             raise SlicegenError(f"slicegen's schematic of {cell} gives device {device.get('name')} "
                                 f"no {', '.join(missing)}")
+        if len(device["terminals"]) != len(device["nets"]):
+            raise SlicegenError(f"slicegen's schematic of {cell} gives device {device['name']} "
+                                f"{len(device['nets'])} nets and {len(device['terminals'])} terminals")
     return found
 
 

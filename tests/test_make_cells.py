@@ -17,8 +17,8 @@ class MakeCellsTest(unittest.TestCase):
         shutil.copyfile(ROOT / "Makefile", self.tree / "Makefile")
         shutil.copytree(ROOT / "cells", self.tree / "cells")
         shutil.copytree(ROOT / "flow", self.tree / "flow", ignore=shutil.ignore_patterns("__pycache__"))
-        (self.tree / "tests" / "cases").mkdir(parents=True)
-        shutil.copyfile(ROOT / "tests" / "cases" / "vb_fixture.spice", self.tree / "tests" / "cases" / "vb_fixture.spice")
+        (self.tree / "benches").mkdir()
+        shutil.copyfile(ROOT / "benches" / "row_load.spice", self.tree / "benches" / "row_load.spice")
 
         # the project's own slicegen and device cells, which this test does not rebuild
         for needed in (ROOT / "target" / "release" / "slicegen", ROOT / "build" / "devices" / "stamp"):
@@ -41,13 +41,14 @@ class MakeCellsTest(unittest.TestCase):
     def test_recipes_as_committed_are_drawn(self):
         result = self.make_cells()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertEqual(self.drawn(), ["cml_buf_1.gds", "cml_latch_1.gds"])
+        self.assertEqual(self.drawn(), ["cml_bias_1.gds", "cml_buf_1.gds", "cml_bufef_1.gds", "cml_latch_1.gds"])
 
-    def test_recipe_cut_short_stops_make_before_any_gds(self):
+    def test_recipe_with_a_stale_current_stops_make_before_any_gds(self):
         recipe = self.tree / "cells" / "cml_buf_1" / "recipe.toml"
         lines = recipe.read_text().splitlines()
         tail = next(index for index, line in enumerate(lines) if line.startswith("tail = "))
-        recipe.write_text("\n".join(lines[:tail] + ["tail = 1"]) + "\n")
+        lines[tail] = "tail = 1"
+        recipe.write_text("\n".join(lines) + "\n")
         result = self.make_cells()
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("net tail is 1.000 mA", result.stderr)

@@ -90,6 +90,18 @@ class NetCurrentTest(unittest.TestCase):
             self.assertAlmostEqual(currents["VCC"], 1.0, places=9)
             self.assertAlmostEqual(currents["VEE"], 0.4, places=9)
 
+    def test_bias_vb_counts_the_row_load(self):
+        # the bias cell sends 0.30 mA into VB, 0.10 mA of it leaves through XRT
+        # and 0.20 mA through the pin to the row load
+        source = resistor("XQ4", "VCC", "VB")
+        divider = resistor("XRT", "VB", "VEE")
+        values = resistor_currents([(source, 0.30e-3), (divider, 0.10e-3)])
+        for devices in ([source, divider], [divider, source]):
+            currents = script.net_currents(["VB", "VCC", "VEE"], devices, [({}, values)])
+            self.assertAlmostEqual(currents["VB"], 0.30, places=9)
+            self.assertAlmostEqual(currents["VCC"], 0.30, places=9)
+            self.assertAlmostEqual(currents["VEE"], 0.10, places=9)
+
     def test_internal_net_with_unequal_branches(self):
         upper = resistor("XR1", "VCC", "mid")
         left = resistor("XR2", "mid", "VEE")
@@ -153,16 +165,82 @@ class ParseTest(unittest.TestCase):
             script.parse_values("small", "state A=1", output, self.vectors)
 
 
+class BlockTest(unittest.TestCase):
+    conditions = [("tt", 3.04, 27), ("tt", 3.2, 27), ("slow", 3.04, 27)]
+    folder = pathlib.Path("run")
+
+    def output(self, markers=(0, 1, 2), extra=None):
+        lines = ["Circuit: small"]
+        for number in markers:
+            lines.append(script.condition_marker(number))
+            lines.append("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
+            if extra and number in extra:
+                lines.append(extra[number])
+            lines.append(f"v(vcc)[20] = {self.conditions[number][1]}")
+        return "\n".join(lines) + "\n"
+
+    def blocks(self, output):
+        return script.condition_blocks("small", "state A=1", output, self.conditions, self.folder)
+
+    def test_one_block_per_condition(self):
+        blocks = self.blocks(self.output())
+        self.assertEqual(len(blocks), 3)
+        self.assertIn("v(vcc)[20] = 3.2\n", blocks[1])
+
+    def test_problem_names_its_condition(self):
+        for number in (0, 2):
+            with self.subTest(number=number):
+                output = self.output(extra={number: "Error: singular matrix"})
+                label = script.condition_label(self.conditions[number])
+                with self.assertRaisesRegex(script.CellError, f"failed on state A=1 at {label}: Error: singular"):
+                    self.blocks(output)
+
+    def test_problem_before_the_first_condition(self):
+        output = self.output().replace("Circuit: small", "Error: unknown subckt: xbias")
+        with self.assertRaisesRegex(script.CellError, "failed on state A=1: Error: unknown subckt"):
+            self.blocks(output)
+
+    def test_missing_or_extra_condition(self):
+        with self.assertRaisesRegex(script.CellError, "did not reach state A=1 at slow 3.04 V 27 C"):
+            self.blocks(self.output(markers=(0, 1)))
+        with self.assertRaisesRegex(script.CellError, "did not reach state A=1 at tt 3.2 V 27 C"):
+            self.blocks(self.output(markers=(0, 2, 1)))
+        with self.assertRaisesRegex(script.CellError, "printed conditions"):
+            self.blocks(self.output(markers=(0, 1, 2, 2)))
+
+    def test_temperature_and_supply_of_a_condition(self):
+        condition = ("tt", 3.2, 27)
+        script.check_condition("small", "here", condition, [27.0 + 0.9e-6], {"v(vcc)": 3.2 + 0.9e-6})
+        with self.assertRaisesRegex(script.CellError, "ran at VCC = 3.2"):
+            script.check_condition("small", "here", condition, [27.0], {"v(vcc)": 3.2 + 1.1e-6})
+        with self.assertRaisesRegex(script.CellError, "here ran at 27 C"):
+            script.check_condition("small", "here", condition, [27.0 - 1.1e-6], {"v(vcc)": 3.2})
+        with self.assertRaisesRegex(script.CellError, "here ran at nan C"):
+            script.check_condition("small", "here", condition, [script.number_or_nan("27.0x")], {"v(vcc)": 3.2})
+        with self.assertRaisesRegex(script.CellError, "no analysis temperature"):
+            script.check_condition("small", "here", condition, [], {"v(vcc)": 3.2})
+
+
 class StateTest(unittest.TestCase):
     def test_margin_on_both_outputs(self):
         margin = script.STATE_MARGIN
         inside = math.nextafter(margin, 0.0)
-        script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": margin, "v(y_n)": 0.0})
-        script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": margin})
+        vb = {"v(vb)": 1.1}
+        script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": margin, "v(y_n)": 0.0, **vb})
+        script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": margin, **vb})
         with self.assertRaisesRegex(script.CellError, "Y - Y_N"):
-            script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": inside, "v(y_n)": 0.0})
+            script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high", {"v(y)": inside, "v(y_n)": 0.0, **vb})
         with self.assertRaisesRegex(script.CellError, "Y - Y_N"):
-            script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": inside})
+            script.check_state("cml_buf_1", {"A": 0, "Y": 0}, "low", {"v(y)": 0.0, "v(y_n)": inside, **vb})
+
+    def test_bias_must_have_started(self):
+        least = script.BIAS_LEAST_VB
+        script.check_state("cml_bias_1", {}, "its operating point", {"v(vb)": least})
+        with self.assertRaisesRegex(script.CellError, "VB at 900 mV, so cml_bias_1 has not started"):
+            script.check_state("cml_bias_1", {}, "its operating point", {"v(vb)": math.nextafter(least, 0.0)})
+        with self.assertRaisesRegex(script.CellError, "has not started"):
+            script.check_state("cml_buf_1", {"A": 1, "Y": 1}, "high",
+                               {"v(vb)": 0.02, "v(y)": 3.2, "v(y_n)": 2.9})
 
     def test_no_states(self):
         stateless = {"inputs": {"A": 0}, "outputs": ["Y"], "states": []}
@@ -401,10 +479,23 @@ class ConditionTest(unittest.TestCase):
             script.worst_currents([])
 
     def test_recipe_conditions(self):
-        self.assertEqual(sorted(script.RECIPE_CONDITIONS),
-                         sorted((corner, 3.36, temp) for corner in ("tt", "slow") for temp in (-40, 27, 125)))
-        folders = {script.condition_folder(condition) for condition in script.RECIPE_CONDITIONS}
-        self.assertEqual(len(folders), 6)
+        wanted = [(corner, vdd, temp) for corner in ("tt", "slow") for vdd in (3.04, 3.2, 3.36)
+                  for temp in (-40, 27, 125)]
+        self.assertEqual(sorted(script.RECIPE_CONDITIONS), sorted(wanted))
+        self.assertEqual(len(set(script.RECIPE_CONDITIONS)), 18)
+
+    def test_recipe_sweeps(self):
+        sweeps = script.supply_sweeps(script.RECIPE_CONDITIONS)
+        self.assertEqual(len(sweeps), 6)
+        for first, corner, temp, supplies in sweeps:
+            self.assertEqual(supplies, [3.04, 3.2, 3.36])
+            self.assertEqual(script.RECIPE_CONDITIONS[first], (corner, 3.04, temp))
+
+    def test_uneven_or_falling_supplies_start_a_sweep(self):
+        uneven = [("tt", 3.04, 27), ("tt", 3.2, 27), ("tt", 3.3, 27), ("tt", 3.2, 27), ("slow", 3.3, 27)]
+        self.assertEqual(script.supply_sweeps(uneven),
+                         [(0, "tt", 27, [3.04, 3.2]), (2, "tt", 27, [3.3]), (3, "tt", 27, [3.2]),
+                          (4, "slow", 27, [3.3])])
 
 
 class FigureTest(unittest.TestCase):
@@ -432,11 +523,184 @@ class FigureTest(unittest.TestCase):
                 self.assertEqual(figures["vbc"], (3.36 - 0.5, "XQ2 at A=0"))
                 self.assertEqual(figures["vbe_reverse"], (-0.8, "XQ1 at A=0"))
 
+    def test_bias_cell_gives_the_row_load_current(self):
+        source = npn("XQ4", "c4", "d", "VB")
+        divider = resistor("XRT", "VB", "e1")
+        values = {"v(vb)": 1.1, "v(vcc)": 3.2, "v(vee)": 0.0, "v(xcell.c4)": 2.2, "v(xcell.d)": 2.0,
+                  script.current_vector(source, 0): 0.3e-3, script.current_vector(source, 1): 1e-6,
+                  script.current_vector(source, 2): -0.301e-3, script.current_vector(divider, 0): 0.1e-3}
+        figures = script.device_figures("cml_bias_1", ["VB", "VCC", "VEE"], [source, divider], [({}, values)])
+        low, high = figures["row_load"]
+        self.assertAlmostEqual(low, 0.201e-3, places=12)
+        self.assertEqual(low, high)
+        self.assertNotIn("tail", figures)
+
     def test_no_current_source(self):
         with mock.patch.dict(script.CELLS, {"small": self.cell}):
             with self.assertRaisesRegex(script.CellError, "base on VB"):
                 script.device_figures("small", self.ports, [self.other],
                                       [self.point(1, 1.0, 2.0, 0.9, 0.0)])
+
+
+class KitTest(unittest.TestCase):
+    def test_slow_corner_from_the_kit(self):
+        settings = script.corner_settings(["slow", "tt"])
+        self.assertEqual(settings["slow"]["vbic_is"], "0.74")
+        self.assertEqual(settings["tt"]["vbic_is"], "1.0")
+        self.assertEqual(settings["slow"]["rsh_rppd"], "286.0")
+        self.assertEqual(settings["slow"]["cap_carea"], "1.1*1.5E-15")
+
+    def test_missing_section(self):
+        corners = {"nokit": [("cornerHBT.lib", "nokit_typ")]}
+        with mock.patch.dict(script.CORNERS, corners):
+            with self.assertRaisesRegex(script.KitError, "cornerHBT.lib has no section nokit_typ"):
+                script.corner_settings(["nokit"])
+
+    def test_corners_that_set_other_parameters(self):
+        corners = {"nores": [("cornerHBT.lib", "hbt_wcs")]}
+        with mock.patch.dict(script.CORNERS, corners):
+            with self.assertRaisesRegex(script.KitError, "corners nores and tt do not set the same"):
+                script.corner_settings(["nores", "tt"])
+
+
+class BenchFileTest(unittest.TestCase):
+    load = ".subckt cml_row_load VB VCC VEE\nIload VB VEE 100u\n.ends cml_row_load\n"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.tree = pathlib.Path(self.folder.name)
+        self.row_load = self.tree / "benches" / "row_load.spice"
+        self.row_load.parent.mkdir()
+        patches = [mock.patch.object(script, "ROOT", self.tree), mock.patch.object(script, "ROW_LOAD", self.row_load)]
+        for patch in patches:
+            patch.start()
+            self.addCleanup(patch.stop)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_row_load(self):
+        self.row_load.write_text(self.load)
+        self.assertEqual(script.read_row_load("cml_buf_1"), self.load)
+
+    def test_missing_row_load(self):
+        with self.assertRaisesRegex(script.CellError, "^cml_buf_1: row load benches/row_load.spice is missing"):
+            script.read_row_load("cml_buf_1")
+
+    def test_garbled_row_load(self):
+        cases = [
+            (self.load.replace("VB VCC VEE", "VB VCC"), "has no .subckt cml_row_load VB VCC VEE"),
+            (self.load.replace("cml_row_load VB", "row_load VB"), "has no .subckt cml_row_load VB VCC VEE"),
+            (self.load.replace(".ends cml_row_load", ".ends"), "does not close cml_row_load"),
+            ("", "has no .subckt"),
+        ]
+        for text, message in cases:
+            with self.subTest(message=message):
+                self.row_load.write_text(text)
+                with self.assertRaisesRegex(script.CellError, message):
+                    script.read_row_load("cml_buf_1")
+
+    def test_missing_bias_schematic(self):
+        with self.assertRaisesRegex(script.CellError,
+                                    "^cml_buf_1: bias cell schematic cells/cml_bias_1/cml_bias_1.spice is missing"):
+            script.read_bias("cml_buf_1")
+
+    def test_bias_with_a_signal_port(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
+        schematic = self.tree / "cells" / "cml_bias_1" / "cml_bias_1.spice"
+        schematic.parent.mkdir(parents=True)
+        schematic.write_text(".subckt cml_bias_1 VB EN VCC VEE\n"
+                             "XQ1 VCC EN VB VEE npn13G2 Nx=1\n.ends cml_bias_1\n")
+        with mock.patch.dict(os.environ, {"SLICEGEN": str(SLICEGEN)}):
+            with self.assertRaisesRegex(script.CellError, "^cml_buf_1: bias cell cml_bias_1 has port EN"):
+                script.read_bias("cml_buf_1")
+
+
+class DeckTest(unittest.TestCase):
+    """Decks of the project's own cells, as ngspice gets them."""
+
+    def setUp(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
+        patch = mock.patch.dict(os.environ, {"SLICEGEN": str(SLICEGEN)})
+        patch.start()
+        self.addCleanup(patch.stop)
+        self.settings = script.corner_settings(["slow", "tt"])
+
+    def deck(self, cell, index, conditions=script.RECIPE_CONDITIONS):
+        ports, devices, bench = script.read_cell(cell)
+        deck, _ = script.testbench(cell, ports, devices, script.CELLS[cell]["states"][index],
+                                   conditions, bench, self.settings)
+        return deck.splitlines()
+
+    def test_held_state_over_the_grid(self):
+        lines = self.deck("cml_latch_1", 3)
+        self.assertIn(f".lib {script.kit_folder() / 'models' / 'cornerHBT.lib'} hbt_typ", lines)
+        self.assertEqual([line for line in lines if line.startswith("dc ")], ["dc Vsweep 0 40 1"] * 6)
+        self.assertEqual(lines.count("reset"), 1)
+        self.assertEqual([line for line in lines if line.startswith("option temp=")],
+                         [f"option temp={temp}" for temp in (-40, 27, 125) * 2])
+        markers = [line.removeprefix("echo ") for line in lines if line.startswith("echo ")]
+        self.assertEqual(markers, [script.condition_marker(number) for number in range(18)])
+        reset = lines.index("reset")
+        marker = max(number for number in range(reset) if lines[number].startswith("echo "))
+        self.assertEqual(lines[marker], "echo " + script.condition_marker(9))
+        altered = lines[marker + 1:reset]
+        self.assertEqual(len(altered), len(self.settings["slow"]))
+        self.assertIn("alterparam vbic_is=0.74", altered)
+        self.assertIn("alterparam rsh_rppd=286.0", altered)
+        prints = [line.split()[1] for line in lines if line.startswith("print v(d)")]
+        self.assertEqual(prints, ["v(d)[20]", "v(d)[30]", "v(d)[40]"] * 6)
+
+    def test_every_cell_takes_vb_from_the_bias_cell(self):
+        for cell in ("cml_buf_1", "cml_latch_1"):
+            with self.subTest(cell=cell):
+                lines = self.deck(cell, 0)
+                self.assertIn("Xbias VB VCC VEE cml_bias_1", lines)
+                self.assertIn("Xload VB VCC VEE cml_row_load", lines)
+                self.assertIn(".subckt cml_bias_1 VB VCC VEE", lines)
+                self.assertFalse(any("vb_fixture" in line.lower() for line in lines))
+
+    def test_bias_cell_deck(self):
+        lines = self.deck("cml_bias_1", 0, [("tt", 3.2, 27)])
+        self.assertNotIn("Xbias VB VCC VEE cml_bias_1", lines)
+        self.assertIn("Xcell VB VCC VEE cml_bias_1", lines)
+        self.assertIn("Xload VB VCC VEE cml_row_load", lines)
+        self.assertIn("Bsupply VCC 0 V = 3.2", lines)
+        self.assertIn("dc Vsweep 0 0 1", lines)
+        self.assertIn("vprobe_xq4_2 VB probe_XQ4_2 0", lines)
+        self.assertFalse(any(line.startswith("Bdrive") for line in lines))
+        self.assertTrue(all("[" not in line for line in lines if line.startswith("print ")))
+
+
+class SessionTest(unittest.TestCase):
+    """One ngspice session over the grid gives what a session of one condition gives."""
+
+    def setUp(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
+        patch = mock.patch.dict(os.environ, {"SLICEGEN": str(SLICEGEN)})
+        patch.start()
+        self.addCleanup(patch.stop)
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def compare(self, cell, index, condition):
+        # tt and then slow, the way the recipe grid goes, with a step of VCC at each
+        grid = [("tt", 3.2, 27), ("tt", 3.36, 27), ("slow", 3.2, -40), ("slow", 3.36, -40)]
+        ports, devices, bench = script.read_cell(cell)
+        run_dir = pathlib.Path(self.folder.name)
+        settings = script.corner_settings(["slow", "tt"])
+        session = script.state_points(cell, ports, devices, bench, grid, run_dir, settings, index)
+        alone = script.state_points(cell, ports, devices, bench, [condition], run_dir, settings, index)
+        for vector, value in alone[0].items():
+            tolerance = 1e-5 if vector.startswith("v(") else 1e-8
+            self.assertAlmostEqual(session[grid.index(condition)][vector], value, delta=tolerance, msg=vector)
+
+    def test_bias_cell_at_the_slow_corner(self):
+        # the session loads tt and reaches slow by alterparam, the single run loads slow
+        self.compare("cml_bias_1", 0, ("slow", 3.36, -40))
+
+    def test_held_latch_state(self):
+        self.compare("cml_latch_1", 3, ("slow", 3.36, -40))
 
 
 class RunTest(unittest.TestCase):
@@ -449,7 +713,8 @@ class RunTest(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.tree = pathlib.Path(self.folder.name)
         self.environment = dict(os.environ, SLICEGEN=str(SLICEGEN))
-        for name in ("flow/net_currents.py", "flow/slicegen.py", "tests/cases/vb_fixture.spice",
+        for name in ("flow/net_currents.py", "flow/slicegen.py", "benches/row_load.spice",
+                     "cells/cml_bias_1/cml_bias_1.spice",
                      f"cells/{self.cell}/{self.cell}.spice", f"cells/{self.cell}/recipe.toml"):
             (self.tree / name).parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(ROOT / name, self.tree / name)
@@ -458,13 +723,13 @@ class RunTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_script(self, *options):
+    def run_script(self, *options, cell=None):
         command = [sys.executable, str(self.tree / "flow" / "net_currents.py"), *options,
-                   "--run-dir", str(self.tree / "build"), self.cell]
+                   "--run-dir", str(self.tree / "build"), cell or self.cell]
         return subprocess.run(command, env=self.environment, capture_output=True, text=True, timeout=300)
 
-    def assertRuns(self, *options):
-        result = self.run_script(*options)
+    def assertRuns(self, *options, cell=None):
+        result = self.run_script(*options, cell=cell)
         self.assertEqual(result.returncode, 0, result.stderr)
         return result
 
@@ -474,34 +739,36 @@ class RunTest(unittest.TestCase):
         return result
 
     def test_write_then_check(self):
-        self.assertRuns()
-        written = self.recipe.read_text()
+        # check also fails when a rewrite would change the table, so a second write is not needed
+        written = self.assertRuns("--table")
         result = self.assertRuns("--check")
         agreed = f"^{self.cell}: [0-9]+ nets agree with cells/{self.cell}/recipe.toml\\n$"
         self.assertRegex(result.stdout, agreed)
-        self.assertRuns()
-        self.assertEqual(self.recipe.read_text(), written)
 
-    def test_one_folder_per_condition_and_state(self):
-        self.assertRuns()
-        outputs = sorted(path.relative_to(self.tree / "build" / self.cell).parent
-                         for path in (self.tree / "build" / self.cell).glob("*/*/ngspice.out"))
-        wanted = sorted(pathlib.Path(script.condition_folder(condition)) / f"state{index}"
-                        for condition in script.RECIPE_CONDITIONS for index in range(2))
-        self.assertEqual(outputs, wanted)
+        # one session per state, which runs every condition
+        outputs = sorted(path.relative_to(self.tree / "build" / self.cell)
+                         for path in (self.tree / "build" / self.cell).rglob("ngspice.out"))
+        self.assertEqual(outputs, [pathlib.Path(f"state{index}/ngspice.out") for index in range(2)])
+        for output in outputs:
+            text = (self.tree / "build" / self.cell / output).read_text()
+            markers = re.findall(r"^net_currents condition (\d+)$", text, re.M)
+            self.assertEqual(markers, [str(number) for number in range(18)])
 
-    def test_table_names_the_worst_condition(self):
-        self.assertRuns()
-        result = self.assertRuns("--check", "--table")
-        lines = result.stdout.splitlines()
-        corners, supplies = (line.split() for line in lines[1:3])
-        heads = [f"{corner} {' '.join(supplies[4 * k:4 * k + 4])}" for k, corner in enumerate(corners)]
+        # the table names the condition that sets each worst
+        lines = written.stdout.splitlines()
+        corners, supplies, temps = (line.split() for line in lines[1:4])
+        heads = [f"{corner} {supplies[2 * k]} V {temps[2 * k]} C" for k, corner in enumerate(corners)]
         self.assertEqual(heads, [script.condition_label(c) for c in script.RECIPE_CONDITIONS])
-        tail = next(line.split(maxsplit=7) for line in lines if line.startswith("  tail "))
-        values = [float(value) for value in tail[1:7]]
-        worst, named = tail[7].removeprefix("worst ").split(" at ")
+        tail = next(line.split(maxsplit=19) for line in lines if line.startswith("  tail "))
+        values = [float(value) for value in tail[1:19]]
+        worst, named = tail[19].removeprefix("worst ").split(" at ")
         self.assertEqual(float(worst), max(values))
         self.assertEqual(values[heads.index(named)], max(values))
+
+    def test_report_defaults_to_tt_at_3_2_volts_and_27_degrees(self):
+        result = self.assertRuns("--report")
+        self.assertEqual(result.stdout.splitlines()[0], f"{self.cell} at tt 3.2 V 27 C")
+        self.assertTrue((self.tree / "build" / self.cell / "tt_3.2V_27C" / "state1" / "ngspice.out").is_file())
 
     def test_condition_options_need_report(self):
         for options in (("--temp", "125"), ("--check", "--corner", "tt"), ("--vcc", "3.36")):
@@ -511,16 +778,15 @@ class RunTest(unittest.TestCase):
                 self.assertIn("need --report", result.stderr)
 
     def test_failing_condition_writes_nothing(self):
-        # an ngspice that fails only with the slow models at 125 C, the last condition run
+        # an ngspice that fails only with the slow models at 125 C and 3.36 V, the last condition run
         self.assertEqual(script.RECIPE_CONDITIONS[-1], ("slow", 3.36, 125))
         ngspice = shutil.which("ngspice")
         self.assertIsNotNone(ngspice, "ngspice is not on the PATH")
         wrapper = self.tree / "bin" / "ngspice"
         wrapper.parent.mkdir()
+        marker = script.condition_marker(17)
         wrapper.write_text("#!/bin/sh\n"
-                           "if grep -q hbt_wcs deck.cir && grep -qx '.temp 125' deck.cir; then\n"
-                           "  echo 'Error: the test stops this condition'; exit 1\n"
-                           "fi\n"
+                           f"sed -i 's/^echo {marker}$/&\\necho Error: the test stops this condition/' deck.cir\n"
                            f"exec {ngspice} \"$@\"\n")
         wrapper.chmod(0o755)
         self.environment["PATH"] = f"{wrapper.parent}{os.pathsep}{os.environ['PATH']}"
@@ -529,11 +795,41 @@ class RunTest(unittest.TestCase):
         for options in ((), ("--check",)):
             with self.subTest(options=options):
                 result = self.assertStopped(*options)
-                self.assertIn("ngspice failed on state A=1 Y=1 at slow 3.36 V 125 C", result.stderr)
+                self.assertIn("ngspice failed on state A=1 Y=1 at slow 3.36 V 125 C: Error: the test stops",
+                              result.stderr)
                 self.assertEqual(result.stdout, "")
         self.assertEqual(self.recipe.read_text(), text)
-        earlier = self.tree / "build" / self.cell / "slow_3.36V_27C" / "state1" / "ngspice.out"
-        self.assertTrue(earlier.is_file())
+        earlier = (self.tree / "build" / self.cell / "state0" / "ngspice.out").read_text()
+        self.assertIn(script.condition_marker(16), earlier)
+
+    def test_missing_bias_cell_or_row_load_writes_nothing(self):
+        text = self.recipe.read_text().replace("\nVCC = ", "\nVCC = 9")
+        self.recipe.write_text(text)
+        for name, message in (("cells/cml_bias_1/cml_bias_1.spice", "bias cell schematic"),
+                              ("benches/row_load.spice", "row load")):
+            path = self.tree / name
+            kept = path.read_text()
+            path.unlink()
+            for options in ((), ("--check",), ("--report",)):
+                with self.subTest(name=name, options=options):
+                    result = self.assertStopped(*options)
+                    self.assertEqual(result.stderr, f"net_currents: {self.cell}: {message} {name} is missing\n")
+            path.write_text(kept)
+        self.assertEqual(self.recipe.read_text(), text)
+        self.assertFalse((self.tree / "build").exists())
+
+    def test_bias_vb_counts_the_row_load(self):
+        # ideal row loads that differ by 100 uA, which the bias cell supplies through VB
+        def vb_current(load):
+            (self.tree / "benches" / "row_load.spice").write_text(
+                f".subckt cml_row_load VB VCC VEE\nIload VB VEE {load}\n.ends cml_row_load\n")
+            self.assertRuns(cell="cml_bias_1")
+            table = script.committed_currents("cml_bias_1", (self.tree / "cells/cml_bias_1/recipe.toml").read_text())
+            return table["VB"]
+
+        light, heavy = vb_current("1u"), vb_current("101u")
+        self.assertGreater(heavy - light, 0.095)
+        self.assertLess(heavy - light, 0.105)
 
     def test_missing_slicegen_writes_nothing(self):
         missing = self.tree / "target" / "release" / "slicegen"
@@ -547,7 +843,6 @@ class RunTest(unittest.TestCase):
         self.assertEqual(self.recipe.read_text(), text)
 
     def test_check_names_the_changed_net(self):
-        self.assertRuns()
         text = self.recipe.read_text()
         self.recipe.write_text(text.replace("\nVCC = ", "\nVCC = 9"))
         result = self.run_script("--check")
@@ -579,6 +874,11 @@ class RunTest(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("recipe.toml is missing", result.stderr)
 
+    def test_at_most_three_sessions_at_once(self):
+        for jobs in ("0", "4"):
+            with self.subTest(jobs=jobs):
+                self.assertEqual(self.run_script("--jobs", jobs).returncode, 2)
+
     def test_check_and_report_together(self):
         self.assertEqual(self.run_script("--check", "--report").returncode, 2)
 
@@ -589,7 +889,7 @@ class RunTest(unittest.TestCase):
 
     def test_ngspice_error(self):
         deck = "broken deck\nXQ1 a b c d nokit_device\n.control\nop\n.endc\n.end\n"
-        with self.assertRaisesRegex(script.CellError, "ngspice failed"):
+        with self.assertRaisesRegex(script.CellError, "ngspice failed on broken deck: Error: unknown subckt"):
             script.run_ngspice(self.cell, "broken deck", deck, self.tree / "broken")
 
     def test_hung_ngspice_fails(self):
@@ -606,3 +906,59 @@ class RunTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TerminalCurrentTest(unittest.TestCase):
+    def setUp(self):
+        self.upper = script.Device("XR1", ["VCC", "a", "VEE"], "rppd", "XR1 VCC a VEE rppd", ["1", "2", "S"])
+        self.lower = script.Device("XQ1", ["a", "b", "VEE", "VEE"], "npn13g2", "XQ1 a b VEE VEE npn13G2",
+                                   ["C", "B", "E", "S"])
+
+    def point(self, amps):
+        values = {script.current_vector(self.upper, 0): amps, script.current_vector(self.upper, 1): -amps,
+                  script.current_vector(self.upper, 2): 1e-12,
+                  script.current_vector(self.lower, 0): amps, script.current_vector(self.lower, 1): 1e-6,
+                  script.current_vector(self.lower, 2): -amps - 1e-6, script.current_vector(self.lower, 3): 1e-12}
+        return values
+
+    def test_each_terminal_keeps_its_worst_state_in_either_order(self):
+        low, high = ({}, self.point(0.4e-3)), ({}, self.point(0.9e-3))
+        for points in ([low, high], [high, low]):
+            found = script.terminal_currents([self.upper, self.lower], points)
+            self.assertAlmostEqual(found["XR1.1"], 0.9)
+            self.assertAlmostEqual(found["XQ1.E"], 0.901)
+            self.assertAlmostEqual(found["XQ1.B"], 0.001)
+
+    def test_substrate_terminals_are_left_out(self):
+        found = script.terminal_currents([self.upper, self.lower], [({}, self.point(1e-3))])
+        self.assertEqual(sorted(found), ["XQ1.B", "XQ1.C", "XQ1.E", "XR1.1", "XR1.2"])
+
+    def test_a_current_that_is_not_finite_or_no_point_fails(self):
+        values = self.point(1e-3)
+        values[script.current_vector(self.lower, 0)] = math.nan
+        with self.assertRaisesRegex(ValueError, "XQ1 terminal C"):
+            script.terminal_currents([self.upper, self.lower], [({}, values)])
+        with self.assertRaises(ValueError):
+            script.terminal_currents([self.upper, self.lower], [])
+
+    def test_recipe_holds_and_checks_the_terminal_table(self):
+        nets = {"VCC": 1.0, "a": 1.0}
+        terminals = {"XR1.1": 1.0, "XQ1.C": 0.5}
+        text = script.updated_recipe("small", RECIPE_HEAD, nets, terminals)
+        self.assertIn('[terminal_ma]\n"XQ1.C" = 0.500\n"XR1.1" = 1.000\n', text)
+        self.assertEqual(script.check_recipe("small", text, nets, terminals), [])
+        self.assertEqual(script.check_recipe("small", text, nets, dict(terminals, **{"XQ1.C": 0.6})),
+                         ["terminal XQ1.C is 0.500 mA, the run gives 0.600 mA"])
+        self.assertEqual(script.check_recipe("small", text, nets, {"XR1.1": 1.0}), ["terminal XQ1.C is not in the schematic"])
+        # a rewrite keeps the table, and anything else below the marker is refused
+        self.assertEqual(script.updated_recipe("small", text, nets, terminals), text)
+        with self.assertRaises(script.CellError):
+            script.updated_recipe("small", text + "\n[extra]\nx = 1\n", nets, terminals)
+
+    def test_a_garbled_or_missing_terminal_table_fails_the_check(self):
+        nets = {"VCC": 1.0}
+        text = script.updated_recipe("small", RECIPE_HEAD, nets, {"XQ1.C": 0.5})
+        with self.assertRaisesRegex(script.CellError, "terminal XQ1.C"):
+            script.check_recipe("small", text.replace('"XQ1.C" = 0.500', '"XQ1.C" = "half"'), nets, {"XQ1.C": 0.5})
+        with self.assertRaisesRegex(script.CellError, r"no \[terminal_ma\] entries"):
+            script.check_recipe("small", script.updated_recipe("small", RECIPE_HEAD, nets), nets, {"XQ1.C": 0.5})

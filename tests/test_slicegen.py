@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 import slicegen  # noqa: E402
 
-DEVICE = {"name": "XQ1", "model": "npn13G2", "nets": ["C", "B", "E", "VEE"], "params": {"nx": "1"},
+DEVICE = {"name": "XQ1", "model": "npn13G2", "nets": ["C", "B", "E", "VEE"], "terminals": ["C", "B", "E", "S"],
+          "params": {"nx": "1"},
           "line": 2, "variant": "npn13G2_nx1", "pcell": {"name": "npn13G2", "params": {"Nx": 1}}}
 
 
@@ -51,7 +52,7 @@ class WrapperTest(unittest.TestCase):
                 slicegen.geometry()
 
     def test_device_fields_each_missing(self):
-        for key in ("name", "model", "nets", "params", "variant", "pcell"):
+        for key in ("name", "model", "nets", "terminals", "params", "variant", "pcell"):
             device = {field: value for field, value in DEVICE.items() if field != key}
             found = {"cell": "x", "ports": ["VCC"], "devices": [device]}
             with self.subTest(key=key), mock.patch.object(slicegen, "run", return_value=found):
@@ -60,6 +61,10 @@ class WrapperTest(unittest.TestCase):
         found = {"cell": "x", "ports": ["VCC"], "devices": [dict(DEVICE, pcell={"name": "npn13G2"})]}
         with mock.patch.object(slicegen, "run", return_value=found):
             with self.assertRaisesRegex(slicegen.SlicegenError, "no pcell params"):
+                slicegen.schematic("x", "x.spice")
+        found = {"cell": "x", "ports": ["VCC"], "devices": [dict(DEVICE, terminals=["C", "B", "E"])]}
+        with mock.patch.object(slicegen, "run", return_value=found):
+            with self.assertRaisesRegex(slicegen.SlicegenError, "4 nets and 3 terminals"):
                 slicegen.schematic("x", "x.spice")
         with mock.patch.object(slicegen, "run", return_value={"cell": "x", "ports": []}):
             with self.assertRaisesRegex(slicegen.SlicegenError, "has no devices"):

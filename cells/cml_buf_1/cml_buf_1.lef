@@ -64,10 +64,10 @@ MACRO cml_buf_1
         USE ANALOG ;
         PORT
             LAYER Metal1 ;
+                RECT 2.48 5.36 2.625 5.68 ;
                 RECT 2.625 5.36 4.575 6.42 ;
-                RECT 4.575 5.36 5.2 5.68 ;
             LAYER Metal2 ;
-                RECT 4.88 5.36 5.68 5.68 ;
+                RECT 2.48 5.36 2.8 6.16 ;
             LAYER Metal3 ;
                 RECT 0 5.27 14.4 5.77 ;
         END
@@ -93,6 +93,7 @@ MACRO cml_buf_1
                 RECT 1.52 0.9 1.84 1.36 ;
                 RECT 1.52 4.4 5.68 4.72 ;
                 RECT 1.52 14.96 11.92 15.28 ;
+                RECT 8.96 0.9 10.72 1.61 ;
             LAYER Metal2 ;
                 RECT 1.52 1.04 1.84 15.28 ;
             LAYER TopMetal1 ;
@@ -102,30 +103,37 @@ MACRO cml_buf_1
     OBS
         LAYER Metal1 ;
             RECT 2.675 8.45 3.44 10 ;
-            RECT 2.72 2.48 4.48 3.76 ;
             RECT 3.25 6.655 3.95 8.21 ;
             RECT 3.25 17.215 3.95 18.77 ;
             RECT 3.44 8.45 4.525 10.96 ;
             RECT 4.525 8.72 5.68 10.96 ;
+            RECT 7.28 2.48 9.52 4.72 ;
             RECT 7.28 6.32 8.96 8.56 ;
             RECT 7.28 12.08 9.52 14.32 ;
             RECT 8.96 5.36 9.52 8.56 ;
             RECT 9.49 17.215 10.19 18.77 ;
+            RECT 9.52 3.34 10.72 4.72 ;
             RECT 9.52 5.36 10.72 6.64 ;
             RECT 9.52 12.89 10.72 14.32 ;
         LAYER Metal2 ;
-            RECT 2.675 6.655 4.525 8.21 ;
+            RECT 2.675 6.655 3.44 8.21 ;
             RECT 2.675 17.215 4.525 18.77 ;
-            RECT 2.96 2.48 4.24 6.655 ;
+            RECT 3.44 2.96 4.525 8.21 ;
             RECT 3.92 8.72 4.8 10.48 ;
             RECT 3.92 16.88 9.52 17.215 ;
+            RECT 4.525 2.96 4.72 7.12 ;
             RECT 4.525 17.215 8.915 18.16 ;
+            RECT 4.72 2.96 4.8 4.32 ;
+            RECT 4.8 2.96 9.04 4.24 ;
             RECT 4.8 8.64 4.88 10.48 ;
-            RECT 4.88 6.8 5.2 10.48 ;
-            RECT 5.2 6.8 5.28 10.08 ;
-            RECT 5.28 6.8 6.16 10 ;
-            RECT 6.16 6.8 6.24 8.16 ;
-            RECT 6.24 6.8 9.04 8.08 ;
+            RECT 4.88 7.76 5.2 10.48 ;
+            RECT 5.2 7.76 5.28 10.08 ;
+            RECT 5.28 7.68 5.36 10 ;
+            RECT 5.36 6.8 6.16 10 ;
+            RECT 6.16 6.8 6.24 9.12 ;
+            RECT 6.24 6.8 6.64 9.04 ;
+            RECT 6.64 6.8 6.72 8.16 ;
+            RECT 6.72 6.8 9.04 8.08 ;
             RECT 7.68 16.8 9.12 16.88 ;
             RECT 7.76 12.56 9.04 16.8 ;
             RECT 8.915 17.215 10.765 18.77 ;

@@ -1,0 +1,43 @@
+"""The committed row load against its generator and a hand figure."""
+
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+import row_load
+
+
+class RowLoadTest(unittest.TestCase):
+    def test_committed_file_is_the_generators(self):
+        result = subprocess.run([sys.executable, str(ROOT / "flow" / "row_load.py"), "--check"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_track_resistance_and_sources_match_a_hand_figure(self):
+        text = row_load.deck()
+        # 640 um / 0.5 um = 1280 squares at 88 mohm is 112.6 ohm
+        track = sum(float(value) for value in re.findall(r"^Rtrack\d+ \S+ \S+ (\S+)$", text, re.M))
+        self.assertAlmostEqual(track, 112.6, delta=0.5)
+        # 320 um2 at 12.0 aF and 1280 um of edge at 31.4 aF is 44.0 fF
+        capacitance = sum(float(value.rstrip("f")) for value in re.findall(r"^Ctrack\d+ \S+ \S+ (\S+)$", text, re.M))
+        self.assertAlmostEqual(capacitance, 44.0, delta=0.5)
+        self.assertEqual(len(re.findall(r"^XQsource\d+ collector track\d+ ", text, re.M)), 32)
+
+    def test_a_changed_or_missing_file_fails_the_check(self):
+        with tempfile.TemporaryDirectory() as folder:
+            changed = Path(folder) / "row_load.spice"
+            changed.write_text(row_load.deck().replace("Rtrack1 VB track1 3.52", "Rtrack1 VB track1 35.2"))
+            for path in [changed, Path(folder) / "missing.spice"]:
+                result = subprocess.run([sys.executable, str(ROOT / "flow" / "row_load.py"), "--check", "--file", str(path)],
+                                        capture_output=True, text=True)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("differs", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

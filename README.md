@@ -3,16 +3,19 @@
 arrayslicecheck is a library of bit-sliced SiGe HBT current-mode logic (CML) cells on IHP SG13G2,
 made for a radar phase accumulator. Each cell is built from a hand-written schematic and a short
 placement recipe. Our Rust crate `slicegen` places the kit's npn13G2 and rppd devices on a fixed
-slice template, routes them on Metal1 and Metal2 with wire widths and via counts set by each net's
-current, and writes GDS and LEF. Cells abut left to right into a slice and share rails with the
+slice template, routes them on Metal1 and Metal2 with wire widths and via counts set by the current
+of each branch, and writes GDS and LEF. Cells abut left to right into a slice and share rails with the
 flipped row above, so a 4-bit accumulator slice can be tiled like a standard-cell row.
 
 The cells run from VCC = 3.2 V (3.04 V to 3.36 V) with VEE = 0 V on the substrate. A drive-1 cell
-steers a 1 mA tail through 300 ohm loads for a 300 mV single-ended swing.
+steers a 1 mA tail through 300 ohm loads for a 300 mV single-ended swing. Every row holds one
+cml_bias_1, which sets the tails of that row through its own VB track.
 
 | cell | function | size (um) |
 |---|---|---|
+| cml_bias_1 | row bias: drives VB for the current sources of one row | 48.00 x 30.24 |
 | cml_buf_1 | CML buffer, Y = A, with the one-level level shift | 14.40 x 30.24 |
+| cml_bufef_1 | buffer with emitter-follower outputs, level-0 in and level-1 out | 37.44 x 30.24 |
 | cml_latch_1 | D latch, transparent while CLK is high | 27.84 x 30.24 |
 
 ## Building and checking
@@ -29,15 +32,22 @@ built yet. No routed block exists yet, so `make` builds the cells only.
 
 `make` writes GDS to build/gds, LEF to build/lef and the extracted netlists to build/extracted.
 The committed LEF views in cells/NAME are compared with the rebuilt ones by sign-off, so after a
-change to a cell run `make views` and commit the LEF. The net currents in each recipe are written by
-`python3 flow/net_currents.py`. Every target that draws a cell first runs it with `--check`, so a
-recipe whose currents are out of date stops `make` before any GDS is written. A failed cell build
+change to a cell run `make views` and commit the LEF. The net and terminal currents in each recipe
+are written by `python3 flow/net_currents.py`, which takes VB from cml_bias_1 with a full row on it.
+Every target that draws a cell first runs it with `--check`, so a recipe whose currents are out of
+date stops `make` before any GDS is written. A failed cell build
 leaves neither GDS nor LEF of that cell in build/.
 
 slicegen is also the only reader of the schematics. `slicegen schematic NAME` prints a cell's ports
 and devices as JSON, and the Python scripts in flow/ take their devices from it. `slicegen geometry`
 prints the template's numbers and the shapes it draws for a cell frame or a device, which the pitch
 study draws from.
+
+The benches in benches/ (tail, steering, swing and soa) are plain ngspice decks that sign-off runs
+on the extracted cells at both corners and at -40, 27 and 125 C by 3.04, 3.2 and 3.36 V. Two of
+their files are written by scripts: `python3 flow/soa_bench.py` writes benches/soa.sp from the
+schematics, and `python3 flow/row_load.py` writes the row load benches/row_load.spice. After a
+change to a schematic, run the first, and the tests fail until its output is committed.
 
 The build also needs KLayout, ngspice, Magic, netgen, OpenROAD, Rust with cargo, Python 3.11 or later and the
 IHP SG13G2 kit under `$PDK_ROOT`, and the tests read every LEF in OpenROAD. None of these come from
@@ -54,7 +64,8 @@ has them.
 | crates/slicegen | layout generator and its grid router |
 | cells/NAME | schematic, placement recipe, Verilog model and LEF of one cell |
 | cells/cml_site.lef | the site that every cell sits on |
-| flow | device PCell script, net current runs and the device pitch study |
+| benches | ngspice benches that sign-off runs over the corners, and the row load they share |
+| flow | device PCell script, net current runs, the device pitch study and the bench generators |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | slice template, cell calculations, design review and studies |
 | tests/cases | test inputs that we write |
