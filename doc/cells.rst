@@ -1,12 +1,13 @@
 Cells
 =====
 
-cml_buf_1 and cml_latch_1 are the first two drive-1 cells. Each one steers a 1.0 mA tail between
-two 300 ohm rppd loads, so an output swings 300 mV below VCC at the typical corner. The tail comes
-from one npn13G2 with Nx = 1 whose base sits on VB and whose emitter has 250 ohm of rppd
-degeneration to VEE. The schematics in ``cells/NAME/NAME.spice`` are written as source, never taken from a
-layout, and use the kit's subcircuits directly. The Verilog model beside each schematic has the same signal ports in
-the same order and carries no timing.
+The library has four cells so far. cml_buf_1, cml_bufef_1 and cml_latch_1 are drive-1 logic cells.
+Each one steers a 1.0 mA tail between two 300 ohm rppd loads, so an output swings 300 mV below VCC
+at the typical corner. The tail comes from one npn13G2 with Nx = 1 whose base sits on VB and whose
+emitter has 250 ohm of rppd degeneration to VEE. cml_bias_1 sets VB for every tail of its row. The
+schematics in ``cells/NAME/NAME.spice`` are written as source, never taken from a layout, and use
+the kit's subcircuits directly. The Verilog model beside each schematic has the same signal ports
+in the same order and carries no timing.
 
 Supply, levels and devices
 --------------------------
@@ -15,22 +16,22 @@ VCC is 3.2 V and must work from 3.04 V to 3.36 V. VEE is 0 V and is also the p-s
 substrate terminal of every npn13G2 and the body terminal of every rppd go to VEE. A level-0 signal
 is high at VCC and low at VCC - 0.3 V. A level-1 signal is one VBE lower, as an emitter follower
 would give it. A pair driven at level 0 is the top pair of its cell, and the pair below it is driven
-at level 1. Our runs drive level-0 inputs between VCC - 0.3 V and VCC, and level-1 inputs between
-VCC - 1.15 V and VCC - 0.85 V. The 0.85 V stands for a follower's VBE at 1 mA, which the runs
-below put at 0.88 V at tt (3.2 V, 27 C) and 0.82 V at the slow corner (3.04 V, 125 C), taken as D
-minus ``track`` in the latch.
+at level 1. cml_buf_1 drives level-0 inputs and cml_bufef_1 drives level-1 inputs. The operating
+points of ``flow/net_currents.py`` use fixed levels instead: level-0 inputs between VCC - 0.3 V
+and VCC, and level-1 inputs between VCC - 1.15 V and VCC - 0.85 V. The 0.85 V stands for a
+follower's VBE. The benches below drive every input from the buffer of its level.
 
 Every single-ended output must stay between 250 mV and 400 mV of swing. Every HBT must stay at or
 below 1.6 V collector-emitter, 0.40 V forward base-collector and 1.0 V reverse base-emitter.
 
-Every resistor is a straight rppd 1.8 um wide, because 1 mA needs at least 1.7 um. Its typical
-value is
+Every resistor is a straight rppd at least 1.7 um wide for each mA of its worst current, so the
+1 mA resistors of the logic cells are 1.8 um wide. Its typical value is
 
     R = 260 ohm * l / (w + 12 nm) + 2 * 35 ohm um / w
 
 The kit's ``rppd`` subcircuit adds 6 nm to w, and its r3_cmc model then adds its own ``xw`` of 6 nm
 again, so the body sees w + 12 nm. The second term is the head resistance ``rzspec / w`` at each
-end, which is 19.4 ohm per end at this width. We rounded each length to the 5 nm grid.
+end, which is 19.4 ohm per end at 1.8 um. We rounded each length to the 5 nm grid.
 
 ========= ============== ========= =============
 Instance  Role           l (um)    R, typical
@@ -42,7 +43,7 @@ XRS       level shift    6.00      899.8 ohm
 
 With only w + 6 nm in the body term the same targets would give 1.815, 1.465 and 5.98 um, which are
 0.3% low by the formula above. The buffer's run below agrees with the formula, since it puts
-0.9045 V across XRS at a tail current of 1.005 mA, which is 900 ohm.
+0.908 V across XRS at a tail current of 1.009 mA, which is 900 ohm.
 
 Headroom
 --------
@@ -56,6 +57,139 @@ with every term at its worst case. dV is the 0.30 V swing and VBE is 0.94 V (wcs
 that keeps the current source's forward VBC at or below 0.40 V. That gives Vmin(1) = 2.03 V and
 Vmin(2) = 2.97 V, and both fit under the lowest supply. The buffer has one level and would leave its
 current source about 1 V more than it needs, so XRS takes 0.90 V of that surplus at 1 mA.
+
+cml_bias_1
+----------
+
+A tail carries (VB - VBE) / 250 ohm, and an output swings that current times its 300 ohm load. For
+the swing to stay put over supply, temperature and the resistor corner, VB must sit one tail VBE
+above a voltage that is flat in temperature and scales with rppd, so that the two resistors cancel.
+cml_bias_1 makes that voltage across XRE and puts one VBE of its own reference transistor XQ1 on
+top of it. Every tail in the row copies the same drop onto its own degeneration.
+
+XQ1 and XQ2 form a Brokaw-style core. The error amplifier XQ5 and XQ6 holds their collectors at
+the same voltage, and because XRL2 is four times XRL1, XQ1 then carries four times the current of
+XQ2. Their VBE differ by VT ln 4, which stands across XR3, so both currents are proportional to
+absolute temperature (PTAT). XRE carries both of them and the current of XRT, which is XQ1's VBE
+over 700 ohm and falls with temperature. Their sum across XRE is the bandgap-style voltage, about
+0.32 V. The amplifier's output ``d`` drives the beta helper XQ4, whose emitter is VB, so the base
+currents of the row come from VCC through XQ4 and not from the core.
+
+Three choices keep every transistor inside the limits between 3.04 V and 3.36 V and from -40 C to
+125 C. The core hangs from ``d``, one VBE above VB, and not from VCC, so its collector voltages
+follow VB and not the supply, and XQ1 stays below 1.5 V from collector to emitter. The supply
+changes only the current in XRD, which XQ6 takes up. The collector of XQ5 sits on ``d2``, which
+the diode-connected XQ3 holds one VBE above VB, so XQ5 neither saturates when cold nor sees more
+than 1.4 V when hot. What XRD2 supplies beyond XQ5's current flows into VB through XQ3. The helper's
+collector sits on the divider XRC4 and XRB, which follows the supply less than a single resistor
+would, so XQ4 keeps its collector above its base at 3.04 V and below 1.6 V of VCE at 3.36 V.
+Finding 8 of the design review asked for about 300 ohm in the reference collector of a
+diode-connected reference. Here XQ1's collector is fed through the 2.25 kohm XRL1 from ``d``, which
+does that job.
+
+The cell has no start-up circuit. With no current in the core both core collectors sit at ``d``
+and the amplifier is balanced. Half its tail current then flows through XRD, and with XRA = XRD / 2
+that holds ``d`` near (VCC + VBE) / 2, so VB sits near (VCC - VBE) / 2. The core conducts, and the
+loop takes over, once that is about one VBE, at a supply of about three VBE. The tail bench below
+ramps the supply with no initial condition and finds the cell running at every point of the grid.
+On the 10 us ramp the core switches on at 2.85 V of supply at -40 C (2.87 V slow), only 0.17 V
+below the lowest supply. That margin is thin, and it is listed in ``signoff/pending``
+(``library:stretch:bias_switch_on``). A larger XRA or a smaller XRD would lower the switch-on
+supply, at the cost of more current from the supply in XRD.
+
+====== ========= ===================================
+Port   Direction Function
+====== ========= ===================================
+VB     output    bias of the row's current sources, on the bias track
+VCC    supply
+VEE    supply    ground and substrate
+====== ========= ===================================
+
+========= ======================================= ======= ======== ============
+Instance  Role                                    w (um)  l (um)   R, typical
+========= ======================================= ======= ======== ============
+XQ1       reference, 0.2 mA
+XQ2       PTAT transistor, 0.05 mA
+XQ3       clamp diode for XQ5's collector
+XQ4       beta helper, drives VB
+XQ5, XQ6  error amplifier
+XR3       carries the VBE difference of the core  0.5     1.135    716 ohm
+XRL1      XQ1's collector load                    0.7     5.890    2251 ohm
+XRL2      XQ2's collector load                    0.5     17.445   8999 ohm
+XRE       the bandgap-style voltage               3.0     2.300    221.9 ohm
+XRT       VBE of XQ1 into XRE                     2.2     5.685    700 ohm
+XRA       amplifier tail                          1.2     6.255    1400 ohm
+XRD       amplifier load, node ``d``              1.0     10.625   2800 ohm
+XRD2      feed of node ``d2``                     1.4     11.675   2200 ohm
+XRC4      helper collector, from VCC              3.4     7.605    600 ohm
+XRB       helper collector, to VEE                1.6     18.330   3000 ohm
+========= ======================================= ======= ======== ============
+
+The widths follow the rule above from the worst terminal currents in ``cells/cml_bias_1/recipe.toml``
+(1.903 mA in XRC4, 1.449 mA in XRE, 1.243 mA in XRT). The cell draws at most 2.862 mA from VCC
+(tt, 3.36 V, -40 C), so it is 100 sites wide, less dense than cml_buf_1.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+The hand figures take each VBE from a DC sweep of one npn13G2 at 1.2 V collector-emitter, tt models,
+which we ran in a scratch folder with the kit's ``.spiceinit``:
+
+.. code-block:: spice
+
+   vbe of npn13G2 against collector current, VCE 1.2 V
+   .lib cornerHBT.lib hbt_typ
+   Vc c 0 1.2
+   Vb b 0 0.8
+   XQ c b 0 0 npn13G2 Nx=1
+   .control
+   set num_threads=1
+   foreach t -40 27 125
+   set temp=$t
+   dc Vb 0.6 1.1 0.0005
+   let ic = -i(vc)
+   meas dc vbe200u find v(b) when ic=200u
+   meas dc vbe1m find v(b) when ic=1m
+   end
+   .endc
+   .end
+
+It gives 0.811 V at 0.2 mA and 0.875 V at 1 mA at 27 C, and 0.870 V and 0.925 V at -40 C. The
+difference is 22 mV more than VT ln 5, which is the drop across the model's emitter resistance.
+The core current follows from the VBE difference, I2 = VT ln 4 / XR3 and I1 = 4 I2. XRT carries
+VBE1 / XRT. The voltage across XRE is XRE (I1 + I2 + VBE1 / XRT), VB adds VBE1, and a tail carries
+(VB - VBE at 1 mA) / 249.8 ohm. The swing is that current through a 300 ohm load. The ngspice column
+comes from ``python3 flow/net_currents.py --report [--corner CORNER --vcc VCC --temp TEMP]
+cml_bias_1 cml_buf_1 cml_latch_1``, with a full row on VB. Its currents are read from the node
+voltages and the resistor values above.
+
+=========================== ========= ========= ========= ========= ========= =========
+Figure                      tt, 3.2 V, 27 C               tt, 3.04 V, -40 C
+--------------------------- ----------------------------- -----------------------------
+\                           Hand      ngspice             Hand      ngspice
+=========================== ========= ========= ========= ========= ========= =========
+XQ2 current, I2             0.050 mA  0.055 mA            0.039 mA  0.039 mA
+XQ1 current, I1             0.200 mA  0.209 mA            0.156 mA  0.142 mA
+VBE of XQ1                  0.811 V   0.812 V             0.864 V   0.861 V
+XRT current                 1.159 mA  1.160 mA            1.234 mA  1.230 mA
+voltage across XRE          0.313 V   0.316 V             0.317 V   0.314 V
+VB                          1.124 V   1.128 V             1.181 V   1.175 V
+tail current                0.996 mA  1.009 mA            1.024 mA  0.994 mA
+swing of a 300 ohm load     299 mV    302 mV              307 mV    298 mV
+=========================== ========= ========= ========= ========= ========= =========
+
+The tail currents of the ngspice column are those of cml_buf_1 at 27 C and cml_latch_1 at -40 C.
+In the run XQ1 carries 3.8 and 3.6 times the current of XQ2 instead of 4, because the amplifier
+needs a few tens of millivolts between its inputs to take up XRD's current, so the core is not
+held exactly at balance.
+
+At 3.04 V and -40 C the cell has the least headroom. ``d`` sits at VB plus XQ4's VBE, 1.18 V +
+0.94 V = 2.12 V (ngspice 2.117 V), which leaves XRD 0.92 V. XQ1's collector is ``d`` less
+0.156 mA times XRL1, 1.77 V (ngspice 1.799 V), so XQ1 has 1.45 V from collector to emitter (ngspice
+1.485 V, and 1.496 V with slow models) against the 1.6 V limit. The helper's collector sits at
+3.04 V x 3000 / 3600 less its 1.25 mA times 500 ohm, 1.91 V (ngspice 1.906 V), so its base is
+0.21 V above its collector (ngspice 0.211 V, 0.245 V slow) against the 0.40 V limit. In the latch,
+the current source keeps 1.013 V from collector to emitter with 0.087 V of reverse VBC.
 
 cml_buf_1
 ---------
@@ -79,7 +213,7 @@ VEE    supply            ground and substrate
 
 For the hand calculation we take VBE = 0.88 V at 1 mA and 27 C, and A high at 3.2 V. XQ1 then
 carries the tail, so Y_N sits one swing below VCC, the pair's emitters sit one VBE below A, and the
-tail node sits 0.90 V lower again. The fixture puts VB one VBE plus 0.25 V above VEE, and the
+tail node sits 0.90 V lower again. cml_bias_1 puts VB one VBE plus 0.25 V above VEE, and the
 current source copies that drop onto its own degeneration. XQ1 has its base 0.30 V above its
 collector, which is the price of driving a top pair at level 0. XQ2 is off, with 0.88 V from
 collector to emitter.
@@ -91,22 +225,98 @@ models, 27 C, A high).
 Figure                         Hand     ngspice
 ============================== ======== ========
 Y                              3.20 V   3.2000 V
-Y_N                            2.90 V   2.8989 V
-pair                           2.32 V   2.3195 V
-tail                           1.42 V   1.4150 V
-degen                          0.25 V   0.2515 V
-VB                             1.13 V   1.1268 V
-drop across XRS                0.90 V   0.9045 V
-XQ3 collector-emitter          1.17 V   1.163 V
-XQ3 forward base-collector     -0.29 V  -0.288 V
-XQ1 forward base-collector     0.30 V   0.301 V
-XQ3 collector current          0.997 mA 1.005 mA
+Y_N                            2.90 V   2.8977 V
+pair                           2.32 V   2.3193 V
+tail                           1.42 V   1.4113 V
+degen                          0.25 V   0.2525 V
+VB                             1.13 V   1.1281 V
+drop across XRS                0.90 V   0.9080 V
+XQ3 collector-emitter          1.17 V   1.159 V
+XQ3 forward base-collector     -0.29 V  -0.283 V
+XQ1 forward base-collector     0.30 V   0.302 V
+XQ3 collector current          0.996 mA 1.009 mA
 ============================== ======== ========
 
-The current source is closest to saturation with the slow models at 3.04 V and -40 C. The hand calculation
-puts the pair's emitters 0.94 V below VCC, XRS is about 10% high and drops 0.99 V, and VB rises to
-1.215 V. The source is left with 0.84 V from collector to emitter and about 0.1 V of forward VBC,
-where ngspice gives 0.851 V and 0.091 V. That is well inside the limit.
+The hand figure of the tail current is that of the cml_bias_1 section above.
+
+The current source is closest to saturation with the slow models at 3.04 V and -40 C. The hand
+calculation puts the pair's emitters 0.94 V below VCC. There cml_bias_1 gives 0.904 mA and VB at
+1.182 V (``--report --corner slow --vcc 3.04 --temp -40``), and XRS, about 10% high, drops 0.90 V.
+The source is left with 0.96 V from collector to emitter and 0.02 V of reverse VBC, where ngspice
+gives 0.971 V and -0.034 V. That is well inside the limit.
+
+cml_bufef_1
+-----------
+
+The buffer with emitter-follower outputs takes level-0 inputs and gives level-1 outputs (Y = A). It
+drives every level-1 input, such as the clock pair of cml_latch_1, and long wires. The switching
+pair is that of cml_buf_1, with the same net names (``pair``, ``tail``, ``degen``), the same
+300 ohm loads XR1 and XR2, the 900 ohm level shift XRS and the current source XQ3 with XRE. The
+pair's collectors are ``out_n`` (XQ1, base A) and ``out`` (XQ2, base A_N). Two followers, XQ4 on
+``out_n`` and XQ5 on ``out``, have their collectors on VCC and give Y_N and Y one VBE lower. Each
+follower pulls down to VEE through its own rppd, XR3 for Y_N and XR4 for Y. A current source in
+place of a pull-down resistor would see over 2 V from collector to emitter.
+
+====== ========= ======= ===================================
+Port   Direction Level   Function
+====== ========= ======= ===================================
+A      input     0       data
+A_N    input     0       complement of A
+Y      output    1       equals A
+Y_N    output    1       equals A_N
+VB     input             current source bias
+VCC    supply
+VEE    supply            ground and substrate
+====== ========= ======= ===================================
+
+A follower charges its load through its own emitter, so a rising output is fast at any current. A
+falling output turns the follower off, and the load then discharges through the pull-down alone. We
+set the follower current from that fall into 30 fF, which stands for a latch clock pair and some
+wire. The table compares three pull-downs at tt, 3.2 V and 27 C, with the 20% to 80% edges of Y.
+It comes from a scratch deck of the schematic with ideal inputs (20 ps edges), the ideal VB fixture
+and a capacitor on each output, so wiring is not included.
+
+========== ========= ============ ============ ============= =============
+Current    XR4 l     Rise, 30 fF  Fall, 30 fF  Rise, 100 fF  Fall, 100 fF
+========== ========= ============ ============ ============= =============
+0.50 mA    26.95 um  6.4 ps       12.6 ps      9.3 ps        40.8 ps
+0.75 mA    17.80 um  6.2 ps       8.2 ps       8.9 ps        26.9 ps
+1.00 mA    13.28 um  6.2 ps       6.5 ps       8.7 ps        20.1 ps
+========== ========= ============ ============ ============= =============
+
+We chose 0.75 mA. At 0.50 mA the fall into 30 fF takes twice as long as the rise, and 1.00 mA saves
+only 1.7 ps there but adds 0.5 mA to each rail, which costs about 15 sites of width under the rail
+density rule. As a hand check, the 176 mV from 20% to 80% of the swing at 0.75 mA into 30 fF take
+7.0 ps, and ngspice gives 8.2 ps, because the load also holds the follower's own capacitance and
+the pull-down current falls with Y. The pull-downs XR3 and XR4 carry at most 0.813 mA, so they are
+1.5 um wide and 17.80 um long, 3107.5 ohm. The cell draws at most 2.575 mA from VCC and 2.581 mA
+into VEE (tt, 3.36 V, 125 C), so it is 78 sites wide.
+
+For the hand calculation the pair works exactly as in cml_buf_1, so ``out`` sits at VCC and
+``out_n`` one swing below it when A is high. A follower's VBE is 0.875 V at 1 mA (the sweep of the
+cml_bias_1 section) less VT ln(1 mA / I), which is 0.868 V at 0.75 mA and 0.864 V at 0.65 mA. Y is
+then 2.33 V and draws 0.75 mA through XR4, and Y_N 2.04 V and 0.66 mA through XR3. A follower's
+collector-emitter voltage is its output's distance below VCC. The ngspice column comes from
+``python3 flow/net_currents.py --report --vcc 3.2 cml_bufef_1`` (tt, 27 C, A high, VB from
+cml_bias_1).
+
+============================== ======== ========
+Figure                         Hand     ngspice
+============================== ======== ========
+out                            3.20 V   3.1997 V
+out_n                          2.90 V   2.8974 V
+Y                              2.33 V   2.3368 V
+Y_N                            2.04 V   2.0427 V
+swing of Y                     297 mV   294 mV
+XQ5 collector-emitter          0.87 V   0.863 V
+XQ4 collector-emitter          1.16 V   1.157 V
+XQ3 collector current          0.996 mA 1.009 mA
+============================== ======== ========
+
+In ngspice the followers' VBE is about 10 mV below the hand figure, mostly from self-heating, which
+the sweep at 1.2 V of VCE does not share. The table of the benches below gives the output levels and
+the followers' collector-emitter voltage and current at every point of the grid, on the extracted
+cell driven by cml_buf_1 and loaded by a latch clock pair.
 
 cml_latch_1
 -----------
@@ -144,23 +354,24 @@ models, 27 C, CLK and D high).
 Figure                         Hand     ngspice
 ============================== ======== ========
 Q                              3.20 V   3.2000 V
-Q_N                            2.90 V   2.8989 V
-track                          2.32 V   2.3195 V
-hold                           2.62 V   2.6218 V
-tail                           1.47 V   1.4718 V
-degen                          0.25 V   0.2519 V
-VB                             1.13 V   1.1268 V
-XQ7 collector-emitter          1.22 V   1.220 V
-XQ7 forward base-collector     -0.34 V  -0.345 V
-XQ1 forward base-collector     0.30 V   0.301 V
-XQ5 forward base-collector     0.03 V   0.030 V
-XQ7 collector current          0.997 mA 1.007 mA
+Q_N                            2.90 V   2.8977 V
+track                          2.32 V   2.3193 V
+hold                           2.62 V   2.6215 V
+tail                           1.47 V   1.4716 V
+degen                          0.25 V   0.2530 V
+VB                             1.13 V   1.1281 V
+XQ7 collector-emitter          1.22 V   1.219 V
+XQ7 forward base-collector     -0.34 V  -0.344 V
+XQ1 forward base-collector     0.30 V   0.302 V
+XQ5 forward base-collector     0.03 V   0.031 V
+XQ7 collector current          0.996 mA 1.011 mA
 ============================== ======== ========
 
 A transient at tt shows that the latch holds while CLK is low and follows D while CLK is high. The
 deck below drives CLK at 1 GHz and changes D in both phases. We ran it as
 ``PDK=ihp-sg13g2 ngspice -b latch_tran.cir`` in a scratch folder that held the kit's ``.spiceinit``
-and links named ``cells`` and ``tests`` to the project's folders.
+and links named ``cells`` and ``tests`` to the project's folders. That run came before cml_bias_1
+and takes VB from the ideal 1 mA fixture ``tests/cases/vb_fixture.spice``, which is kept for it.
 
 .. code-block:: spice
 
@@ -202,92 +413,184 @@ Time    CLK     D       Q - Q_N
 4.40 ns high    1       +302 mV
 ======= ======= ======= ===========
 
-VB fixture
-----------
+VB bias and row load
+--------------------
 
-Until cml_bias_1 exists, every run takes VB from ``tests/cases/vb_fixture.spice``. It pushes an
-ideal 1 mA from VCC into a diode-connected npn13G2 whose emitter has the same 250 ohm rppd as XRE.
-The fixture is testbench material and never goes into a cell.
+Every run of a cell takes VB from cml_bias_1 with the load of a whole row on it, as a cell sees VB
+in a real row. ``benches/row_load.spice`` (written by ``flow/row_load.py``) holds the subcircuit
+``cml_row_load``: 32 current sources like those of our cells along the RC ladder of a 640 um Metal3
+VB track, with 3.52 ohm and 1.37 fF a segment from the kit's Magic extraction figures for Metal3.
+The 32 collectors share one node, which a 56 ohm resistor from VCC holds near the 1.4 V of a
+cell's tail. The operating points of ``flow/net_currents.py`` place the schematic of cml_bias_1
+and one row load beside the cell. Sign-off places the extracted cml_bias_1 and the same row load
+around each logic cell (``fixture`` and ``[spice] include`` in ``signoff/cml.toml``), and so do
+the benches below.
 
-In the hand calculation the cell's source copies the reference, less the base currents of both transistors. Each
-base takes under 2 uA at this current (the VB entry of the recipes rounds it to 0.002 mA), which
-leaves about 0.997 mA. ngspice gives 1.005 mA in the buffer and 1.007 mA in the latch at tt. The
-excess comes from the kit's self-heating model, because the source runs at a higher
-collector-emitter voltage than the diode and so runs a few kelvin warmer. The same run with
-``selft=0`` added to every npn13G2 line of the buffer and the fixture, in a scratch copy of the
-tree, gave 0.997 mA.
+A self-biased reference also has a state in which no current flows, so every run of
+``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of
+the four cells, VB lies between 1.039 V and 1.193 V in the run of ``python3 flow/net_currents.py
+--check cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1``. At tt, 3.2 V and 27 C VB is 1.1281 V and
+the row takes 0.0523 mA of base current from it.
 
-Checks over corners
--------------------
+Benches
+-------
 
-Every row below comes from a run of
+Four plain ngspice decks in ``benches/`` judge the tail and the levels. Sign-off runs each of them
+on the extracted cells at both corners and at -40, 27 and 125 C by 3.04, 3.2 and 3.36 V, with VB
+from the extracted cml_bias_1 and a full row load on it, and judges their figures against the rows
+of ``signoff/cml.toml`` and ``signoff/cml.limits.toml``. Each deck writes its raw values to a file
+in its run folder, and a small script (``benches/tail.py`` or ``benches/worst.py``) picks the figure
+and fails on a missing, garbled or unexpected value or on an ngspice error.
 
-.. code-block:: sh
+============ ======================================================================================
+Bench        What it does
+============ ======================================================================================
+tail         cml_bias_1 with a row load and one more tail whose collector a source holds. An
+             operating point at 1.4 V gives the tail current, a DC sweep of the collector the
+             output resistance over 1.10 V to 1.75 V, and two supply ramps from 0 V (1 ns and
+             10 us, ``uic``) the start-up. A ramp fails when VB or the tail is more than 1% off the
+             operating point 50 ns after the ramp, ten thermal time constants of an npn13G2.
+steering     Share of the tail on the side whose base is 250 mV higher, from collector currents,
+             for cml_buf_1's pair at level 0 and cml_latch_1's clock pair at level 1, both signs.
+swing        Single-ended swing of cml_buf_1, cml_bufef_1 and cml_latch_1 (transparent), each
+             input driven by the buffer of its level, each output loaded by one input of its kind.
+soa          Every HBT of every cell in the deck, drivers and loads included, written from the
+             schematics by ``flow/soa_bench.py``. A transient holds each legal state of the latch
+             (transparent with D high and low, holding either value while D changes) for 50 ns
+             and reads it at the end, and a 3.3 ns transient toggles D and CLK at 1 GHz.
+============ ======================================================================================
 
-   python3 flow/net_currents.py --report --corner CORNER --vcc VCC --temp TEMP cml_buf_1 cml_latch_1
+The figures come from ``signoff run signoff/cml.toml`` on the tree of this change, whose table is
+``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). Every binding row holds at every point.
 
-Each figure is the worst over all devices and static input states of the cell. The swing is the same
-on both outputs. A negative reverse VBE means that no base-emitter junction is reverse biased. We
-ran all 18 combinations of corner, temperature (-40, 27 and 125 C) and supply (3.04, 3.2 and
-3.36 V). The table shows both corners at their own supply and temperature, the cold runs at both
-supply limits, and the run with the highest collector-emitter voltage.
+=================== ============ ======================== ====================== ================
+Figure              Worst        Where                    Limit                  Device
+=================== ============ ======================== ====================== ================
+start-up failures   0            every point              at most 0
+tail current        0.889 mA     slow, 3.04 V, 125 C      0.85 mA to 1.15 mA
+tail current        1.042 mA     tt, 3.36 V, 125 C        0.85 mA to 1.15 mA
+output resistance   29.8 kohm    tt, 3.36 V, 125 C        at least 20 kohm
+switch-on supply    2.865 V      slow, 3.04 V, -40 C      2.74 V, stretch        cml_bias_1
+steered share       99.74%       slow, 3.36 V, 125 C      at least 99%
+least swing         279.6 mV     slow, 3.04 V, 125 C      at least 250 mV
+greatest swing      314.8 mV     tt, 3.36 V, 125 C        at most 400 mV
+collector-emitter   1.518 V      tt, 3.36 V, 125 C        1.6 V; 1.4 V stretch   load latch XQ7
+forward VBC         0.354 V      tt, 3.36 V, -40 C        at most 0.40 V         clock driver XQ1
+reverse VBE         -0.177 V     tt, 3.36 V, 125 C        at most 1.0 V          latch XQ4
+collector current   1.41 mA      tt, 3.36 V, -40 C        at most 3.5 mA         load latch XQ5
+=================== ============ ======================== ====================== ================
 
-========== ====== ====== ============= ======= ======== ========== ========= ===========
-Corner     VCC    Temp   Cell          Swing   Tail     Worst VCE  Worst     Worst
-                                                                   fwd VBC   reverse VBE
-========== ====== ====== ============= ======= ======== ========== ========= ===========
-tt         3.2 V  27 C   cml_buf_1     301 mV  1.005 mA 1.163 V    0.301 V   -0.580 V
-tt         3.2 V  27 C   cml_latch_1   301 mV  1.007 mA 1.220 V    0.301 V   -0.277 V
-slow       3.04 V 125 C  cml_buf_1     324 mV  0.994 mA 0.954 V    0.325 V   -0.519 V
-slow       3.04 V 125 C  cml_latch_1   324 mV  0.998 mA 1.150 V    0.324 V   -0.192 V
-tt         3.04 V -40 C  cml_buf_1     300 mV  0.999 mA 0.966 V    0.300 V   -0.630 V
-tt         3.04 V -40 C  cml_latch_1   300 mV  1.001 mA 1.150 V    0.300 V   -0.328 V
-tt         3.36 V -40 C  cml_buf_1     302 mV  1.009 mA 1.275 V    0.302 V   -0.630 V
-tt         3.36 V -40 C  cml_latch_1   303 mV  1.010 mA 1.328 V    0.303 V   -0.326 V
-slow       3.04 V -40 C  cml_buf_1     324 mV  0.995 mA 0.945 V    0.324 V   -0.645 V
-slow       3.04 V -40 C  cml_latch_1   324 mV  0.998 mA 1.150 V    0.324 V   -0.319 V
-slow       3.36 V -40 C  cml_buf_1     326 mV  1.003 mA 1.161 V    0.326 V   -0.645 V
-slow       3.36 V -40 C  cml_latch_1   327 mV  1.006 mA 1.293 V    0.327 V   -0.316 V
-tt         3.36 V 125 C  cml_latch_1   304 mV  1.014 mA 1.456 V    0.304 V   -0.195 V
-========== ====== ====== ============= ======= ======== ========== ========= ===========
+The worst soa figures all fall in the toggling transient. A negative reverse VBE means that no
+junction is reverse biased anywhere. The 1.4 V stretch figure is missed at 9 of the 18 points,
+by the current source XQ7 of both latches (at most 1.516 V in cml_latch_1) and by XQ1, XQ2, XQ4,
+XQ5 and XQ6 of cml_bias_1 (at most 1.501 V, XQ1, slow, 3.04 V, -40 C). At 125 C the follower of the
+level-1 driver puts CLK's high level 0.79 V below VCC, 0.06 V above the fixed drive of
+``flow/net_currents.py``, so the latch's tail node and XQ7's collector sit that much higher than in
+its operating points.
 
-Every figure of all 18 runs is inside its limit. The swing ranges from 300 mV to 327 mV, and the
-highest forward VBC is always the on transistor of the top pair. The highest collector-emitter
-voltage of all is the latch's current source XQ7 at 3.36 V and 125 C, which goes above the 1.4 V
-stretch goal with both model sets. The buffer stays below the stretch goal.
+The outputs of cml_bufef_1 in the soa bench, with A high, at every point of the grid. A level is
+given as its distance below VCC, which is also the collector-emitter voltage of the follower that
+drives it, and the currents are those of the followers of the high and the low output.
 
-Two things are not covered by these runs. The level-1 drive is fixed, while a real follower's VBE
-follows temperature. Taking it from the same runs, it reaches 0.945 V with slow models at -40 C and
-0.80 V with tt models at 125 C. The latch's tail node would then sit up to 0.095 V lower when cold,
-where XQ7's forward VBC would reach about 0.06 V, and up to 0.05 V higher when hot, which puts XQ7
-near 1.50 V at 3.36 V. The off clock transistor's 1.150 V is the drive offset plus the swing, so it
-follows the driver too. These runs are also unloaded, and the soa and swing benches will repeat them
-with real drivers, loads and the bias cell.
+====== ====== ====== ========== ========= ======= ============ ============
+Corner VCC    Temp   Y high     Y_N low   Swing   Follower,    Follower,
+                     below VCC  below VCC         high output  low output
+====== ====== ====== ========== ========= ======= ============ ============
+tt     3.04 V -40 C  0.911 V    1.201 V   290 mV  0.691 mA     0.596 mA
+tt     3.04 V 27 C   0.860 V    1.146 V   286 mV  0.702 mA     0.609 mA
+tt     3.04 V 125 C  0.779 V    1.062 V   283 mV  0.715 mA     0.623 mA
+tt     3.2 V  -40 C  0.914 V    1.210 V   296 mV  0.742 mA     0.645 mA
+tt     3.2 V  27 C   0.863 V    1.157 V   294 mV  0.752 mA     0.656 mA
+tt     3.2 V  125 C  0.783 V    1.077 V   294 mV  0.764 mA     0.669 mA
+tt     3.36 V -40 C  0.917 V    1.219 V   302 mV  0.793 mA     0.694 mA
+tt     3.36 V 27 C   0.867 V    1.168 V   301 mV  0.803 mA     0.704 mA
+tt     3.36 V 125 C  0.787 V    1.092 V   305 mV  0.814 mA     0.715 mA
+slow   3.04 V -40 C  0.919 V    1.205 V   286 mV  0.627 mA     0.541 mA
+slow   3.04 V 27 C   0.869 V    1.152 V   283 mV  0.637 mA     0.552 mA
+slow   3.04 V 125 C  0.790 V    1.069 V   280 mV  0.648 mA     0.564 mA
+slow   3.2 V  -40 C  0.922 V    1.215 V   293 mV  0.674 mA     0.586 mA
+slow   3.2 V  27 C   0.872 V    1.164 V   291 mV  0.683 mA     0.595 mA
+slow   3.2 V  125 C  0.794 V    1.085 V   291 mV  0.693 mA     0.605 mA
+slow   3.36 V -40 C  0.925 V    1.224 V   299 mV  0.720 mA     0.630 mA
+slow   3.36 V 27 C   0.876 V    1.175 V   299 mV  0.728 mA     0.638 mA
+slow   3.36 V 125 C  0.797 V    1.100 V   302 mV  0.738 mA     0.647 mA
+====== ====== ====== ========== ========= ======= ============ ============
+
+Hand checks
+~~~~~~~~~~~
+
+Steering. A pair whose bases are 250 mV apart leaves exp(-250 mV / VT) of its tail on the off side,
+0.006% at 27 C and 0.07% at 125 C. The conducting transistor's emitter resistance takes about
+22 mV of the 250 mV at 1 mA (the VBE sweep of the cml_bias_1 section), which raises that to 0.015%
+and 0.13%. The bench leaves 0.027% (tt, 3.2 V, 27 C) and 0.26% at worst (slow, 3.36 V, 125 C) off,
+within a factor of two of the hand figure, with the bench higher.
+
+Output resistance. The tail bench's schematic run (``signoff sim`` of the tail bench with
+``--schematic`` on a scratch copy of this configuration) compared ro (1 + gm RE) with the same
+deck with the reference tail's self-heating off. ro is 724 kohm, from a sweep of one npn13G2
+without self-heating at 1 mA and 1.10 V to 1.20 V, and gm is 16.0 mS, because the model's emitter
+resistance and high injection cut it from Ic / VT. With RE = 249.8 ohm that gives 3.6 Mohm against
+3.34 Mohm in the deck. Self-heating sets the figure. A higher collector voltage heats the tail by
+Rth Ic = 11.5 K per volt, which lowers its VBE by 0.86 mV per kelvin, and the emitter loop turns
+that into current, an output resistance of (RE + 1/gm) / (Ic Rth 0.86 mV/K) = 31.7 kohm. Both in
+parallel give 31.4 kohm, against 31.8 kohm from the extracted cells at tt, 3.2 V and 27 C. Both
+terms raise the current with the collector voltage, as the sweep does, so a swapped sign would show
+as a negative resistance.
+
+Tail current. The cml_bias_1 section derives the tail current from the reference voltage across
+XRE, 0.996 mA at tt, 3.2 V and 27 C and 1.024 mA at 3.04 V and -40 C. The tail bench gives
+1.009 mA and 0.998 mA there.
 
 Net currents
 ------------
 
-Each cell's ``recipe.toml`` ends in a ``[net_ma]`` table that holds the worst DC current of every
-net in mA, which the router uses to size wires and vias. ``python3 flow/net_currents.py`` (one cell
-by name, or every cell under ``cells/``) runs an ngspice operating point of the schematic at 3.36 V
-with the tt and the slow models at -40, 27 and 125 C, with the VB fixture, in every static input
-state, and keeps each net's largest current over all of them. The VB fixture stands in for
-cml_bias_1 until that cell exists. ``--table`` prints each net at every condition. In the current
-recipes the tail, degeneration and supply nets peak with tt models at 125 C, and the input and VB
-nets (base currents) with slow models at 125 C. The latch has six static states. It is transparent with D high or low, or it holds either value with D high or low. A held
-state is written first with CLK high, and a DC sweep then lowers CLK and changes D, so that each
-point starts from the one before.
+Each cell's ``recipe.toml`` ends in two generated tables. ``[net_ma]`` holds the worst DC current
+of every net and ``[terminal_ma]`` that of every device terminal but the substrate, both in mA.
+slicegen sizes the wire and the vias of the branch to a terminal by the terminal's own figure, and
+where a recipe has none, by the net's figure bounded by the net at the device's other end. Before
+the terminal table, the branch from VCC to a follower's collector was sized for the whole VCC
+current of cml_bufef_1 (2.5 mA), which no wire from the rail could carry to a collector pad.
 
-The testbench places a 0 V source in series with every device terminal. The figure for a net is half
-the sum of the absolute currents of all terminals on it, and for a port the pin counts as one more
-terminal. The worst state is kept. For example, the tail that leaves XR2 for the collector of XQ2 is
-counted once on net Y. On VEE the tail enters from XRE and leaves through the pin, and because the
-pin counts as a terminal it is counted once there too. Each figure is rounded up to the next
-microampere, and to at least 1 uA, so that a recipe never understates a current and slicegen, which
-refuses a current that is not positive, always gets one. ``python3 flow/net_currents.py --check`` runs the same
-simulations, writes nothing and fails, naming the cell and the net, when a committed table differs
-from the run. Every make target that draws a cell runs it first, so ``make`` stops before any GDS
-is written from an out-of-date recipe. The script refuses to write anything when a
-schematic or the fixture is missing, when ngspice reports an error, when a figure is missing or
-unreadable, when the currents on an internal net do not add up to zero, or when a state does not
-settle to the output that it should hold.
+``python3 flow/net_currents.py`` (cells by name, or every cell under ``cells/``) runs the schematic
+in every static input state at 18 conditions: tt and slow models, -40, 27 and 125 C, and 3.04,
+3.2 and 3.36 V. Each figure is the largest over all of them. The latch has six static states. It is
+transparent with D high or low, or it holds either value with D high or low. cml_bias_1 has one.
+The testbench is the cell with a 0 V source in series with every device terminal, VB from the bias
+cell and the row load, and the inputs driven at their levels below VCC. The figure for a net is
+half the sum of the absolute currents of all terminals on it, and for a port the pin counts as one
+more terminal. For example, the tail that leaves XR2 for the collector of XQ2 is counted once on
+net Y. On VEE the tail enters from XRE and leaves through the pin, so it is counted once there too.
+In the bias cell the row's base currents leave VB through the pin. Each figure is rounded up to the
+next microampere, and to at least 1 uA, so that a recipe never understates a current and slicegen,
+which refuses a current that is not positive, always gets one.
+
+Each state runs in one ngspice process with one thread, which goes through all 18 conditions. The
+deck loads the tt sections of the kit's cornerHBT, cornerRES and cornerCAP libraries, and reaches
+the slow corner by setting every parameter of the hbt_wcs, res_wcs and cap_wcs sections with
+``alterparam`` and reloading the circuit with ``reset``. The reset drops the temperature, so it is
+set again before every analysis. Each temperature is one DC sweep, which first takes the inputs
+through the state's sequence at 3.04 V and then raises VCC to 3.2 V and 3.36 V in 16 mV steps, so
+that every point starts from the one before. A held state of the latch is written first with CLK
+high, and the sweep then lowers CLK and changes D. We use sweeps because with the bias cell in the
+testbench ngspice needs gmin stepping and hundreds of iterations for a solution from scratch. Every
+condition of every session agreed with a session of that condition alone within 2.6 uV and 4 nA in
+a scratch comparison that called the script's own functions, which is not among the tests.
+
+In the current recipes the tail, degeneration and supply nets of the logic cells peak with tt
+models at 3.36 V and 125 C (1.051 mA of VEE in cml_buf_1, 1.055 mA in cml_latch_1 and 2.581 mA in
+cml_bufef_1), and their input and VB nets (base currents, 0.005 mA) with slow models at 125 C.
+cml_bias_1 draws its most from VCC, 2.862 mA, with tt models at 3.36 V and -40 C. ``--table``
+prints each net at every condition and names the condition of its worst. As a hand check of one
+terminal figure, XRC4 carries (3.04 V - 1.906 V) / 600 ohm = 1.89 mA at tt, 3.04 V and -40 C,
+with the helper's collector voltage of the cml_bias_1 section, and its recipe figure is 1.903 mA.
+
+``python3 flow/net_currents.py --check`` runs the same simulations, writes nothing and fails,
+naming the cell and the net or terminal, when a committed table differs from the run. Every make
+target that draws a cell runs it first, so ``make`` stops before any GDS is written from an
+out-of-date recipe. ``--report`` prints node voltages and device figures at one condition, by
+default tt, 3.2 V and 27 C. The script refuses to write anything when the schematic of the cell or
+of the bias cell, the row load or a recipe it must compare with is missing or garbled, or when
+ngspice reports an error. It also refuses when a figure is missing or unreadable, when ngspice ran
+at another temperature or VCC than the condition asks for, when the currents on an internal net do
+not add up to zero, when a state does not settle to the output that it should hold, or when VB is
+below 0.9 V.

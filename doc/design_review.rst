@@ -25,9 +25,9 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - VCC is 3.2 V with 5% tolerance, and the headroom rule takes every term at its worst case
        (Vmin(2) is 2.97 V against 3.04 V). Every one-level pair has a 900 ohm level shift above its
        current source. The soa and swing rows also run at -40 C and 125 C at both supply limits.
-     - The operating-point checks of the schematics in ``doc/cells.rst``, made with
-       ``flow/net_currents.py`` and the runs named there, and the level-shift resistor ``XRS`` in
-       ``cml_buf_1``. Pending: ``library:bench:soa``, ``library:bench:swing`` and
+     - The soa and swing benches on the extracted cells over that grid (``doc/cells.rst``,
+       Benches): the worst forward VBC is 0.354 V and the least swing 279.6 mV. The level-shift
+       resistor ``XRS`` in ``cml_buf_1`` and ``cml_bufef_1``. Pending:
        ``library:deck:stack_depth``.
    * - 2
      - The reference current came from a resistor to VCC, so it followed VCC minus two VBE. The
@@ -37,8 +37,10 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - A bandgap-style voltage across rppd of the same kind as the loads sets the reference, and
        the swing must stay between 250 mV and 400 mV at every corner, temperature and supply. The
        bias cell must start by itself from a supply ramp.
-     - The ``swing_min`` and ``swing_max`` rows of ``signoff/cml.limits.toml``. Pending:
-       ``library:cell:cml_bias_1``, ``library:bench:tail`` and ``library:bench:swing``.
+     - ``cml_bias_1`` sets the tails from a bandgap-style voltage across rppd, and the
+       ``swing_min`` and ``swing_max`` rows hold on the extracted cells with VB from it: 279.6 mV to
+       314.8 mV over both corners, -40 to 125 C and 3.04 to 3.36 V. The tail bench starts the cell
+       from both supply ramps at every point (``doc/cells.rst``, Benches).
    * - 3
      - Bit 0 had its carry output on the top edge. Bit 1, flipped in y to share the rail, showed
        its own carry output on the same edge, so two outputs were shorted and the next carry
@@ -54,7 +56,10 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - High
      - A plain buffer ``cml_buf_1`` with level-0 outputs was added, and every input is driven from
        the buffer of its own level.
-     - ``cml_buf_1`` in this issue. Pending: ``library:doc:datasheet`` and
+     - The swing and soa benches drive every level-0 input from ``cml_buf_1`` and every level-1
+       input, the latch clocks, from ``cml_bufef_1``. There a latch's clock transistor reaches at
+       most 0.144 V of forward VBC, and the worst forward VBC of any HBT is 0.354 V
+       (``doc/cells.rst``, Benches). Pending: ``library:doc:datasheet`` and
        ``library:deck:stack_depth``.
    * - 5
      - Tails, emitter nodes and conducting collectors all carry 1 mA, while at the kit's ratings
@@ -88,15 +93,18 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - No change to the limit, because no base in the library is fed from a high impedance and
        BVCEO is an open-base figure. The 1.4 V figure is printed as a stretch row that lists every
        device above it, and one-level cells carry the level shift of finding 1.
-     - The ``vce_max`` and ``vce_bvceo_min`` rows of ``signoff/cml.limits.toml``. Pending:
-       ``library:bench:soa``.
+     - The ``vce_max`` and ``vce_bvceo_min`` rows on the soa bench. The binding row holds at
+       1.518 V, and the stretch row is missed by the latches' current sources and five HBTs of
+       ``cml_bias_1``, listed as ``library:stretch:vce_bvceo_min``.
    * - 8
      - The reference transistor of the bias cell had its collector at VB plus the helper's VBE,
        which is 1.65 V at tt and up to 1.77 V at -40 C.
      - Medium
      - About 300 ohm in series with the reference collector, and the soa bench runs on the bias
-       cell as well.
-     - Pending: ``library:cell:cml_bias_1`` and ``library:bench:soa``.
+       cell as well. The cell as built has no diode-connected reference. Its reference XQ1 is fed
+       through 2.25 kohm from a node one VBE above VB.
+     - The soa bench on the extracted ``cml_bias_1``: XQ1 reaches at most 1.501 V (slow,
+       3.04 V, -40 C), under 1.6 V and above the 1.4 V stretch figure.
    * - 9
      - The rail budget counted a single row, but two flipped rows share each rail. Two facing
        flip-flops already put 2.0 mA on a segment rated for 1.8 mA. That rating holds at 105 C
@@ -136,9 +144,9 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
 Accumulator and bias cases
 --------------------------
 
-A second review worked four cases through the accumulator, its bias and the block. All four concern
-parts that are not built yet, so each is held by rows in ``signoff/pending`` that carry the rule it
-added. Cases 1 and 2 were run on a clock-level model of the slice, ``doc/studies/pipeline_phase.py``,
+A second review worked four cases through the accumulator, its bias and the block. Cases 1, 2 and 4
+concern parts that are not built yet, so each is held by rows in ``signoff/pending`` that carry the
+rule it added. Case 3 is now covered by the tail bench. Cases 1 and 2 were run on a clock-level model of the slice, ``doc/studies/pipeline_phase.py``,
 which has a bit for each column with its AND, sum latch and carry latch and treats each latch pair
 as one register per clock. The figures below are what ``python3 doc/studies/pipeline_phase.py``
 printed, and ``tests/test_pipeline_phase.py`` holds them as tests. The model is not the Release 3
@@ -176,12 +184,13 @@ bit-true model ``accmodel``.
      - ``library:rule:sync_clear``, ``library:model:accmodel``, ``library:block:slice4``
    * - 3
      - Bias start-up is never tested cold, where headroom is least.
-     - Not simulated, because ``cml_bias_1`` and the ``tail`` bench do not exist. The review's
-       arithmetic holds in a hand calculation. The helper's base needs 0.25 V plus two VBE, which leaves 0.91 V
-       of the lowest supply at -40 C and 1.21 V at 125 C.
-     - Not built yet, listed
-     - ``library:rule:bias_startup_cold``, ``library:cell:cml_bias_1``, ``library:bench:tail``,
-       ``library:bench:soa``, ``library:bench:swing``
+     - The tail bench ramps the supply from 0 V in 1 ns and in 10 us with no initial condition at
+       -40, 27 and 125 C and 3.04, 3.2 and 3.36 V at both corners, with a full row on VB, on the
+       extracted cell. Every ramp settles (``startup_failures`` 0), and the soa and swing rows hold
+       with VB from the same cell. The cell switches on at 2.85 V of supply at -40 C, only 0.17 V
+       below the lowest supply.
+     - Covered, with the start-up margin listed
+     - ``library:stretch:bias_switch_on``
    * - 4
      - VB cannot reach every row of a block and stay inside its bias track.
      - The case follows from the plan as written. A slice spans several bit rows and bias_track
