@@ -4,9 +4,10 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from ngspice_log import BenchError, check_log
 
 # ramps of tail.sp, by file name
 RAMPS = {"1ns": 1e-9, "10us": 10e-6}
@@ -29,25 +30,6 @@ COLLECTOR_MID_V = 1.4
 LEAST_TAIL_A = 0.1e-3
 
 VOLTAGE_SLACK = 1e-6
-
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
-                           r"no such vector|singular matrix|unable to open|could not find|undefined parameter|"
-                           r"no such command|is not a valid .* line", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-def check_log(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read the ngspice log {path}: {error.strerror}")
-    for line in text.splitlines():
-        if NGSPICE_ERROR.search(line):
-            raise BenchError(f"ngspice reported '{line.strip()}' in {path}")
-
 
 def read_table(path, columns):
     """Rows of a wrdata file, each as its first column followed by the named ones."""

@@ -4,9 +4,10 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from ngspice_log import BenchError, check_log
 
 # figure name, quantity, pick
 FIGURES = {
@@ -22,14 +23,6 @@ BOUNDS = {
     "share_pct": (0.0, 100.0),
     "state_mv": (150.0, math.inf),
 }
-
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
-                           r"timestep too small|no such vector|unable to open|undefined parameter", re.I)
-
-
-class BenchError(Exception):
-    pass
-
 
 def read_expected(deck):
     """{(condition, case, quantity)} that the deck must report.
@@ -81,16 +74,6 @@ def read_data(path):
             raise BenchError(f"{where}: {key[2]} of {key[1]} at {key[0]} is written twice")
         data[key] = value
     return data
-
-
-def check_log(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"cannot read the ngspice log {path}: {error.strerror}")
-    for line in text.splitlines():
-        if NGSPICE_ERROR.search(line):
-            raise BenchError(f"ngspice reported '{line.strip()}' in {path}")
 
 
 def figures(bench, expected, data):

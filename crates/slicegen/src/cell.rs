@@ -4,7 +4,7 @@ use crate::devices::DeviceCell;
 use crate::geom::{Placement, Rect};
 use crate::kinds::{self, DeviceKind};
 use crate::layers::{self, Layer};
-use crate::recipe::Recipe;
+use crate::recipe::{Recipe, Row};
 use crate::schematic::{Instance, Schematic};
 use crate::template as t;
 use crate::{frame, placement, wiring};
@@ -28,6 +28,7 @@ pub struct PlacedDevice {
     pub variant: String,
     pub placement: Placement,
     pub column: usize,
+    pub row: Row,
 }
 
 impl PlacedDevice {

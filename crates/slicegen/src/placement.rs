@@ -78,7 +78,7 @@ pub fn place_devices(layout: &mut CellLayout, schematic: &Schematic, recipe: &Re
                 t::HEIGHT as f64 / 1000.0
             ),
         }
-        layout.devices.push(PlacedDevice { instance: instance.clone(), variant, placement, column: spot.column });
+        layout.devices.push(PlacedDevice { instance: instance.clone(), variant, placement, column: spot.column, row: spot.row.clone() });
     }
     Ok(())
 }

@@ -7,6 +7,7 @@ use crate::geom::{Orient, Placement, Rect};
 use crate::kinds::{self, Context as KindContext};
 use crate::layers::{self, Layer};
 use crate::output::{abstract_of, LayerShapes};
+use crate::recipe::Row;
 use crate::schematic::Instance;
 use crate::template as t;
 use anyhow::{Context, Result};
@@ -89,7 +90,13 @@ fn device_json(variant: &str, devices: &Path) -> Result<Value> {
         params: BTreeMap::new(),
         line: 0,
     };
-    let placed = PlacedDevice { instance, variant: variant.into(), placement: Placement { orient: Orient::R0, x: 0, y: 0 }, column: 0 };
+    let placed = PlacedDevice {
+        instance,
+        variant: variant.into(),
+        placement: Placement { orient: Orient::R0, x: 0, y: 0 },
+        column: 0,
+        row: Row::Track(0),
+    };
     let net_ma = BTreeMap::new();
     let terminal_ma = BTreeMap::new();
     let context = KindContext { net_ma: &net_ma, terminal_ma: &terminal_ma, widest: t::ROWS };

@@ -142,15 +142,20 @@ fn every_lef_statement_has_a_space_before_its_semicolon() {
     }
 }
 
+/// Builds a case of tests/cases/slicegen with stand-in devices, or panics with slicegen's message
+fn build_case(cell: &str, test: &str) -> CellLayout {
+    let folder = common::scratch(test);
+    common::write_devices(&folder);
+    let layout = CellLayout::build(cell, &common::cases(), &folder);
+    std::fs::remove_dir_all(&folder).unwrap();
+    layout.unwrap_or_else(|error| panic!("{cell} does not build: {error:#}"))
+}
+
 #[test]
 fn a_collector_on_a_rail_takes_the_current_of_its_emitter_net() {
     // VCC is set to 1.3 mA, as if the rail fed other devices too; a branch that wide does not fit the
     // collector pad
-    let folder = common::scratch("follower");
-    common::write_devices(&folder);
-    let layout = CellLayout::build("follower", &common::cases(), &folder);
-    std::fs::remove_dir_all(&folder).unwrap();
-    let layout = layout.unwrap_or_else(|error| panic!("the follower does not build: {error:#}"));
+    let layout = build_case("follower", "follower");
     let widest_vcc_wire = layout
         .shapes
         .iter()
@@ -182,11 +187,7 @@ fn vias_closer_than_the_via_space_are_too_close() {
 
 #[test]
 fn a_resistor_on_vee_clears_the_tap_strip_and_straps_to_the_rail() {
-    let folder = common::scratch("standing");
-    common::write_devices(&folder);
-    let layout = CellLayout::build("follower", &common::cases(), &folder);
-    std::fs::remove_dir_all(&folder).unwrap();
-    let layout = layout.unwrap_or_else(|error| panic!("the follower does not build: {error:#}"));
+    let layout = build_case("follower", "standing");
     // one unbroken strip of pSD under VEE
     let strip: Vec<_> = layout.shapes.iter().filter(|shape| shape.layer == slicegen::layers::PSD).collect();
     assert_eq!(strip.len(), 1, "{strip:?}");
@@ -205,11 +206,7 @@ fn a_resistor_on_vee_clears_the_tap_strip_and_straps_to_the_rail() {
 
 #[test]
 fn a_cell_that_drives_vb_sizes_its_track_drops_for_the_net() {
-    let folder = common::scratch("tiny_bias");
-    common::write_devices(&folder);
-    let layout = CellLayout::build("tiny_bias", &common::cases(), &folder);
-    std::fs::remove_dir_all(&folder).unwrap();
-    let layout = layout.unwrap_or_else(|error| panic!("tiny_bias does not build: {error:#}"));
+    let layout = build_case("tiny_bias", "tiny_bias");
     let drops = layout.shapes.iter().filter(|shape| shape.layer == slicegen::layers::VIA2).count();
     // 0.6 mA takes three Via2 at 0.2 mA each; a track that fed bases only would take one
     assert_eq!(slicegen::template::vias_for(0.6), Some(3));

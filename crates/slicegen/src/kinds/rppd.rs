@@ -110,7 +110,7 @@ impl DeviceKind for Rppd {
         let name = &placed.instance.name;
         let heads: Vec<(String, Rect)> =
             device.pins.iter().map(|(terminal, _, rect)| (terminal.clone(), placed.placement.rect(rect))).collect();
-        let standing = placed.placement.rect(&device.outline).y0 == t::TAP_PSD.1 + TAP_STRIP_SPACING;
+        let standing = matches!(&placed.row, Row::Named(named) if named == "bottom");
         let lowest = heads.iter().map(|(_, head)| head.y0).min().unwrap_or(0);
         for (terminal, head) in &heads {
             let net = placed.net_of(terminal);
