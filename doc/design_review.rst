@@ -81,11 +81,12 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
        grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
        one latch with its extracted neighbours.
-     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit 85888d0 with an
-       empty HOME took 84 s of wall time on an 8-core machine: generator build 27 s, device PCells
-       4 s, the recipe current check 4 s, cells under 1 s, tests 39 s and ``signoff run`` 10 s. A
-       2-core machine has not been measured, and characterisation, the block and the decks are not
-       built yet, so their shares of the budget are still estimates (``library:views:liberty``, ``library:block:routed``).
+     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit f7f88fc with an
+       empty HOME took 261 s of wall time on an 8-core machine and 18.7 core-minutes: generator
+       build 35 s, device PCells 4 s, the recipe current check 22 s, cells under 1 s, tests 115 s
+       and ``signoff run`` 85 s with the four benches. A 2-core machine has not been measured, and
+       characterisation, the block and the decks are not built yet, so their shares of the budget
+       are still estimates (``library:views:liberty``, ``library:block:routed``).
    * - 7
      - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
        1.4 V. A one-level current source reached 1.41 V to 1.52 V.
