@@ -115,7 +115,7 @@ pub fn check_spacing(layout: &CellLayout) -> Result<()> {
 fn check_tap_strip(layout: &CellLayout) -> Result<()> {
     for placed in &layout.devices {
         let outline = placed.placement.rect(&layout.device_cells[&placed.variant].outline);
-        if placed.kind().tap_strip_gap(&outline).is_some() {
+        if placed.kind().breaks_tap_strip(&outline) {
             bail!(
                 "device {} (column {}) comes too close to the tap strip under VEE and would break it; stand it on \
                  VEE (row = \"bottom\") or place it higher",

@@ -58,9 +58,9 @@ pub struct Context<'a> {
 }
 
 impl Context<'_> {
-    /// A terminal's own figure where the recipe has one, else the bound that the kind gives
-    pub fn branch_current(&self, device: &str, terminal: &str, bound: Option<f64>) -> Option<f64> {
-        self.terminal_ma.get(&format!("{device}.{terminal}")).copied().or(bound)
+    /// A terminal's own figure, where the recipe has one
+    pub fn terminal_current(&self, device: &str, terminal: &str) -> Option<f64> {
+        self.terminal_ma.get(&format!("{device}.{terminal}")).copied()
     }
 }
 
@@ -89,9 +89,10 @@ pub trait DeviceKind: Sync {
     /// The rule of this kind that `other` breaks, if any; kinds without a rule for a pair say nothing
     fn clash(&self, me: &Footprint, other: &Footprint) -> Option<String>;
 
-    /// Stretch of the VEE tap strip that this device would need empty, which slicegen refuses
-    fn tap_strip_gap(&self, _outline: &Rect) -> Option<(i64, i64)> {
-        None
+    /// Whether this device, placed with `outline`, comes so close to the VEE tap strip that the strip
+    /// would need a gap, which slicegen refuses
+    fn breaks_tap_strip(&self, _outline: &Rect) -> bool {
+        false
     }
 }
 

@@ -118,7 +118,7 @@ impl DeviceKind for Npn13g2 {
                 "C" => context.net_ma.get(&placed.net_of("E")).copied(),
                 _ => context.net_ma.get(&placed.net_of("C")).map(|collector| collector + t::BASE_MA),
             };
-            let current = context.branch_current(name, terminal, bound);
+            let current = context.terminal_current(name, terminal).or(bound);
             drawn.pads.push(Pad { net, name: format!("{name}.{terminal}"), layer, rect, current });
         }
 

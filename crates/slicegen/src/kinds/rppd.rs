@@ -141,7 +141,7 @@ impl DeviceKind for Rppd {
             let other_current = other_net.and_then(|other| context.net_ma.get(&other).copied());
             let own_current = context.net_ma.get(&net).copied().unwrap_or(0.0);
             let bound = other_current.map_or(own_current, |other| other.min(own_current));
-            let current = context.branch_current(name, terminal, Some(bound)).unwrap_or(bound).min(own_current);
+            let current = context.terminal_current(name, terminal).unwrap_or(bound);
             let (_, vias) = t::branch(&net, current, context.widest)?;
             let rows = crate::router::via_side(vias) as i64;
             let row = t::nearest_row((head.y0 + head.y1) / 2) as i64;
@@ -171,7 +171,7 @@ impl DeviceKind for Rppd {
         ))
     }
 
-    fn tap_strip_gap(&self, outline: &Rect) -> Option<(i64, i64)> {
-        (outline.y0 < t::TAP_PSD.1 + TAP_STRIP_SPACING).then_some((outline.x0 - TAP_STRIP_SPACING, outline.x1 + TAP_STRIP_SPACING))
+    fn breaks_tap_strip(&self, outline: &Rect) -> bool {
+        outline.y0 < t::TAP_PSD.1 + TAP_STRIP_SPACING
     }
 }
