@@ -1,6 +1,6 @@
 # arrayslicecheck: every view of every cell, then the tests and sign-off
 
-CELLS := cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1
+CELLS := cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1 cml_fill_4 cml_fill_5 cml_fill_6 cml_fill_7 cml_fill_8 cml_fill_16
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 SLICEGEN := target/release/slicegen
 PYTHON ?= /usr/bin/python3
@@ -10,9 +10,13 @@ export PDK := ihp-sg13g2
 # wall time of each step, for the CI budget
 TIMED = @start=$$(date +%s); $(1); status=$$?; echo "== step $@: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generator devices currents cells extract views test check clean
+BLOCK := cml_register
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_THREADS ?= 2
 
-all: cells extract
+.PHONY: all generator devices currents cells extract views block test check clean
+
+all: cells extract block
 
 generator:
 	$(call TIMED,cargo build --release --locked -p slicegen)
@@ -37,6 +41,19 @@ cells: generator devices currents
 extract: cells
 	$(call TIMED,signoff extract signoff/cml.toml)
 
+# the routed block: netlist from its list, place and route, the VB and grid checks, then GDS with our cells merged in
+block: cells
+	$(call TIMED,rm -rf build/block && mkdir -p build/block && $(PYTHON) flow/block_netlist.py blocks/$(BLOCK)/block.toml --out build/block \
+	  && BLOCK_ROWS=build/block/$(BLOCK).rows.tcl BLOCK_NETLIST=build/block/$(BLOCK).v BLOCK_OUT=build/block FLOW_HOME=$(FLOW_HOME) \
+	     openroad -exit -no_init -threads $(BLOCK_THREADS) flow/block.tcl > build/block/openroad.log 2>&1 \
+	  || { tail -20 build/block/openroad.log; exit 1; }; \
+	  grep '^block:' build/block/openroad.log \
+	  && $(PYTHON) flow/vb_check.py --def build/block/$(BLOCK).def --lef cells/cml_site.lef $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef) \
+	  && $(PYTHON) flow/grid_check.py --def build/block/$(BLOCK).def \
+	  && $(PYTHON) flow/stream_block.py --def build/block/$(BLOCK).def --top $(BLOCK) --out build/block/$(BLOCK).gds \
+	     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef cells/cml_site.lef \
+	     $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef --gds build/gds/$(cell).gds))
+
 views: cells
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp build/site/cml_site.lef cells/cml_site.lef
@@ -44,7 +61,7 @@ views: cells
 test: cells
 	$(call TIMED,cargo test --release --locked && $(PYTHON) -m unittest discover -s tests -p "test_*.py")
 
-check: cells test
+check: cells block test
 	$(call TIMED,(signoff run signoff/cml.toml; result=$$?; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .; exit $$result))
 
 clean:

@@ -1,13 +1,13 @@
 Cells
 =====
 
-The library has four cells so far. cml_buf_1, cml_bufef_1 and cml_latch_1 are drive-1 logic cells.
-Each one steers a 1.0 mA tail between two 300 ohm rppd loads, so an output swings 300 mV below VCC
-at the typical corner. The tail comes from one npn13G2 with Nx = 1 whose base sits on VB and whose
-emitter has 250 ohm of rppd degeneration to VEE. cml_bias_1 sets VB for every tail of its row. The
-schematics in ``cells/NAME/NAME.spice`` are written as source, never taken from a layout, and use
-the kit's subcircuits directly. The Verilog model beside each schematic has the same signal ports
-in the same order and carries no timing.
+The library has four cells and six fillers so far. cml_buf_1, cml_bufef_1 and cml_latch_1 are
+drive-1 logic cells. Each one steers a 1.0 mA tail between two 300 ohm rppd loads, so an output
+swings 300 mV below VCC at the typical corner. The tail comes from one npn13G2 with Nx = 1 whose
+base sits on VB and whose emitter has 250 ohm of rppd degeneration to VEE. cml_bias_1 sets VB for
+every tail of its row. The schematics in ``cells/NAME/NAME.spice`` are written as source, never
+taken from a layout, and use the kit's subcircuits directly. The Verilog model beside each schematic
+has the same signal ports in the same order and carries no timing.
 
 Supply, levels and devices
 --------------------------
@@ -412,6 +412,44 @@ Time    CLK     D       Q - Q_N
 4.15 ns low     1       -300 mV
 4.40 ns high    1       +302 mV
 ======= ======= ======= ===========
+
+Fillers
+-------
+
+The fillers close the gaps that placement leaves in a row of a routed block. They hold no device.
+Each one has the frame of every other cell, so that the Metal1 rails, their TopMetal1 twins, the
+Metal3 VB track and the tap strip run on across a gap.
+
+=========== ===== ========== ===========
+Cell        Sites Width (um) Tap Conts
+=========== ===== ========== ===========
+cml_fill_4  4     1.92       2
+cml_fill_5  5     2.40       3
+cml_fill_6  6     2.88       4
+cml_fill_7  7     3.36       5
+cml_fill_8  8     3.84       6
+cml_fill_16 16    7.68       14
+=========== ===== ========== ===========
+
+The narrowest filler is four sites wide, because a cell's TopMetal1 twin spans the cell and must be
+at least 1.64 um wide (TM1.a). At one or two sites the kit's DRC fails on the twin of the cell
+alone, although the twins of a row merge and the abutment check is clean, and leaving the twin out
+would leave a gap in the row's twin under the 1.64 um TopMetal1 space (TM1.b). slicegen therefore
+refuses any cell under four sites. With widths of 4 to 8 sites every gap of four sites or more can
+be filled, and cml_fill_16 keeps the count down in long gaps. A gap of one to three sites cannot
+be filled, so a block must leave none: ``flow/block.tcl`` makes every gap and row end either zero
+or at least four sites wide.
+
+The schematic of a filler is a ``.subckt`` with the ports VB, VCC and VEE and nothing inside, in
+the order of cml_bias_1. Its recipe gives only ``sites``, and its Verilog model is an empty module.
+slicegen routes nothing in a filler, because every net there has a single terminal, and it writes
+the LEF macro as ``CLASS CORE SPACER``. VB is a pin on the Metal3 track alone, with ``USE ANALOG``
+as in the other cells.
+
+``flow/net_currents.py`` runs no simulation for a cell without devices and leaves its recipe as it
+is. It fails when such a recipe holds the marker line, ``[net_ma]`` or ``[terminal_ma]``. In
+``signoff/cml.toml`` every filler has ``fixture = ""`` and a ``reason`` in place of logic, and the
+original check does not compare cells that hold no device with the kit's cells.
 
 VB bias and row load
 --------------------

@@ -56,6 +56,9 @@ change to any of them is an architecture change and gets the same design review 
    * - Device pitch in a row
      - 13 sites (6.24 um), or 15 sites and more
      - pitch study
+   * - Narrowest cell and gap
+     - 4 sites (1.92 um), so that a twin alone meets the 1.64 um TopMetal1 width (TM1.a)
+     - kit DRC of 1-site and 2-site fillers
    * - Strap pitch
      - at most 25 sites (12.00 um)
      - rail calculation, strap case
@@ -201,7 +204,9 @@ VB runs on Metal3, 0.50 um wide, across the whole cell at 5.52 um. That puts it 
 of the lower row, 1.92 um below the emitters, where every current source takes its base, so a drop
 is one Via2 onto a Metal2 landing. No rail and no other net uses Metal3, so VB can only reach a
 supply through a drawn via. Each row gets its own bias cell and its own VB net, so the track never
-leaves its row (second review, case 4, in ``doc/design_review.rst``).
+leaves its row (second review, case 4, in ``doc/design_review.rst``). In a routed block the signals
+also use Metal3, but each VB net is a special net that the routers treat as fixed metal, so they keep
+their spacing from the track and never connect to it.
 
 Pins
 ----
@@ -316,12 +321,31 @@ other net must stay out of grid rows 0, 1, 61 and 62 for a strap to land at any 
 ``cml_buf_1`` and ``cml_latch_1`` has no other Metal2 there, because slicegen blocks Metal2 below
 0.555 um from each edge for every net (``STRAP_KEEPOUT`` in ``template.rs``).
 
+Power grid in a block
+---------------------
+
+``flow/block.tcl`` draws the grid of the calculation above in every block. At each strap a via stack
+joins the Metal1 rail to its TopMetal1 twin, with the 3 by 3 arrays of Via1 to Via4 and the row of
+three TopVia1 of the pitch study's strap case, and the straps stand at most 25 sites apart on every
+rail, the outer ones 12 sites from the row ends. Above them a VEE and a VCC stripe of TopMetal2,
+11.8 um wide, cross all rows, and each feeds every twin of its own net through six TopVia2 in a
+row. The stripes sit at most 192 um apart and at most 102 um from the row ends, and they are the
+block's supply pins.
+
+pdngen does not draw the stacks. It puts vias only where stripes of two layers cross, and a rail
+and its twin run on top of each other along the whole row, so a connection between them would either
+fill the row with vias or need vertical stripes on Metal2 to Metal5 through the cells. The script
+therefore places the stacks and the TopVia2 rows itself as fixed vias of the block. The Metal2
+keep-out of ``STRAP_KEEPOUT`` is what lets a stack land at any x, so the straps need not follow
+placement.
+
 Open points
 -----------
 
-``template.rs`` does not hold the slice-edge pin heights or the strap figures, because no cell or
-block uses them yet. The 4-bit slice takes the pin heights and ``flow/block.tcl`` the strap figures
-(``library:block:slice4`` and ``library:block:routed`` in ``signoff/pending``). slicegen accepts
+``template.rs`` does not hold the slice-edge pin heights, because no cell uses them yet. The 4-bit
+slice takes them (``library:block:slice4`` in ``signoff/pending``). The strap figures live in
+``flow/block.tcl``, which is the only place that draws them, and the pitch study draws its strap
+case from its own copy of the same numbers. slicegen accepts
 two npn13G2 in one row only at 13 sites or at 15 sites and more, and its test
 ``npn_pitch_of_13_or_15_sites_passes_and_12_or_14_fails`` holds that. The strap pitch above holds
 only while no cell draws more VCC or VEE current per um of width than ``cml_buf_1``, so slicegen

@@ -707,6 +707,18 @@ def committed_text(cell):
     return path.read_text()
 
 
+def check_no_currents(cell):
+    """A cell without devices draws no current, so its recipe must hold no table of currents."""
+    text = committed_text(cell)
+    path = shown(recipe_path(cell))
+    try:
+        tables = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(cell, f"{path} is not valid TOML: {error}")
+    if split_recipe(cell, text)[1] is not None or {"net_ma", "terminal_ma"} & set(tables):
+        raise CellError(cell, f"{path} gives currents, but the cell has no devices")
+
+
 def check_recipe_form(cell, check):
     """Stops on a recipe that the run could not be written to or compared with, before any run."""
     if check:
@@ -861,18 +873,25 @@ def main():
     results = {}
     tables = {}
     terminal_results = {}
+    fillers = []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         try:
             benches = {}
             for cell in cells:
                 if not (ROOT / "cells" / cell).is_dir():
                     raise CellError(cell, "no such cell folder under cells/")
+                # a filler has no states to run
+                schematic = ROOT / "cells" / cell / f"{cell}.spice"
+                if cell not in CELLS and not read_schematic(cell, schematic)[1]:
+                    check_no_currents(cell)
+                    fillers.append(cell)
+                    continue
                 benches[cell] = read_cell(cell)
                 if not arguments.report:
                     check_recipe_form(cell, arguments.check)
             runs = {cell: start_states(pool, cell, *benches[cell], conditions, arguments.run_dir)
-                    for cell in cells}
-            for cell in cells:
+                    for cell in benches}
+            for cell in benches:
                 ports, devices, _ = benches[cell]
                 points = gather_states(cell, conditions, runs[cell])
                 if arguments.report:
@@ -905,6 +924,8 @@ def main():
             print(f"net_currents: {error}", file=sys.stderr)
             return 1
 
+    for cell in fillers:
+        print(f"{cell}: no devices, so no currents in {shown(recipe_path(cell))}")
     if arguments.report:
         return 0
 

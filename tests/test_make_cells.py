@@ -41,7 +41,9 @@ class MakeCellsTest(unittest.TestCase):
     def test_recipes_as_committed_are_drawn(self):
         result = self.make_cells()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertEqual(self.drawn(), ["cml_bias_1.gds", "cml_buf_1.gds", "cml_bufef_1.gds", "cml_latch_1.gds"])
+        self.assertEqual(self.drawn(), ["cml_bias_1.gds", "cml_buf_1.gds", "cml_bufef_1.gds", "cml_fill_16.gds",
+                                        "cml_fill_4.gds", "cml_fill_5.gds", "cml_fill_6.gds", "cml_fill_7.gds",
+                                        "cml_fill_8.gds", "cml_latch_1.gds"])
 
     def test_recipe_with_a_stale_current_stops_make_before_any_gds(self):
         recipe = self.tree / "cells" / "cml_buf_1" / "recipe.toml"

@@ -306,11 +306,14 @@ class SchematicTest(unittest.TestCase):
             (SCHEMATIC.replace("w=1.8u l=1.82u", "w=1.8u l=1.823u"), "l = 1.823u.*5 nm grid"),
             (SCHEMATIC.replace("l=1.82u b=0", "l=1.82u b=1"), "b = 1"),
             (SCHEMATIC.replace("Nx=1\nXR1", "Nx=1 m=2\nXR1"), "XQ2 has parameter m=2"),
-            (".subckt small A VB VCC VEE\n.ends small\n", "small has no devices"),
         ]
         for text, message in cases:
             with self.subTest(message=message):
                 self.assertGarbled(text, message)
+
+    def test_subcircuit_without_devices_is_read(self):
+        ports, devices = self.read(".subckt small VB VCC VEE\n.ends small\n")
+        self.assertEqual((ports, devices), (["VB", "VCC", "VEE"], []))
 
     def test_length_with_unknown_suffix(self):
         self.assertGarbled(SCHEMATIC.replace("l=1.82u b=0", "l=1.8q b=0"),
@@ -902,6 +905,71 @@ class RunTest(unittest.TestCase):
         with mock.patch.dict(os.environ, {"PATH": path}), mock.patch.object(script, "NGSPICE_TIMEOUT", 1):
             with self.assertRaisesRegex(script.CellError, "did not finish"):
                 script.run_ngspice(self.cell, "hung deck", "hung\n.end\n", self.tree / "hung")
+
+
+class FillerRunTest(unittest.TestCase):
+    """Runs of a copy of the script on cml_fill_4, which has no devices and so no currents."""
+
+    cell = "cml_fill_4"
+
+    def setUp(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.tree = pathlib.Path(self.folder.name)
+        for name in ("flow/net_currents.py", "flow/slicegen.py",
+                     f"cells/{self.cell}/{self.cell}.spice", f"cells/{self.cell}/recipe.toml"):
+            (self.tree / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / name, self.tree / name)
+        self.recipe = self.tree / "cells" / self.cell / "recipe.toml"
+        # no kit and no ngspice, which a filler never needs
+        self.environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+        self.environment.update(SLICEGEN=str(SLICEGEN), PATH=os.defpath)
+
+    def run_script(self, *options):
+        command = [sys.executable, str(self.tree / "flow" / "net_currents.py"), *options,
+                   "--run-dir", str(self.tree / "build")]
+        return subprocess.run(command, env=self.environment, capture_output=True, text=True, timeout=120)
+
+    def test_every_mode_leaves_the_recipe_as_it_is(self):
+        text = self.recipe.read_text()
+        for options in ((), ("--check",), ("--report",)):
+            with self.subTest(options=options):
+                result = self.run_script(*options)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertEqual(result.stdout,
+                                 f"{self.cell}: no devices, so no currents in cells/{self.cell}/recipe.toml\n")
+        self.assertEqual(self.recipe.read_text(), text)
+        self.assertFalse((self.tree / "build").exists())
+
+    def test_currents_in_the_recipe_stop_every_mode(self):
+        text = self.recipe.read_text()
+        for extra in (f"\n{script.MARKER}\n", "\n[net_ma]\nVCC = 0.001\n", '\n[terminal_ma]\n"XQ1.C" = 0.001\n'):
+            self.recipe.write_text(text + extra)
+            for options in ((), ("--check",), ("--report",)):
+                with self.subTest(extra=extra, options=options):
+                    result = self.run_script(*options)
+                    self.assertEqual(result.returncode, 1)
+                    self.assertEqual(result.stderr, f"net_currents: {self.cell}: cells/{self.cell}/recipe.toml "
+                                                    "gives currents, but the cell has no devices\n")
+            self.assertEqual(self.recipe.read_text(), text + extra)
+
+    def test_garbled_or_missing_recipe_fails(self):
+        self.recipe.write_text('cell = "cml_fill_4\nsites = 4\n')
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("recipe.toml is not valid TOML", result.stderr)
+        self.recipe.unlink()
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("recipe.toml is missing", result.stderr)
+
+    def test_a_cell_with_devices_still_needs_its_states(self):
+        schematic = self.tree / "cells" / self.cell / f"{self.cell}.spice"
+        schematic.write_text(schematic.read_text().replace(".ends", "XR1 VCC VB VEE rppd w=1.8u l=1.82u b=0\n.ends"))
+        result = self.run_script("--check")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn(f"{self.cell}: no input states are defined", result.stderr)
 
 
 if __name__ == "__main__":

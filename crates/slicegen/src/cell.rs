@@ -110,7 +110,10 @@ impl CellLayout {
         pads.extend(layout.draw_pins(recipe));
         layout.check_pad_clearance(&pads).with_context(in_cell)?;
 
-        wiring::route(&mut layout, &nets, recipe, &pads, uses_bias).with_context(in_cell)?;
+        // a filler has no devices and nothing to route
+        if !layout.devices.is_empty() {
+            wiring::route(&mut layout, &nets, recipe, &pads, uses_bias).with_context(in_cell)?;
+        }
 
         for port in &schematic.ports {
             layout.add_port_label(port)?;
@@ -274,7 +277,9 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
             bail!("the schematic has no port {rail}");
         }
     }
-    for net in nets.iter().map(String::as_str).chain(RAIL_NETS) {
+    // a cell without devices draws no current, so its rails need none in [net_ma]
+    let rails = if schematic.instances.is_empty() { &[][..] } else { &RAIL_NETS[..] };
+    for net in nets.iter().map(String::as_str).chain(rails.iter().copied()) {
         if !recipe.net_ma.contains_key(net) {
             bail!("net {net} has no current in the recipe's [net_ma] (run flow/net_currents.py)");
         }
@@ -283,7 +288,7 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
     // rail current per um of width
     let width = recipe.sites as i64 * t::SITE_WIDTH;
     for rail in RAIL_NETS {
-        let current = recipe.net_ma[rail];
+        let Some(&current) = recipe.net_ma.get(rail) else { continue };
         if current * t::RAIL_REFERENCE_WIDTH as f64 > t::RAIL_REFERENCE_MA * width as f64 * (1.0 + 1e-9) {
             let um = |nanometres: i64| nanometres as f64 / 1000.0;
             bail!(

@@ -11,8 +11,8 @@ use gds21::{
     GdsTextElem, GdsUnits,
 };
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinShape,
-    LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
+    LefCoreClassType, LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry,
 };
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -189,7 +189,9 @@ pub fn cell_lef(layout: &CellLayout) -> Result<String> {
     let obstructions = geometries(&drawn.obstructions);
 
     let mut cell = LefMacro::new(layout.name.clone());
-    cell.class = Some(LefMacroClass::Core { tp: None });
+    // a cell without devices is a filler
+    let spacer = layout.devices.is_empty().then_some(LefCoreClassType::Spacer);
+    cell.class = Some(LefMacroClass::Core { tp: spacer });
     cell.origin = Some(LefPoint::new(um(0), um(0)));
     cell.size = Some((um(layout.width), um(t::HEIGHT)));
     cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);

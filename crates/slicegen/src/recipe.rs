@@ -57,8 +57,8 @@ pub struct Recipe {
     pub terminal_ma: BTreeMap<String, f64>,
 }
 
-/// Narrowest cell: an empty column on each side and one to route in
-pub const MIN_SITES: usize = 3;
+/// Narrowest cell: its TopMetal1 twins must be 1.64 um wide (TM1.a), and 1.92 um is four sites
+pub const MIN_SITES: usize = 4;
 
 impl Recipe {
     pub fn read(path: &Path, cell: &str) -> Result<Recipe> {

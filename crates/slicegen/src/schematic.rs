@@ -145,9 +145,6 @@ impl Schematic {
         let Some(schematic) = found else {
             bail!("no subcircuit named {cell}");
         };
-        if schematic.instances.is_empty() {
-            bail!("subcircuit {cell} has no devices");
-        }
         Ok(schematic)
     }
 

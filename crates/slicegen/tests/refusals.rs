@@ -100,9 +100,20 @@ fn columns_rows_and_sites_are_bounded_before_use() {
         assert_eq!(Recipe::parse(&moved).is_ok(), fits, "pin row {row}");
     }
 
-    for (sites, fits) in [(2, false), (3, true), (1024, true), (1025, false)] {
-        let result = Recipe::parse(&format!("cell = \"empty\"\nsites = {sites}\n"));
-        assert_eq!(result.is_ok(), fits, "sites = {sites}");
+    // four sites at least, with devices or without
+    let one_device = "[device.XR1]\ncolumn = 1\nrow = \"top\"\n";
+    for (sites, devices, fits) in [
+        (3, one_device, false),
+        (4, one_device, true),
+        (1024, one_device, true),
+        (1025, one_device, false),
+        (3, "", false),
+        (4, "", true),
+        (1024, "", true),
+        (1025, "", false),
+    ] {
+        let result = Recipe::parse(&format!("cell = \"empty\"\nsites = {sites}\n{devices}"));
+        assert_eq!(result.is_ok(), fits, "sites = {sites} with {devices:?}");
         if let Err(error) = result {
             assert!(format!("{error:#}").contains(&format!("sites = {sites}")));
         }

@@ -1,0 +1,3 @@
+* cml_fill_5 filler of 5 sites, with no device
+.subckt cml_fill_5 VB VCC VEE
+.ends cml_fill_5

@@ -17,6 +17,12 @@ cml_bias_1, which sets the tails of that row through its own VB track.
 | cml_buf_1 | CML buffer, Y = A, with the one-level level shift | 14.40 x 30.24 |
 | cml_bufef_1 | buffer with emitter-follower outputs, level-0 in and level-1 out | 37.44 x 30.24 |
 | cml_latch_1 | D latch, transparent while CLK is high | 27.84 x 30.24 |
+| cml_fill_4 | filler: rails, twins, VB track and tap strip, no device | 1.92 x 30.24 |
+| cml_fill_5 | filler of 5 sites | 2.40 x 30.24 |
+| cml_fill_6 | filler of 6 sites | 2.88 x 30.24 |
+| cml_fill_7 | filler of 7 sites | 3.36 x 30.24 |
+| cml_fill_8 | filler of 8 sites | 3.84 x 30.24 |
+| cml_fill_16 | filler of 16 sites | 7.68 x 30.24 |
 
 ## Building and checking
 
@@ -28,7 +34,7 @@ make check    # the tests, then signoff run signoff/cml.toml
 `signoff` is installed on the machine, and the project cannot be checked without it. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which also lists every cell, bench, deck, fault and study that is not
-built yet. No routed block exists yet, so `make` builds the cells only.
+built yet. `make` also places and routes the block blocks/cml_register (below).
 
 `make` writes GDS to build/gds, LEF to build/lef and the extracted netlists to build/extracted.
 The committed LEF views in cells/NAME are compared with the rebuilt ones by sign-off, so after a
@@ -50,12 +56,29 @@ schematics, and `python3 flow/row_load.py` writes the row load benches/row_load.
 change to a schematic, run the first, and the tests fail until its output is committed.
 
 The build also needs KLayout, ngspice, Magic, netgen, OpenROAD, Rust with cargo, Python 3.11 or later and the
-IHP SG13G2 kit under `$PDK_ROOT`, and the tests read every LEF in OpenROAD. None of these come from
+IHP SG13G2 kit under `$PDK_ROOT`, and the tests read every LEF in OpenROAD. The block flow reads the
+technology LEF and the GDS layer map of the ihp-sg13g2 platform of OpenROAD-flow-scripts under
+`$FLOW_HOME` (by default /opt/orfs/flow). None of these come from
 Debian's packages on our machines, so `.ci/run` checks that they are there and stops if one is
 missing. The Rust crates gds21 and lef21 are used at version 3.0.0-pre.2 from the Rust package
 registry. That lef21 writes " ;" after the names in MACRO, SITE and END lines and "CLASS CORE;" in a
 site, both of which OpenROAD's LEF reader refuses, so slicegen writes those lines as the LEF grammar
 has them.
+
+## The routed block
+
+`make block` (part of `make` and `make check`) places and routes a small block with every cell in
+OpenROAD, the way a user of the library would. blocks/cml_register/block.toml lists its cells, one
+line each, and `flow/block_netlist.py` writes the structural Verilog and the row order from it, with
+a cml_bias_1 at the start of every row. `flow/block.tcl` makes the rows of cml_site on the 0.48 um
+grid, places the cells and fills every gap with fillers, connects each row's VB as a special net of
+its own, draws the supply straps and TopMetal2 feeds of doc/slice_template.rst, and routes the
+signals on Metal2 to Metal5. Two checks of ours then read the DEF: `flow/vb_check.py` (each VB net
+reaches only the VB pins of its own row, holds one bias cell and carries no router wire, and the
+VB track runs unbroken) and `flow/grid_check.py` (strap and feed pitch and via counts). Last,
+`flow/stream_block.py` streams the GDS with KLayout and puts our cells' own GDS in place of the LEF
+macros. Sign-off's `routed` check runs the kit's DRC and LVS on build/block/cml_register.gds. A
+later cell joins the block by adding a line to its block.toml.
 
 ## Folders
 
@@ -65,7 +88,9 @@ has them.
 | cells/NAME | schematic, placement recipe, Verilog model and LEF of one cell |
 | cells/cml_site.lef | the site that every cell sits on |
 | benches | ngspice benches that sign-off runs over the corners, and the row load they share |
-| flow | device PCell script, net current runs, the device pitch study and the bench generators |
+| flow | device PCell script, net current runs, the device pitch study, the bench generators, and the block flow with its checks |
 | signoff | sign-off configuration, locked limits and the pending list |
 | doc | slice template, cell calculations, design review and studies |
+| blocks/NAME | the cell list of a routed block |
 | tests/cases | test inputs that we write |
+| tests/faults | deliberate test bugs, as patches that a test applies to a copy |
