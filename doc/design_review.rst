@@ -81,12 +81,14 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
        grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
        one latch with its extracted neighbours.
-     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit f7f88fc with an
-       empty HOME took 261 s of wall time on an 8-core machine and 18.7 core-minutes: generator
-       build 35 s, device PCells 4 s, the recipe current check 22 s, cells under 1 s, tests 115 s
-       and ``signoff run`` 85 s with the four benches. A 2-core machine has not been measured, and
-       characterisation, the block and the decks are not built yet, so their shares of the budget
-       are still estimates (``library:views:liberty``, ``library:block:routed``).
+     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit f660850 with an
+       empty HOME took 474 s of wall time on an 8-core machine: generator build 38 s, device
+       PCells 4 s, the recipe current check 26 s, cells 1 s, the routed block 145 s, tests 163 s
+       and ``signoff run`` 97 s with the four benches and the routed check. The block runs
+       OpenROAD on two threads, and its pin access alone took 2 min 22 s of wall time and 4 min
+       26 s of CPU time in that run. Core-minutes were not measured in that run, and a 2-core
+       machine has not been measured. Characterisation and the decks are not built yet, so their
+       shares of the budget are still estimates (``library:views:liberty``).
    * - 7
      - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
        1.4 V. A one-level current source reached 1.41 V to 1.52 V.
@@ -113,8 +115,12 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - Medium
      - Both rails get a TopMetal1 twin, ratings are halved for 125 C, and the template study sets
        strap pitch and via count from the worst current of both rows.
-     - The rail and strap calculation in ``doc/slice_template.rst``. Pending:
-       ``library:deck:current_density``.
+     - The rail and strap calculation in ``doc/slice_template.rst``. The routed block
+       ``cml_register`` of ``make block`` draws that grid, and ``flow/grid_check.py`` finds on its
+       DEF 33 straps on 3 rails, at most 25 sites apart and 12 sites from the row ends, each with
+       9 cuts of Via1 to Via4 and 3 TopVia1, and TopMetal2 feeds of six TopVia2 at most 71.36 um
+       from the row ends. Sign-off's routed check passes DRC and LVS on its GDS. Both are from the
+       clean-clone CI run of commit f660850. Pending: ``library:deck:current_density``.
    * - 10
      - In ``cml_xor2_1`` the two upper pairs drive Y and Y_N with crossed polarity, so their
        collector wiring cannot mirror about two axes without a short. The hold pair of the latch
@@ -198,7 +204,10 @@ bit-true model ``accmodel``.
        allows no vertical VB wire between them. It affects the template. The template study keeps
        VB confined to its own row, and the plan is one bias cell per row with its own VB net, a
        filler cell for placement gaps, VB excluded from signal routing and bias_track run on the
-       routed block.
-     - Not built yet, listed
-     - ``library:rule:bias_per_row``, ``library:cell:filler``, ``library:block:routed``,
-       ``library:deck:bias_track``
+       routed block. The routed block ``cml_register`` has two rows, each starting with its own
+       cml_bias_1, with fillers in every gap. Each row's VB is a special net that the routers
+       leave alone. In the clean-clone CI run of commit f660850, ``flow/vb_check.py`` found 17 VB
+       pins on 2 nets in 2 rows, each net holding one bias cell and no wire, with the track
+       unbroken along both rows. Sign-off's routed check passed DRC and LVS.
+     - Covered by the routed block; the bias_track deck is still listed
+     - ``library:deck:bias_track``
