@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import lefdef
+
 ROOT = Path(__file__).resolve().parent.parent
 BIAS_CELL = "cml_bias_1"
 # the narrowest filler; a gap between 0 and this can't be filled
@@ -17,29 +19,21 @@ class BlockError(Exception):
     pass
 
 
-def lef_pins(path):
-    """Signal pins of the one macro in a cell LEF, as {pin: direction}; rails and VB are left out."""
-    pins, pin, direction, use = {}, None, None, None
+def lef_pins(path, cell):
+    """Signal pins of a cell's macro, as {pin: direction}; rails and VB are left out."""
+    macros = {}
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error.strerror}")
-    for line in text.splitlines():
-        words = line.replace(";", " ").split()
-        if len(words) == 2 and words[0] == "PIN":
-            pin, direction, use = words[1], None, None
-        elif pin and words[:1] == ["DIRECTION"]:
-            direction = words[1].lower()
-        elif pin and words[:1] == ["USE"]:
-            use = words[1].upper()
-        elif pin and words == ["END", pin]:
-            if use == "SIGNAL":
-                if direction not in ("input", "output"):
-                    raise BlockError(f"{path}: pin {pin} has direction {direction}")
-                pins[pin] = direction
-            pin = None
-    if not pins and "MACRO" not in text:
-        raise BlockError(f"{path} holds no macro")
+        lefdef.read_lef(path, macros, {})
+    except lefdef.Unreadable as error:
+        raise BlockError(str(error))
+    if cell not in macros:
+        raise BlockError(f"{path} holds no macro {cell}")
+    pins = {}
+    for name, pin in macros[cell].pins.items():
+        if pin.use == "signal":
+            if pin.direction not in ("input", "output"):
+                raise BlockError(f"{path}: pin {name} has direction {pin.direction}")
+            pins[name] = pin.direction
     return pins
 
 
@@ -97,7 +91,7 @@ def build(block, cells_folder):
         if not NAME.match(entry["name"]) or name in [i[0] for i in instances]:
             raise BlockError(f"instance name {entry['name']!r} is not a new Verilog name")
         if cell not in masters:
-            masters[cell] = lef_pins(cells_folder / cell / f"{cell}.lef")
+            masters[cell] = lef_pins(cells_folder / cell / f"{cell}.lef", cell)
         pins = masters[cell]
         for pin in entry["pins"]:
             if pin not in pins:

@@ -5,8 +5,8 @@ import collections
 import fractions
 import sys
 
-import vb_check
-from vb_check import Unreadable
+import lefdef
+from lefdef import Unreadable
 
 # figures of the slice template's power grid, in DEF units of 1 nm
 SITE_WIDTH = 480
@@ -52,7 +52,7 @@ class Rail:
 
 
 class Source:
-    """Stands in for vb_check's tokens, so its number readers report lines of the SPECIALNETS entries."""
+    """Stands in for lefdef's tokens, so its number readers report lines of the SPECIALNETS entries."""
 
     def __init__(self, path):
         self.path = path
@@ -87,7 +87,7 @@ def read_route(source, net, words):
     for branch in branches:
         if len(branch) < 2:
             source.error(net.line, f"{where} has no layer and width")
-        layer, width = branch[0], vb_check.integer(source, branch[1], net.line)
+        layer, width = branch[0], lefdef.integer(source, branch[1], net.line)
         if width < 0:
             source.error(net.line, f"{where} on {layer} has a width of {width}")
         position = 2
@@ -110,9 +110,9 @@ def read_route(source, net, words):
                                  "'( x y [extension] )'")
                 if point is None and "*" in inside[:2]:
                     source.error(net.line, f"the first point of {where} on {layer} repeats a coordinate with '*'")
-                x = point[0] if inside[0] == "*" else vb_check.integer(source, inside[0], net.line)
-                y = point[1] if inside[1] == "*" else vb_check.integer(source, inside[1], net.line)
-                extend = vb_check.integer(source, inside[2], net.line) if len(inside) == 3 else 0
+                x = point[0] if inside[0] == "*" else lefdef.integer(source, inside[0], net.line)
+                y = point[1] if inside[1] == "*" else lefdef.integer(source, inside[1], net.line)
+                extend = lefdef.integer(source, inside[2], net.line) if len(inside) == 3 else 0
                 if point is not None and (x, y) != point[:2]:
                     if x != point[0] and y != point[1]:
                         source.error(net.line, f"{where} on {layer} runs at a slant from ( {point[0]} {point[1]} ) "
@@ -145,7 +145,7 @@ def read_wiring(source, net):
             shapes += more_shapes
             placements += more_placements
         elif keyword == "RECT":
-            corners = vb_check.points(source, words[1:], net.line, f"+ RECT in net {net.name}")
+            corners = lefdef.points(source, words[1:], net.line, f"+ RECT in net {net.name}")
             if len(corners) != 2:
                 source.error(net.line, f"+ RECT {words[0]} in net {net.name} has {len(corners)} points, not 2")
             (x1, y1), (x2, y2) = corners
@@ -217,7 +217,7 @@ def rails_of(rows):
 def sites(length):
     if length % SITE_WIDTH:
         return f"{length / SITE_WIDTH:.3f} sites"
-    return vb_check.plural(length // SITE_WIDTH, "site")
+    return lefdef.plural(length // SITE_WIDTH, "site")
 
 
 def microns(length):
@@ -287,7 +287,7 @@ def rail_findings(rail, stripes):
 
 
 def check(def_path):
-    design = vb_check.read_def(def_path, None, needed=("VIAS", "SPECIALNETS"))
+    design = lefdef.read_def(def_path, None, needed=("VIAS", "SPECIALNETS"))
     source = Source(def_path)
     vias = {}
     for via in design["VIAS"]:
@@ -355,18 +355,18 @@ def check(def_path):
     def most(key, length):
         return length(max(largest[key])) if largest[key] else "none"
 
-    summary = (f"{vb_check.plural(len(rails), 'rail')}, {vb_check.plural(totals['straps'], 'strap')}, "
-               f"{vb_check.plural(totals['feeds'], 'feed')}, largest strap gap {most('strap gap', sites)} "
+    summary = (f"{lefdef.plural(len(rails), 'rail')}, {lefdef.plural(totals['straps'], 'strap')}, "
+               f"{lefdef.plural(totals['feeds'], 'feed')}, largest strap gap {most('strap gap', sites)} "
                f"and end distance {most('strap end', sites)}, largest feed gap {most('feed gap', microns)} "
                f"and end distance {most('feed end', microns)}")
     return findings, summary
 
 
 def main(arguments=None):
-    parser = vb_check.Parser(prog="grid_check", description=__doc__)
+    parser = lefdef.Parser(prog="grid_check", description=__doc__)
     parser.add_argument("--def", dest="def_path", required=True, help="the block's DEF")
     parsed = parser.parse_args(arguments)
-    return vb_check.verdict("grid_check", lambda: check(parsed.def_path))
+    return lefdef.verdict("grid_check", lambda: check(parsed.def_path))
 
 
 if __name__ == "__main__":
