@@ -332,6 +332,14 @@ rail, the outer ones 12 sites from the row ends. Above them a VEE and a VCC stri
 row. The stripes sit at most 192 um apart and at most 102 um from the row ends, and they are the
 block's supply pins.
 
+The register of ``make block`` shows how the numbers come out. Its rows are 263 sites (126.24 um)
+long, so straps stand at sites 12, 37 and so on to 237, plus one at 251, which is 12 sites from the
+right end. The largest gap is 25 sites and the last one 14. The core is narrower than 192 um, so
+one stripe of each net is enough. It is centred on the site nearest the middle, 8 um to either side,
+which puts the VEE feed 54.88 um from the left end and 71.36 um from the right. ``flow/grid_check.py``
+reads the same figures back from the DEF (largest strap gap 25 sites, end distance 12 sites, feed
+end distance 71.36 um), and it fails a block that breaks any of them.
+
 pdngen does not draw the stacks. It puts vias only where stripes of two layers cross, and a rail
 and its twin run on top of each other along the whole row, so a connection between them would either
 fill the row with vias or need vertical stripes on Metal2 to Metal5 through the cells. The script
