@@ -335,7 +335,7 @@ block's supply pins.
 The register of ``make block`` shows how the numbers come out. Its rows are 263 sites (126.24 um)
 long, so straps stand at sites 12, 37 and so on to 237, plus one at 251, which is 12 sites from the
 right end. The largest gap is 25 sites and the last one 14. The core is narrower than 192 um, so
-one stripe of each net is enough. It is centred on the site nearest the middle, 8 um to either side,
+one stripe of each net is enough. The pair is centred on the site edge just left of the middle, 62.88 um from the left end, with each stripe 8 um to one side,
 which puts the VEE feed 54.88 um from the left end and 71.36 um from the right. ``flow/grid_check.py``
 reads the same figures back from the DEF (largest strap gap 25 sites, end distance 12 sites, feed
 end distance 71.36 um), and it fails a block that breaks any of them.
