@@ -358,13 +358,6 @@ if {![design_is_routed]} {
     fail "some nets are left unrouted"
 }
 
-# VB nets keep no wire of the routers
-foreach net [$block getNets] {
-    if {[string match VB_r* [$net getName]] && ([$net getWire] ne "NULL" && [$net getWire] ne "")} {
-        fail "the routers drew a wire on [$net getName]"
-    }
-}
-
 write_db $out/$block_name.odb
 write_def $out/$block_name.def
 

@@ -287,7 +287,7 @@ def rail_findings(rail, stripes):
 
 
 def check(def_path):
-    design = lefdef.read_def(def_path, None, needed=("VIAS", "SPECIALNETS"))
+    design = lefdef.read_def(def_path, None, needed=("ROW", "VIAS", "SPECIALNETS"))
     source = Source(def_path)
     vias = {}
     for via in design["VIAS"]:

@@ -26,7 +26,7 @@ DEF_STATEMENTS = {"VERSION", "DIVIDERCHAR", "BUSBITCHARS", "DESIGN", "TECHNOLOGY
 DEF_SKIPPED_SECTIONS = {"PROPERTYDEFINITIONS", "STYLES", "NONDEFAULTRULES", "REGIONS", "PINPROPERTIES",
                         "BLOCKAGES", "SLOTS", "FILLS", "SCANCHAINS", "GROUPS"}
 DEF_READ_SECTIONS = ("VIAS", "COMPONENTS", "PINS", "SPECIALNETS", "NETS")
-DEF_NEEDED_SECTIONS = ("COMPONENTS", "SPECIALNETS", "NETS")
+DEF_NEEDED_SECTIONS = ("ROW", "COMPONENTS", "SPECIALNETS", "NETS")
 
 # option keyword: number of arguments, None for any number, "pairs" for PROPERTY
 COMPONENT_OPTIONS = {"EEQMASTER": 1, "SOURCE": 1, "PLACED": 5, "FIXED": 5, "COVER": 5, "UNPLACED": 0,
@@ -48,6 +48,7 @@ Macro = collections.namedtuple("Macro", "width height pins")
 Pin = collections.namedtuple("Pin", "direction use")
 Row = collections.namedtuple("Row", "name site x y orient count step line")
 Component = collections.namedtuple("Component", "name macro place line")
+BlockPin = collections.namedtuple("BlockPin", "name net placed")
 Net = collections.namedtuple("Net", "name pins block_pins wiring line parts")
 Via = collections.namedtuple("Via", "name rects polygons rule line")
 
@@ -313,11 +314,14 @@ def read_component(tokens, words, line):
 def read_block_pin(tokens, words, line):
     if len(words) < 4 or words[1:3] != ["+", "NET"]:
         tokens.error(line, "a block pin that does not begin with '- name + NET net'")
-    name, net = words[0], words[3]
+    name, net, placed = words[0], words[3], False
     for word_index, word in enumerate(words[4:], 4):
-        if words[word_index - 1] == "+" and word.upper() not in PIN_OPTIONS and not word.upper().startswith("ANTENNA"):
+        if words[word_index - 1] != "+":
+            continue
+        if word.upper() not in PIN_OPTIONS and not word.upper().startswith("ANTENNA"):
             tokens.error(line, f"+ {word} is not read in block pin {name}")
-    return name, net
+        placed = placed or word.upper() in ("PLACED", "FIXED", "COVER")
+    return BlockPin(name, net, placed)
 
 
 def read_net(tokens, words, line, section):
@@ -439,7 +443,7 @@ def read_row(tokens, words, line, sites):
 
 def read_def(path, sites, needed=DEF_NEEDED_SECTIONS):
     tokens = Tokens(path, "DEF")
-    design = {"rows": [], "units": None, "end": False}
+    design = {"name": None, "rows": [], "units": None, "end": False}
     while not tokens.done():
         line = tokens.line()
         word = tokens.keyword()
@@ -456,6 +460,11 @@ def read_def(path, sites, needed=DEF_NEEDED_SECTIONS):
             design["units"] = DEF_UNITS
         elif word == "ROW":
             design["rows"].append(read_row(tokens, tokens.statement(), line, sites))
+        elif word == "DESIGN":
+            words = tokens.statement()
+            if len(words) != 1 or design["name"] is not None:
+                tokens.error(line, "DESIGN must name the design once")
+            design["name"] = words[0]
         elif word in DEF_STATEMENTS:
             tokens.statement()
         elif word in DEF_SKIPPED_SECTIONS:
@@ -469,12 +478,14 @@ def read_def(path, sites, needed=DEF_NEEDED_SECTIONS):
 
     if not design["end"]:
         tokens.error(tokens.line(), "the file ends without END DESIGN")
+    if design["name"] is None:
+        tokens.error(None, "there is no DESIGN statement")
     if design["units"] is None:
         tokens.error(None, "there is no UNITS statement")
-    if not design["rows"]:
+    if "ROW" in needed and not design["rows"]:
         tokens.error(None, "there is no ROW statement")
     for section in needed:
-        if section not in design:
+        if section != "ROW" and section not in design:
             tokens.error(None, f"there is no {section} section")
     for section in DEF_READ_SECTIONS:
         design.setdefault(section, [])

@@ -10,10 +10,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+import lefdef
+
 FLOW_HOME = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow")
 LAYER_MAP = FLOW_HOME / "platforms" / "ihp-sg13g2" / "sg13g2.map"
 DBU = 0.001
-PLACED = {"PLACED", "FIXED", "COVER"}
 
 # OpenROAD names the second and later pins of one port PORT.extraN, and KLayout labels them PORT
 EXTRA_PIN = re.compile(r"\.extra\d+$")
@@ -49,12 +50,12 @@ def read_quietly(layout, path, options):
 
 
 def check_lef(path):
-    """KLayout reads a file that holds no LEF statement as an empty LEF, so that is checked here."""
+    """KLayout reads a file that holds no LEF statement as an empty LEF, so each LEF is read here first."""
     try:
-        text = readable(path, "LEF").read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StreamError(f"cannot read LEF {path}: {error}")
-    if not re.search(r"^\s*(MACRO|SITE|LAYER|VIA)\s", text, re.MULTILINE | re.IGNORECASE):
+        lefdef.read_lef(readable(path, "LEF"), {}, {})
+    except lefdef.Unreadable as error:
+        raise StreamError(str(error))
+    if not re.search(r"^\s*(MACRO|SITE|LAYER|VIA)\s", path.read_text(), re.MULTILINE | re.IGNORECASE):
         raise StreamError(f"{path} holds no MACRO, SITE, LAYER or VIA")
 
 
@@ -156,62 +157,19 @@ def merged_library(layouts):
 # DEF
 
 def def_outline(path):
-    """Design name, components and pins of a DEF, after checking that every statement is closed."""
+    """Design name, components and block pins of a DEF, each placed."""
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise StreamError(f"cannot read DEF {path}: {error}")
-
-    statements, words, start = [], [], 0
-    for number, line in enumerate(text.splitlines(), 1):
-        for word in re.findall(r'"[^"]*"|\S+', line):
-            if word.startswith("#"):
-                break
-            if not words:
-                start = number
-            words.append(word)
-            if word == ";" or (len(words) == 2 and words[0] == "END"):
-                statements.append((start, words))
-                words = []
-    if words:
-        raise StreamError(f"{path} line {start}: statement not closed: {' '.join(words[:8])}")
-
-    design, section, counts, components, pins = None, None, {}, [], []
-    for number, words in statements:
-        open_point = False
-        for word in words:
-            if word in ("(", ")"):
-                if open_point == (word == "("):
-                    raise StreamError(f"{path} line {number}: unbalanced parentheses")
-                open_point = word == "("
-        if open_point:
-            raise StreamError(f"{path} line {number}: unbalanced parentheses")
-
-        if words[0] == "DESIGN" and len(words) == 3:
-            design = words[1]
-        elif words[0] in ("COMPONENTS", "PINS") and len(words) == 3:
-            section = words[0]
-            counts[section] = words[1]
-        elif words[0] == "END" and len(words) == 2:
-            section = None if words[1] == section else section
-        elif section and words[0] == "-":
-            if len(words) < 3:
-                raise StreamError(f"{path} line {number}: unreadable {section} entry")
-            placed = any(words[i - 1] == "+" and words[i] in PLACED for i in range(1, len(words)))
-            if not placed:
-                raise StreamError(f"{path} line {number}: {section.lower()[:-1]} {words[1]} is not placed")
-            if section == "COMPONENTS":
-                components.append((words[1], words[2]))
-            else:
-                pins.append(words[1])
-    if not statements or statements[-1][1] != ["END", "DESIGN"]:
-        raise StreamError(f"{path} does not end with END DESIGN")
-    if design is None:
-        raise StreamError(f"{path} names no DESIGN")
-    for section, found in (("COMPONENTS", components), ("PINS", pins)):
-        if section in counts and counts[section] != str(len(found)):
-            raise StreamError(f"{path}: {section} {counts[section]} lists {len(found)}")
-    return design, components, pins
+        design = lefdef.read_def(path, None, needed=("COMPONENTS", "PINS"))
+    except lefdef.Unreadable as error:
+        raise StreamError(str(error))
+    for component in design["COMPONENTS"]:
+        if component.place is None:
+            raise StreamError(f"{path} line {component.line}: component {component.name} is not placed")
+    for pin in design["PINS"]:
+        if not pin.placed:
+            raise StreamError(f"{path}: pin {pin.name} is not placed")
+    components = [(component.name, component.macro) for component in design["COMPONENTS"]]
+    return design["name"], components, [pin.name for pin in design["PINS"]]
 
 
 def read_def(path, lefs, library):

@@ -126,7 +126,7 @@ def check(def_path, lef_paths, bias):
                     pin_nets[member.name, pin].add(net.name)
                     net_pins[net.name].add((member.name, pin))
     block_pin_nets = collections.defaultdict(set)
-    for name, net in design["PINS"]:
+    for name, net, _ in design["PINS"]:
         block_pin_nets[net].add(name)
     for net in nets:
         for entry in nets[net].values():

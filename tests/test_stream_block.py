@@ -271,6 +271,11 @@ class BadInput(StreamTest):
     def test_missing_lef(self):
         self.fails(*run(self.folder, lefs=[CASES / "tech.lef", self.folder / "none.lef"]), "none.lef")
 
+    def test_lef_with_no_statement(self):
+        empty = self.folder / "empty.lef"
+        empty.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+        self.fails(*run(self.folder, lefs=[CASES / "tech.lef", CASES / "cells.lef", empty]), "empty.lef holds no MACRO")
+
     def test_lef_not_a_lef(self):
         junk = self.folder / "junk.lef"
         junk.write_text("this is no LEF\n")
@@ -295,13 +300,13 @@ class BadInput(StreamTest):
         self.fails(*run(self.folder, "this is no DEF\n"))
 
     def test_def_cut_short(self):
-        self.fails(*run(self.folder, BLOCK_DEF[:BLOCK_DEF.index("NEW Metal1 ( 3520")]), "not closed")
+        self.fails(*run(self.folder, BLOCK_DEF[:BLOCK_DEF.index("NEW Metal1 ( 3520")]), "cut off before its ';'")
 
     def test_def_without_end_design(self):
         self.fails(*run(self.folder, BLOCK_DEF[:BLOCK_DEF.index("NETS 3")]), "END DESIGN")
 
     def test_def_point_not_closed(self):
-        self.fails(*run(self.folder, variant("( 4800 6240 ) FS", "( 4800 6240 FS")), "parentheses")
+        self.fails(*run(self.folder, variant("( 4800 6240 ) FS", "( 4800 6240 FS")), "+ PLACED in component l1 has 4 arguments")
 
     def test_def_unknown_via(self):
         self.fails(*run(self.folder, variant("( 3520 3600 ) Via1_square", "( 3520 3600 ) Via9_square")), "Via9_square")
