@@ -3,6 +3,8 @@
 CELLS := cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1 cml_fill_4 cml_fill_5 cml_fill_6 cml_fill_7 cml_fill_8 cml_fill_16
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 SLICEGEN := target/release/slicegen
+CHARLIB := target/release/charlib
+CHARLIB_JOBS ?= $(shell nproc)
 PYTHON ?= /usr/bin/python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PDK := ihp-sg13g2
@@ -14,12 +16,12 @@ BLOCK := cml_register
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_THREADS ?= 2
 
-.PHONY: all generator devices currents cells extract views block test check clean
+.PHONY: all generator devices currents cells extract lib views block test check clean
 
-all: cells extract block
+all: cells extract lib block
 
 generator:
-	$(call TIMED,cargo build --release --locked -p slicegen)
+	$(call TIMED,cargo build --release --locked -p slicegen -p charlib)
 
 # slicegen reads the schematics and names each device variant
 build/devices/stamp: flow/devices.py flow/slicegen.py $(SCHEMATICS) $(SLICEGEN)
@@ -41,6 +43,11 @@ cells: generator devices currents
 extract: cells
 	$(call TIMED,signoff extract signoff/cml.toml)
 
+# Liberty at both corners from the extracted netlists, and the cells' Verilog timing from the typical one
+lib: extract
+	$(call TIMED,mkdir -p build/lib && for corner in tt slow; do $(CHARLIB) characterise --corner $$corner --jobs $(CHARLIB_JOBS) --out build/lib/cml_$$corner.lib || exit 1; done \
+	  && $(CHARLIB) verilog --lib build/lib/cml_tt.lib --name lib/cml_tt.lib --out build/verilog)
+
 # the routed block: netlist from its list, place and route, the VB and grid checks, then GDS with our cells merged in
 block: cells
 	$(call TIMED,rm -rf build/block && mkdir -p build/block && $(PYTHON) flow/block_netlist.py blocks/$(BLOCK)/block.toml --out build/block \
@@ -54,14 +61,15 @@ block: cells
 	     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef cells/cml_site.lef \
 	     $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef --gds build/gds/$(cell).gds))
 
-views: cells
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+views: cells lib
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef && cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp build/site/cml_site.lef cells/cml_site.lef
+	mkdir -p lib && cp build/lib/cml_tt.lib build/lib/cml_slow.lib lib/
 
-test: cells
+test: cells extract
 	$(call TIMED,cargo test --release --locked && $(PYTHON) -m unittest discover -s tests -p "test_*.py")
 
-check: cells block test
+check: cells lib block test
 	$(call TIMED,(signoff run signoff/cml.toml; result=$$?; echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .; exit $$result))
 
 clean:

@@ -1,4 +1,6 @@
 // cml_latch_1 CML D latch, transparent while CLK is high
+// charlib writes the timescale and the specify block from lib/cml_tt.lib
+`timescale 1ns/1fs
 module cml_latch_1 (
     input      D,
     input      D_N,
@@ -14,5 +16,20 @@ module cml_latch_1 (
             Q = D;
             Q_N = D_N;
         end
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.00800, 0.00958);
+        (negedge CLK_N => (Q +: D)) = (0.00800, 0.00958);
+        (D => Q) = (0.00770, 0.00706);
+        (D_N => Q) = (0.00770, 0.00706);
+        (posedge CLK => (Q_N +: D)) = (0.00821, 0.00969);
+        (negedge CLK_N => (Q_N +: D)) = (0.00821, 0.00969);
+        (D => Q_N) = (0.00781, 0.00715);
+        (D_N => Q_N) = (0.00781, 0.00715);
+        $setuphold(negedge CLK, posedge D, 0.00367, 0.00289);
+        $setuphold(negedge CLK, negedge D, 0.00680, 0.00328);
+        $setuphold(negedge CLK, posedge D_N, 0.00680, 0.00328);
+        $setuphold(negedge CLK, negedge D_N, 0.00367, 0.00289);
+    endspecify
 
 endmodule

@@ -1,0 +1,9 @@
+pub mod characterise;
+pub mod config;
+pub mod lef;
+pub mod liberty;
+pub mod logic;
+pub mod ngspice;
+pub mod tables;
+pub mod verilog;
+pub mod wave;
