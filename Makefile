@@ -13,6 +13,7 @@ TIMED = @start=$$(date +%s); $(1); status=$$?; echo "== step $@: $$(( $$(date +%
 BLOCK := cml_register
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_THREADS ?= 2
+BLOCK_LIBERTY := lib/cml_tt.lib
 
 .PHONY: all generator devices currents cells extract views block test check clean
 
@@ -41,10 +42,11 @@ cells: generator devices currents
 extract: cells
 	$(call TIMED,signoff extract signoff/cml.toml)
 
-# the routed block: netlist from its list, place and route, the VB and grid checks, then GDS with our cells merged in
+# the routed block: netlist from its list, place and route, timing at tt, the VB and grid checks, then GDS with our cells merged in
 block: cells
 	$(call TIMED,rm -rf build/block && mkdir -p build/block && $(PYTHON) flow/block_netlist.py blocks/$(BLOCK)/block.toml --out build/block \
 	  && BLOCK_ROWS=build/block/$(BLOCK).rows.tcl BLOCK_NETLIST=build/block/$(BLOCK).v BLOCK_OUT=build/block FLOW_HOME=$(FLOW_HOME) \
+	     BLOCK_LIBERTY=$(BLOCK_LIBERTY) \
 	     openroad -exit -no_init -threads $(BLOCK_THREADS) flow/block.tcl > build/block/openroad.log 2>&1 \
 	  || { tail -20 build/block/openroad.log; exit 1; }; \
 	  grep '^block:' build/block/openroad.log \

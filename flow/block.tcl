@@ -1,7 +1,7 @@
-# Places and routes a block of CML row cells in OpenROAD
+# Places and routes a block of CML row cells in OpenROAD and times it at one corner
 #
 # openroad -exit -no_init flow/block.tcl, with BLOCK_ROWS (NAME.rows.tcl), BLOCK_NETLIST (NAME.v) and
-# BLOCK_OUT set; flow/block_netlist.py writes the first two.
+# BLOCK_OUT set; flow/block_netlist.py writes the first two. BLOCK_LIBERTY is lib/cml_tt.lib unless set.
 
 proc fail {message} {
     puts stderr "block: $message"
@@ -19,6 +19,9 @@ set flow_home [env_or FLOW_HOME /opt/orfs/flow]
 set tech_lef [env_or TECH_LEF $flow_home/platforms/ihp-sg13g2/lef/sg13g2_tech.lef]
 set cells_folder [env_or BLOCK_CELLS cells]
 set out [env_or BLOCK_OUT build/block]
+set liberty [env_or BLOCK_LIBERTY lib/cml_tt.lib]
+set rcx_rules [env_or BLOCK_RCX_RULES $flow_home/platforms/ihp-sg13g2/rcx_patterns.rules]
+source [file join [file dirname [info script]] block_timing.tcl]
 foreach name {BLOCK_ROWS BLOCK_NETLIST} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"
@@ -36,6 +39,8 @@ set strap_end_sites 12
 set feed_pitch 192000
 set feed_end 102000
 set bias_cell cml_bias_1
+set clock_port CLK
+set clock_complement CLK_N
 # widest first; widths 4 to 8 fill any gap of four sites or more
 set fillers {cml_fill_16 cml_fill_8 cml_fill_7 cml_fill_6 cml_fill_5 cml_fill_4}
 set least_gap 4
@@ -46,8 +51,10 @@ read_lef $cells_folder/cml_site.lef
 foreach lef [lsort [glob $cells_folder/*/*.lef]] {
     read_lef $lef
 }
+read_block_liberty $liberty
 read_verilog $::env(BLOCK_NETLIST)
 link_design $block_name
+set bare_inputs [check_block_cells]
 
 set db [ord::get_db]
 set block [ord::get_db_block]
@@ -388,3 +395,8 @@ puts "block: [expr {$die_width / 1000.0}] x [expr {$die_height / 1000.0}] um, $r
 if {$violations > 0} {
     fail "$violations violations are left after detailed routing ($out/$block_name.route_drc.rpt)"
 }
+
+# timing on the routed wires
+extract_block_parasitics $rcx_rules $out/$block_name.spef
+time_block $out $block_name $clock_port $clock_complement $bare_inputs \
+    "OpenRCX on the routed wires with [file tail $rcx_rules] of the ihp-sg13g2 platform, read back from $out/$block_name.spef"

@@ -24,7 +24,8 @@ def run_block(script, rows_text=None):
     (work / "block.v").write_text(verilog)
     (work / "rows.tcl").write_text(rows_text or block_netlist.rows_tcl(block, order))
     environment = dict(os.environ, BLOCK_ROWS=str(work / "rows.tcl"), BLOCK_NETLIST=str(work / "block.v"),
-                       BLOCK_OUT=str(work / "out"), BLOCK_CELLS=str(ROOT / "cells"))
+                       BLOCK_OUT=str(work / "out"), BLOCK_CELLS=str(ROOT / "cells"),
+                       BLOCK_LIBERTY=str(ROOT / "tests" / "cases" / "timing" / "register.lib"))
     result = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], cwd=work,
                             env=environment, capture_output=True, text=True, timeout=TIMEOUT)
     return result.returncode, result.stderr + result.stdout
@@ -33,7 +34,8 @@ def run_block(script, rows_text=None):
 def patched_script(patch):
     work = pathlib.Path(tempfile.mkdtemp(prefix="block_fault_"))
     (work / "flow").mkdir()
-    shutil.copy(ROOT / "flow" / "block.tcl", work / "flow" / "block.tcl")
+    for script in ("block.tcl", "block_timing.tcl"):
+        shutil.copy(ROOT / "flow" / script, work / "flow" / script)
     result = subprocess.run(["patch", "-p1", "-d", str(work), "-i", str(ROOT / "tests" / "faults" / patch)],
                             capture_output=True, text=True)
     if result.returncode != 0:
