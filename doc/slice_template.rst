@@ -347,6 +347,107 @@ therefore places the stacks and the TopVia2 rows itself as fixed vias of the blo
 keep-out of ``STRAP_KEEPOUT`` is what lets a stack land at any x, so the straps need not follow
 placement.
 
+Timing of a block
+-----------------
+
+``flow/block.tcl`` also times the block at the typical corner, in the same OpenROAD session. It
+reads ``lib/cml_tt.lib`` (3.2 V, 27 C, written by ``crates/charlib``) right after the LEF, so the
+flow stops before anything is placed when the Liberty is missing or unreadable, when its units are
+not ns and fF, when it has no cell for an instance of the netlist, or when no arc reaches an output
+of such a cell. An input pin without arcs is allowed, because a Liberty may time a differential pair
+on its true pin alone (``complementary_pin``), and the report lists every such pin. After routing,
+OpenRCX extracts the routed wires with the platform's ``rcx_patterns.rules``, and OpenSTA reads them
+back from ``build/block/cml_register.spef``, where every driver must be annotated. We use the routed
+wires rather than ``estimate_parasitics -global_routing``, since the block is routed by then.
+
+The clock is defined on CLK with a 50% duty cycle and propagated through ``cml_bufef_1``. CLK_N gets
+no clock of its own, because OpenSTA has no differential clocks and an inverted second clock on
+CLK_N would only double every register path and need clock groups. The A_N arcs of the clock buffer
+are therefore not timed, which is right only while charlib gives them the delays of the A arcs. D,
+D_N, Q and Q_N get no input or output delays, so their paths are reported as delays, not as checks.
+
+In the register the master is transparent while CLK is low and the slave while CLK is high. Data
+leaves the master when it opens on a falling edge of CLK and must reach the slave before the slave
+closes on the next falling edge, one period later, less the setup time. The script finds every pair
+of registers in which one drives the other, directly or through gates, and a pair without a
+constrained path stops the flow. It then searches for the shortest period in 40 bisection steps
+between 1 ps and 100 ns, puts the result on a 0.1 ps grid, and checks that every register path
+closes at that period and fails 0.1 ps below it. The search runs twice:
+
+.. list-table:: Timing figures of a block, for the register
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Figure
+     - Meaning
+     - Sum of arcs, plus the wires
+   * - Period with time borrowing
+     - the slave may borrow up to its closing edge less setup, as OpenSTA allows by default
+     - A to Y_N rise, plus CLK to Q and setup, less A to Y fall
+   * - Period without time borrowing
+     - data must reach the slave before it opens (``set_max_time_borrow 0``)
+     - twice (A to Y_N rise, plus CLK to Q, less A to Y rise)
+   * - Hold slack
+     - at the first period, where the master opens on the edge that closes the slave
+     - A to Y_N rise, plus CLK to Q, less A to Y fall and hold
+
+Where the Liberty also has arcs from CLK_N, the master opens through whichever of its two clock pins
+is later for setup and earlier for hold. A negative hold slack stops the flow, because no period
+mends it. The three figures go on a ``block:`` line of the log, which ``make block`` prints, for
+example
+
+.. code-block:: text
+
+   block: timing at cml_tt: register paths close at 4.5997 ns with time borrowing, 9.1793 ns without, hold slack 4.5796 ns (build/block/cml_register.timing.rpt)
+
+``build/block/cml_register.timing.rpt`` holds the setup paths at both periods with their time
+borrowing, the hold paths, the unconstrained input and output paths, the clock and its skew, OpenSTA's
+constraint check, the table lookups of the clock tree and of the latches' clock arcs and checks, the
+load of every signal net and the parasitic annotation.
+
+The line above comes from the ``make block`` run on branch block-timing with the characteriser's
+placeholder Liberty copied to ``lib/cml_tt.lib``, which has the real cells, pins and arc kinds but
+made-up numbers, and the table below checks it against sums of that Liberty's arcs. Each of its delay
+tables gives 0.02 ns at 0.002
+fF and 0.03 ns at 0.03 fF for every slew, so a delay is 0.02 + (C - 0.002) / 2.8 ns for a load of C
+fF. Every load in the block lies far beyond the table, so every delay is an extrapolation, which is
+why the figures come out in ns. They show that the flow adds the right arcs, not how fast the
+register is.
+
+.. list-table:: Register path arcs with the placeholder Liberty
+   :header-rows: 1
+   :widths: 44 18 18 20
+
+   * - Arc
+     - Load (fF)
+     - From the table (ns)
+     - Report (ns)
+   * - cml_bufef_1 A fall to Y_N rise (master opens)
+     - 22.0509
+     - 7.8946
+     - 7.8946
+   * - cml_latch_1 CLK rise to Q
+     - 8.6248
+     - 3.0996
+     - 3.0996
+   * - cml_bufef_1 A fall to Y fall (slave closes)
+     - 17.8791
+     - 6.4047
+     - 6.4047
+   * - setup and hold of D
+     -
+     - 0.0100
+     - 0.0100
+
+The wires add 0.0009 ns to the master's clock and 0.0001 ns to m and take 0.0008 ns from the slave's
+clock, 0.0002 ns in all. With borrowing the sum is 7.8946 + 3.0996 + 0.0100 - 6.4047 + 0.0002 =
+4.5997 ns, as reported. Without it, 2 x (7.8946 + 3.0996 - 6.4047 + 0.0002) = 9.1794 ns against
+9.1793 ns, and the hold slack is 7.8946 + 3.0996 - 6.4047 - 0.0100 + 0.0002 = 4.5797 ns against
+4.5796 ns, the last digit being the rounding of the four-place delays. The two clock nets carry
+different loads, so swapped clock pins would have given 6.4047 + 3.0996 + 0.0100 - 7.8946 = 1.62 ns,
+and a lost factor of two 4.59 ns in the second figure. The sums must be repeated with charlib's
+Liberty, whose tables should span the loads of up to 23 fF found here.
+
 Open points
 -----------
 
@@ -361,3 +462,7 @@ refuses a denser cell and names this figure (1.051 mA in 14.40 um, ``RAIL_REFERE
 ``template.rs``). Its test ``rail_current_per_um_stops_just_past_cml_buf_1`` builds a cell just
 under and just over the figure. ``cml_bufef_1`` draws 2.581 mA of VEE current in 37.44 um and
 ``cml_bias_1`` 2.833 mA in 48.00 um, so both are less dense than the buffer.
+
+The block is timed at tt only, and the slow Liberty ``lib/cml_slow.lib`` is not read yet. OpenSTA
+grounds the coupling capacitance that OpenRCX extracts, although the two wires of a pair switch in
+opposite directions, so the coupling between them counts once where it should count about twice.

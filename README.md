@@ -73,7 +73,10 @@ line each, and `flow/block_netlist.py` writes the structural Verilog and the row
 a cml_bias_1 at the start of every row. `flow/block.tcl` makes the rows of cml_site on the 0.48 um
 grid, places the cells and fills every gap with fillers, connects each row's VB as a special net of
 its own, draws the supply straps and TopMetal2 feeds of doc/slice_template.rst, and routes the
-signals on Metal2 to Metal5. Two checks of ours then read the DEF: `flow/vb_check.py` (each VB net
+signals on Metal2 to Metal5. It reads the typical Liberty lib/cml_tt.lib before placement and times
+the register paths on the extracted wires after routing. The shortest clock period goes on a `block:`
+line and the paths to build/block/cml_register.timing.rpt (doc/slice_template.rst, Timing of a
+block). Two checks of ours then read the DEF: `flow/vb_check.py` (each VB net
 reaches only the VB pins of its own row, holds one bias cell and carries no router wire, and the
 VB track runs unbroken) and `flow/grid_check.py` (strap and feed pitch and via counts). Last,
 `flow/stream_block.py` streams the GDS with KLayout and puts our cells' own GDS in place of the LEF
