@@ -7,7 +7,8 @@ swings 300 mV below VCC at the typical corner. The tail comes from one npn13G2 w
 base sits on VB and whose emitter has 250 ohm of rppd degeneration to VEE. cml_bias_1 sets VB for
 every tail of its row. The schematics in ``cells/NAME/NAME.spice`` are written as source, never
 taken from a layout, and use the kit's subcircuits directly. The Verilog model beside each schematic
-has the same signal ports in the same order and carries no timing.
+has the same signal ports in the same order. Its function is written by hand and its specify block by
+charlib from the typical Liberty (Liberty and Verilog timing, below).
 
 Supply, levels and devices
 --------------------------
@@ -578,6 +579,173 @@ as a negative resistance.
 Tail current. The cml_bias_1 section derives the tail current from the reference voltage across
 XRE, 0.996 mA at tt, 3.2 V and 27 C and 1.024 mA at 3.04 V and -40 C. The tail bench gives
 1.009 mA and 0.998 mA there.
+
+Liberty and Verilog timing
+--------------------------
+
+``crates/charlib`` characterises every logic cell on the netlist that ``signoff extract`` writes
+(``build/extracted/NAME.spice``) and writes ``lib/cml_tt.lib`` (tt, 3.2 V, 27 C) and
+``lib/cml_slow.lib`` (slow, 3.04 V, 125 C, wcs models). ``make lib`` runs it for both corners into
+``build/lib``, and ``make views`` copies the result over the committed files. The corners, the
+fixture, the legal input pairs and the drive levels come from ``signoff/cml.toml`` and its locked
+limits, so charlib and sign-off simulate the same thing. ``cells/charlib.toml`` holds what only
+charlib needs: the table grids and each cell's function. cml_bias_1 and the fillers appear with
+area and pins only. The capacitance of their VB pins is the extracted wiring on it.
+
+The fixture around every cell is the extracted cml_bias_1 with a full row load on VB. Both draw
+from a supply of their own (``VCC_FIXTURE``), so the VCC current of a run is that of the cell alone
+and its leakage is not that of the whole row.
+
+How a figure is measured
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each input is driven between the levels of its pair in ``signoff/cml.toml``. Level-0 inputs swing
+from VCC - 0.3 V to VCC, and level-1 inputs from VCC - 1.15 V to VCC - 0.85 V at both corners. The
+edge has the shape of a cml_buf_1 output at fan-out one, given in ``[models] waveform`` so that
+sign-off drives its own runs with the same edge. It is scaled so that 20% to 80% of the swing takes
+the table's slew. Delay is taken from the input's 50% point to the output's, and transition from
+20% to 80%, each on the signal's own swing from its first to its last value in the run. The tables
+are 4 slews (5, 10, 25 and 60 ps) by 4 loads (2, 8, 16 and 30 fF). Every table is one ngspice
+session in pipe mode, on one thread, in its own folder under ``build/charlib/CORNER/CELL``, and each
+point is a transient from the operating point with the sources changed by ``alter``. Any error line
+of ngspice, a short or garbled data file, or an output that never crosses a threshold stops the run,
+and no Liberty file is left behind.
+
+============== ==================================================================================
+Figure         Definition
+============== ==================================================================================
+combinational  Both members of a pair switch together, so A and A_N give the same table. Where a
+arcs           side input could hold a state that changes the delay, every legal side state is
+               run and each entry is the slowest of them.
+latch D to Q   With CLK high, the latch is a buffer from D to Q.
+latch CLK to Q The latch closes on the old value, D changes, and the table's edge opens it. CLK
+               gives a rising_edge arc and CLK_N a falling_edge arc.
+setup          The least time from D's 50% point to the closing edge of CLK at which Q still takes
+               the new value with its delay from D at most 10% over that of the open latch.
+hold           The least time from the closing edge to D's 50% point at which Q strays at most 10% of
+               its swing toward the new value, compared with a run in which D never moves. That run
+               carries the same feedthrough of the closing edge (about 55 mV on Q), which is not a
+               disturbance by the data.
+capacitance    Charge into the pin during its own edge and 20 ps after, less a base current that
+               moves in a straight line from its value before to its value after, over the swing.
+               The mean of both edges in every legal side state, at 10 ps and 2 fF.
+VB capacitance Charge into VB over a 10 mV step, the same way.
+leakage        Power from VCC and the input sources in every legal state, after the cell has
+               settled there. cell_leakage_power is the mean of the states.
+energy         Energy from VCC during the edge and 150 ps after, less the steady power. Half of it
+               goes to each output of the pair. There is no load term (below).
+============== ==================================================================================
+
+The edge was taken from a scratch run of four cml_buf_1 in a chain, at tt with VB from the
+extracted bias cell and row load, driven by a 30 ps ramp. Both edges of the third buffer's output
+were put on a time axis in units of their own 20% to 80% time and averaged, which gave 5.0 ps and
+8.7 ps for the two edges and these points (time in slews, share of the swing): 0 and 0, 0.8 and
+0.1, 1 and 0.2, 1.4 and 0.5, 2 and 0.8, 2.35 and 0.9, 3.1 and 0.98, 3.6 and 1. The first and the
+last point carry the slow tails of the edge that a straight ramp would lack.
+
+Setup and hold are found by halving a bracket from -60 ps to +140 ps nine times, to 0.4 ps, at 5 ps
+and 60 ps of clock and data slew. The low end must fail and the high end must work, or charlib
+stops. The constraint grid is 2 by 2 because each point takes twelve transients.
+
+The Verilog model of each logic cell gets a ``timescale`` and a specify block from
+``lib/cml_tt.lib`` (``charlib verilog``). A path delay is the table entry at the second slew and
+load, 10 ps and 8 fF, which is close to a fan-out of one (an input takes 7 to 10 fF, and a
+cml_buf_1 output at fan-out one has a 5 ps to 9 ps edge). Setup and hold are the entries at 5 ps
+on both pins, as ``$setuphold`` against the falling edge of CLK.
+
+Figures
+~~~~~~~
+
+The figures below are read from ``lib/cml_tt.lib`` and ``lib/cml_slow.lib`` as ``make lib`` wrote
+them on the tree of this change, at 10 ps and 8 fF. A Y or Q delay is the same from either pin of
+the pair. The edges are the rising and the falling transition of the output, in ps.
+
+=========== ============ ========== ========== ========== ========== ============ ============
+Cell        Arc          Rise, tt   Fall, tt   Rise, slow Fall, slow Edges, tt    Edges, slow
+=========== ============ ========== ========== ========== ========== ============ ============
+cml_buf_1   A to Y       4.16 ps    4.72 ps    4.95 ps    5.61 ps    8.1, 5.8 ps  9.2, 6.5 ps
+cml_bufef_1 A to Y       4.09 ps    5.13 ps    5.23 ps    6.43 ps    6.6, 5.0 ps  7.7, 5.9 ps
+cml_latch_1 D to Q       7.70 ps    7.06 ps    9.24 ps    8.39 ps    14.0, 10.7   16.4, 12.4
+cml_latch_1 CLK to Q     8.00 ps    9.58 ps    9.99 ps    12.36 ps   14.8, 9.6    17.9, 11.3
+=========== ============ ========== ========== ========== ========== ============ ============
+
+============= ========== ========== ============= ============= ================ ================
+Cell          Input, tt  Input,     VB, tt        Leakage, tt   Setup, tt        Hold, tt
+                         slow                                   (D rise, fall)   (D rise, fall)
+============= ========== ========== ============= ============= ================ ================
+cml_buf_1     8.18 fF    9.43 fF    11.17 fF      3.229 mW
+cml_bufef_1   9.64 fF    10.88 fF   12.84 fF      7.739 mW
+cml_latch_1   D 6.66 fF, D 7.56 fF, 6.68 fF       3.234 mW      3.67, 6.80 ps    2.89, 3.28 ps
+              CLK 7.63   CLK 8.79
+============= ========== ========== ============= ============= ================ ================
+
+D_N takes 2 fF more than D (8.72 fF at tt) because its wire is longer. Setup and hold grow with
+the clock's slew: at 60 ps of CLK and 5 ps of D, setup is 2.1 ps and 11.1 ps and hold 16.2 ps and
+19.7 ps at tt. The slow corner adds about 20% to every delay.
+
+The two ``make lib`` runs of this change took 8.7 core-minutes at tt and 12.9 at slow (14 sessions
+each, the sum of the sessions' times on an 8-core machine that also ran other work). The latch's
+four constraint tables take almost 60% of that.
+
+Sign-off
+~~~~~~~~
+
+``signoff run`` reads both Liberty files (check ``liberty``) and simulates one point of every
+table again (check ``arcs``). Every delay, transition, setup, hold and leakage item passes at both
+corners. Two kinds of item stay open, each with a row in ``signoff/pending`` whose reason starts with
+'tool:'.
+
+Energy. Sign-off takes the load of a rising output as charged from VCC and subtracts C VCC squared,
+20.5 fJ for 2 fF at 3.2 V, so its figure for a rise and a fall of cml_buf_1 is -41.2 fJ. In a CML
+gate the tail current does not change when the outputs switch. The load of the rising output is
+charged through its resistor while the falling side's load discharges into the tail, and the
+supply gives only the difference. We write the supply's own energy beyond the steady power, with no
+load term. It is below 1 fJ, a small difference of two integrals of about 645 fJ each, and a
+timing tool that adds C V squared for the load will overstate the dynamic power of these cells.
+
+Capacitance at the slow corner. Sign-off takes the charge of its whole run less the final current
+times the run's length. An HBT input draws a DC base current once its transistor is on (4 uA for A
+of cml_buf_1 at slow, 1.5 uA at tt), and the self-heating of the transistor moves it for
+nanoseconds, so that count is short by the base current over the time before the edge. On
+sign-off's own deck of cml_buf_1 at slow, our integral over the edge gives 9.7 fF where sign-off
+reports 6.23 fF. At tt the gap stays inside sign-off's factor of 1.35, and at slow it does not for
+the inputs of the buffers and the latch's clock pair.
+
+In place of these items, ``tests/test_liberty_figures.py`` runs a second simulation of cml_buf_1 at
+tt with a straight 33 ps ramp and ngspice's own integrals, not charlib's edge and code. It holds the
+capacitance of A in ``lib/cml_tt.lib`` to within 10% of the second simulation (8.18 fF against
+8.27 fF for the rising and 8.27 fF for the falling edge) and the edge energy to within 0.5 fJ
+(-0.25 fJ against 0.006 fJ).
+
+Hand checks
+~~~~~~~~~~~
+
+Delay against load. A rising Y of cml_buf_1 is its 300 ohm load resistor charging the load, so the
+delay should grow by 0.69 R_L C_L over the unloaded figure. From 2 fF to 30 fF at 5 ps and tt, the
+hand figure is 2.42 ps + 0.69 x 300 ohm x 28 fF = 8.22 ps, and the table gives 8.02 ps. The falling
+Y is pulled by the transistor with the charge of its emitter node on top, so it is faster than the
+RC figure: 3.02 ps + 5.80 ps = 8.82 ps by hand against 7.94 ps.
+
+Input capacitance. When A rises, XQ1's base rises 0.3 V while its emitter stays at the pair node,
+so its base-emitter junction takes 0.3 V, and the base-collector junction 0.6 V because Y_N falls.
+Integrating the model's cbe, and its cbc with cbep, over the DC path from A low to A high (an
+operating point every 10 mV of A with A_N mirrored and VB at 1.128 V, tt, 27 C) gives 1.085 fC and
+0.784 fC, which is 6.23 fF over the 0.3 V swing. The extracted wiring of A adds 0.74 fF: 0.47 fF to
+VEE, 0.21 fF to the pair node, and twice the 0.03 fF to nets that move against it. The hand figure
+of 6.97 fF lies 15% under charlib's 8.18 fF. The transient charge is larger because the pair node
+dips while both transistors conduct.
+
+VB capacitance. The tail transistor's collector sees the 900 ohm level shift and the pair above it,
+about 926 ohm, and its emitter the 250 ohm degeneration, so a step on VB moves the tail node 3.25
+times as far the other way. Its base-collector capacitance (cbc 0.37 fF and cbep 0.86 fF at the
+operating point) then counts 4.25 times, 5.23 fF. The base-emitter capacitance of 8.82 fF counts only
+for the 12% of the step that the emitter does not follow, 1.08 fF, and the wiring on VB for
+2.04 fF. That is 8.35 fF by hand. An AC run of the extracted cml_buf_1 with VB from an ideal source
+gives 10.77 fF, and charlib 11.17 fF.
+
+Leakage. A CML cell draws its tail current from VCC in every state. cml_buf_1 draws 1.009 mA at tt
+(Benches), 3.229 mW, which is the Liberty figure. cml_bufef_1 adds its followers' 0.752 mA and
+0.656 mA (soa bench, tt, 3.2 V, 27 C), 2.417 mA or 7.734 mW against 7.739 mW.
 
 Net currents
 ------------

@@ -6,6 +6,9 @@ set timing_longest 100.0
 set timing_steps 40
 set timing_grid 0.0001
 
+# slew of every input port, in ns: the edge of a cml_buf_1 output at a fan-out of one
+set timing_input_slew 0.010
+
 proc report_text {args} {
     sta::redirect_string_begin
     set status [catch {uplevel 1 $args} message]
@@ -112,13 +115,28 @@ proc read_block_parasitics {spef} {
     if {[catch {read_spef $spef} message]} {
         fail "cannot read the parasitics $spef: $message"
     }
-    set text [report_text report_parasitic_annotation]
-    foreach kind {unannotated {partially unannotated}} {
-        if {![regexp "Found (\\d+) $kind drivers" $text -> count]} {
-            fail "cannot read the parasitic annotation report: $text"
+    set text [report_text report_parasitic_annotation -report_unannotated]
+    if {![regexp {Found (\d+) partially unannotated drivers} $text -> partial] || $partial > 0} {
+        fail "[expr {[info exists partial] ? $partial : "some"}] drivers are partially unannotated after reading $spef"
+    }
+    if {![regexp {Found (\d+) unannotated drivers\.\n(.*?)Found} $text -> count listed]} {
+        fail "cannot read the parasitic annotation report: $text"
+    }
+
+    # a bias cell's VB drives a special net that joins by abutment and has no routed wire to extract
+    set pins [lmap line [split [string trim $listed] "\n"] {string trim $line}]
+    if {[llength [lsearch -all -inline -not $pins {}]] != $count} {
+        fail "cannot read the $count unannotated drivers in: $text"
+    }
+    set block [ord::get_db_block]
+    foreach pin [lsearch -all -inline -not $pins {}] {
+        set terminal [$block findITerm $pin]
+        if {$terminal eq "NULL"} {
+            set terminal [$block findBTerm $pin]
         }
-        if {$count > 0} {
-            fail "$count drivers are $kind after reading $spef"
+        set net [expr {$terminal eq "NULL" ? "NULL" : [$terminal getNet]}]
+        if {$net eq "NULL" || ![$net isSpecial]} {
+            fail "a signal net has no parasitics after reading $spef: $pin drives it"
         }
     }
 }
@@ -294,6 +312,9 @@ proc time_block {out block_name clock_port complement_port bare_inputs parasitic
             fail "the block has no clock port $port"
         }
     }
+    # every input, the clock too, comes from a cml_buf_1 or cml_bufef_1 at about a fan-out of one
+    set_input_transition $::timing_input_slew [all_inputs]
+
     set pairs [register_pairs]
     set registers [lsort -unique [concat {*}$pairs]]
     set from_to {}

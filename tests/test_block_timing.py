@@ -282,9 +282,9 @@ class BadInputs(unittest.TestCase):
         self.assertFails("extraction wrote no parasitics to out/block.spef", step="extract", die="100000 100000")
 
     def test_parasitics_of_one_net_leave_the_others_unannotated(self):
-        # D, D_N, CLK, CLK_N and seven cell outputs
+        # D, D_N, CLK, CLK_N and seven cell outputs are left, none of them on a special net
         spef = CASES / "one_net.spef.txt"
-        self.assertFails(f"11 drivers are unannotated after reading {spef}", step="spef", spef=spef)
+        self.assertFails(f"a signal net has no parasitics after reading {spef}", step="spef", spef=spef)
 
     def test_truncated_parasitics(self):
         text = (CASES / "one_net.spef.txt").read_text()

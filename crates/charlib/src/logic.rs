@@ -39,26 +39,6 @@ impl Expr {
             Expr::Xor(left, right) => left.eval(state)? ^ right.eval(state)?,
         })
     }
-
-    pub fn pins(&self) -> Vec<String> {
-        let mut names = Vec::new();
-        self.collect(&mut names);
-        names.sort();
-        names.dedup();
-        names
-    }
-
-    fn collect(&self, names: &mut Vec<String>) {
-        match self {
-            Expr::Pin(name) => names.push(name.clone()),
-            Expr::Constant(_) => {}
-            Expr::Not(inner) => inner.collect(names),
-            Expr::And(left, right) | Expr::Or(left, right) | Expr::Xor(left, right) => {
-                left.collect(names);
-                right.collect(names);
-            }
-        }
-    }
 }
 
 #[derive(Debug, Clone, PartialEq)]

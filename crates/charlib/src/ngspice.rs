@@ -80,18 +80,21 @@ impl Session {
     pub fn send(&mut self, commands: &[String]) -> Result<Vec<String>> {
         self.marker += 1;
         let marker = format!("charlib-mark-{}", self.marker);
+        let mut text = String::new();
         for command in commands {
-            writeln!(self.input, "{command}").context("ngspice stopped taking commands")?;
+            text.push_str(command);
+            text.push('\n');
         }
-        writeln!(self.input, "echo {marker}").context("ngspice stopped taking commands")?;
-        self.input.flush()?;
+        text.push_str(&format!("echo {marker}\n"));
+        if self.input.write_all(text.as_bytes()).and_then(|_| self.input.flush()).is_err() {
+            return Err(self.ended());
+        }
         let mut lines = Vec::new();
         loop {
             let mut line = String::new();
             let read = self.output.read_line(&mut line)?;
             if read == 0 {
-                let status = self.child.wait()?;
-                bail!("ngspice ended ({status}) before it answered, in {}", self.folder.display());
+                return Err(self.ended());
             }
             let _ = self.log.write_all(line.as_bytes());
             let line = line.trim_end().to_string();
@@ -104,6 +107,13 @@ impl Session {
             lines.push(line);
         }
         Ok(lines)
+    }
+
+    fn ended(&mut self) -> anyhow::Error {
+        match self.child.wait() {
+            Ok(status) => anyhow::anyhow!("ngspice ended ({status}) before it answered, in {}", self.folder.display()),
+            Err(error) => anyhow::anyhow!("ngspice ended before it answered, in {}: {error}", self.folder.display()),
+        }
     }
 
     /// Ends the session; a non-zero exit voids what it computed

@@ -12,14 +12,6 @@ impl Table {
     pub fn filled(index_1: &[f64], index_2: &[f64], value: f64) -> Table {
         Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values: vec![vec![value; index_2.len()]; index_1.len()] }
     }
-
-    pub fn min(&self) -> f64 {
-        self.values.iter().flatten().copied().fold(f64::INFINITY, f64::min)
-    }
-
-    pub fn max(&self) -> f64 {
-        self.values.iter().flatten().copied().fold(f64::NEG_INFINITY, f64::max)
-    }
 }
 
 /// The slowest of the tables of one arc measured in several side states, entry by entry

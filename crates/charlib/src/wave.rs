@@ -175,18 +175,6 @@ impl Trace<'_> {
         }
         charge
     }
-
-    /// Greatest distance from the first value toward `toward`, after a time
-    pub fn excursion(&self, toward: f64, after: f64) -> f64 {
-        let start = self.first();
-        let sense = if toward >= start { 1.0 } else { -1.0 };
-        self.time
-            .iter()
-            .zip(self.values)
-            .filter(|(time, _)| **time >= after)
-            .map(|(_, value)| (value - start) * sense)
-            .fold(0.0, f64::max)
-    }
 }
 
 /// Delay from an input's 50% point to an output's, each on its own swing

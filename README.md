@@ -27,7 +27,7 @@ cml_bias_1, which sets the tails of that row through its own VB track.
 ## Building and checking
 
 ```sh
-make          # every view of every cell
+make          # every view of every cell, the Liberty and the routed block
 make check    # the tests, then signoff run signoff/cml.toml
 ```
 
@@ -43,6 +43,14 @@ are written by `python3 flow/net_currents.py`, which takes VB from cml_bias_1 wi
 Every target that draws a cell first runs it with `--check`, so a recipe whose currents are out of
 date stops `make` before any GDS is written. A failed cell build
 leaves neither GDS nor LEF of that cell in build/.
+
+`make lib` characterises every cell with our Rust binary `charlib` on the netlists that
+`signoff extract` wrote, at tt (3.2 V, 27 C) and slow (3.04 V, 125 C), and writes
+build/lib/cml_tt.lib and build/lib/cml_slow.lib. It then writes each cell's Verilog model with a
+specify block from the typical Liberty into build/verilog. `make views` copies both over the
+committed lib/*.lib and cells/NAME/NAME.v, and sign-off compares them with the rebuilt ones.
+`CHARLIB_JOBS` sets how many ngspice sessions run at once (by default one for each core), each on
+one thread. doc/cells.rst (Liberty and Verilog timing) gives the definitions and the figures.
 
 slicegen is also the only reader of the schematics. `slicegen schematic NAME` prints a cell's ports
 and devices as JSON, and the Python scripts in flow/ take their devices from it. `slicegen geometry`
@@ -88,8 +96,11 @@ later cell joins the block by adding a line to its block.toml.
 | folder | contents |
 |---|---|
 | crates/slicegen | layout generator and its grid router |
+| crates/charlib | characteriser: Liberty and the cells' Verilog timing |
+| lib | Liberty of the library at tt and slow, written by charlib |
 | cells/NAME | schematic, placement recipe, Verilog model and LEF of one cell |
 | cells/cml_site.lef | the site that every cell sits on |
+| cells/charlib.toml | table grids and cell functions for charlib |
 | benches | ngspice benches that sign-off runs over the corners, and the row load they share |
 | flow | device PCell script, net current runs, the device pitch study, the bench generators, and the block flow with its checks |
 | signoff | sign-off configuration, locked limits and the pending list |
