@@ -76,10 +76,8 @@ def read_data(path):
     return data
 
 
-def figures(bench, expected, data):
-    """[(figure, value, where)] of the bench, once every expected value is there and within its bounds."""
-    if bench not in FIGURES:
-        raise BenchError(f"no figures are defined for the bench {bench}")
+def check_complete(expected, data):
+    """Fail unless data holds exactly the values that the deck expects."""
     missing = sorted(expected - set(data))
     if missing:
         condition, case, quantity = missing[0]
@@ -89,6 +87,13 @@ def figures(bench, expected, data):
     if unknown:
         condition, case, quantity = unknown[0]
         raise BenchError(f"{quantity} of {case} at {condition} is not expected by the deck; is the deck out of date?")
+
+
+def figures(bench, expected, data):
+    """[(figure, value, where)] of the bench, once every expected value is there and within its bounds."""
+    if bench not in FIGURES:
+        raise BenchError(f"no figures are defined for the bench {bench}")
+    check_complete(expected, data)
 
     for (condition, case, quantity), value in sorted(data.items()):
         low, high = BOUNDS.get(quantity, (-math.inf, math.inf))
