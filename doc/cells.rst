@@ -579,6 +579,81 @@ Tail current. The cml_bias_1 section derives the tail current from the reference
 XRE, 0.996 mA at tt, 3.2 V and 27 C and 1.024 mA at 3.04 V and -40 C. The tail bench gives
 1.009 mA and 0.998 mA there.
 
+Toggle rate
+~~~~~~~~~~~
+
+A fifth deck, ``benches/toggle.sp``, finds the highest input frequency at which a cell's outputs
+still swing 250 mV single-ended. It measures cml_buf_1, cml_bufef_1 and cml_latch_1, each placed as
+in the swing bench. The input is driven by the buffer of its level, each output is loaded by one
+input of its own kind, and VB comes from the extracted cml_bias_1 with the row load. An ideal sine
+from VCC - 0.3 V to VCC drives that buffer, so the cell sees the waveform that a cell of the library
+gives at that rate. The latch can only be measured transparent here, with CLK held high by its own
+cml_bufef_1. The divide-by-two limit of a flip-flop comes with cml_dff_1.
+
+The search runs in one ngspice session and takes the cells in turn. For each cell it bisects 5 GHz
+to 160 GHz on a log scale in eight steps, which leaves a bracket of 1.4%. Every step is a transient
+of eight cycles at 100 points a cycle, started from the operating point with the input balanced.
+That point has about the transistor temperatures of steady toggling, and self-heating takes some
+5 ns to settle. A step passes when both outputs swing at least 250 mV (each on its own swing) in
+each of the last three cycles. ``benches/toggle.py`` replays the bisection from the file that the
+deck writes and prints the highest frequency that passed, with the swings there and at the step that
+failed above it. Like the other bench scripts it fails on a missing, garbled or unexpected value
+and on an ngspice error. It also fails the run when a step ran at a frequency that the bisection does
+not ask for, when the last three cycles of an output differ by more than 2 mV, when the bracket ends
+wider than 2% or when no step passed. A cell that passes every step is printed at the highest
+frequency tried and labelled as a ceiling.
+
+Sign-off runs the bench at the two corners only, tt at 3.2 V and 27 C and slow at 3.04 V and 125 C.
+The rows are stretch rows at the slice clock, at least 40 GHz at tt and 30 GHz at slow. The figures
+come from ``signoff run signoff/cml.toml --only spec`` on the tree of this change
+(``build/signoff/cml/spec/table.md``, 6 min 47 s for the whole group on 8 cores). The bench took
+3 min 28 s at tt and 4 min 14 s at slow on one core each, with the other benches running beside it.
+
+=========== ====== =========== ================= ======================== ============
+Cell        Corner Toggle rate Swing there (Y_N) Y_N at the failed step   Target
+=========== ====== =========== ================= ======================== ============
+cml_buf_1   tt     44.82 GHz   250.1 mV          247.8 mV at 45.43 GHz    40 GHz, met
+cml_buf_1   slow   29.46 GHz   251.2 mV          249.5 mV at 29.86 GHz    30 GHz, missed
+cml_bufef_1 tt     62.87 GHz   252.6 mV          249.0 mV at 63.73 GHz    40 GHz, met
+cml_bufef_1 slow   41.32 GHz   251.2 mV          248.1 mV at 41.88 GHz    30 GHz, met
+cml_latch_1 tt     21.29 GHz   251.6 mV          249.9 mV at 21.58 GHz    40 GHz, missed
+cml_latch_1 slow   14.57 GHz   250.3 mV          248.9 mV at 14.77 GHz    30 GHz, missed
+=========== ====== =========== ================= ======================== ============
+
+The three misses stand in ``signoff/pending``. The buffer misses 30 GHz at slow by less than the
+bracket. At 29.86 GHz a scratch run of the bench's slow deck with 48 cycles at 400 points a cycle
+gives 249.9 mV on Y_N, and 249.3 mV at 30.0 GHz, so the miss is not an artefact of the run length
+or the time step. The same finer runs read 0.3 mV to 0.9 mV more than the bench at every figure of
+the table that was repeated (cml_buf_1 at both corners, cml_bufef_1 and cml_latch_1 at tt), so the
+bench errs on the low side, by 0.25 GHz at most. The latch reaches only half the buffer's rate
+because its outputs also carry the hold pair and three times the wiring capacitance, as the hand
+check shows.
+
+Hand check. A pair that switches hard puts a square wave of current into its 300 ohm loads. With
+a single pole tau = R C at the output, the swing at period T is V0 tanh(T / 4 tau), so 250 mV out
+of the 301.7 mV of the swing bench (tt, 3.2 V, 27 C) needs T = 4.73 tau. For Y of cml_buf_1 at tt,
+C adds up from the extracted wiring and the junction capacitances of npn13G2 at the balanced
+operating point, 0.5 mA in each transistor. We read the latter with ``show`` after an operating
+point of the bench's tt deck (the ``run.sp`` that sign-off wrote) in a scratch folder. A
+base-collector capacitance counts twice where its other side moves the opposite way.
+
+=================================================== ========
+Part of the capacitance on Y of cml_buf_1           C
+=================================================== ========
+wiring of Y in the extracted cml_buf_1              2.3 fF
+XQ2 base-collector, 2 x (0.39 + 0.90 fF)            2.6 fF
+XQ2 collector-substrate                             0.9 fF
+base-emitter of XQ1 in the load buffer              6.2 fF
+base-collector of XQ1 in the load buffer, twice     2.6 fF
+wiring of A in the extracted load buffer            0.7 fF
+total                                               15.3 fF
+=================================================== ========
+
+tau is then 300 ohm x 15.3 fF = 4.6 ps and T is 21.7 ps, so the hand estimate is 46.0 GHz against
+44.82 GHz from the bench. The fan-out of one is 9.5 fF of the 15.3 fF. The same sum for Q of
+cml_latch_1 gives 29.0 fF, with 7.5 fF of wiring (1.3 fF from Q to Q_N, counted twice) and 8.5 fF
+from the hold pair XQ3 and XQ4, and so 24.3 GHz against 21.29 GHz.
+
 Net currents
 ------------
 
