@@ -57,8 +57,9 @@ and devices as JSON, and the Python scripts in flow/ take their devices from it.
 prints the template's numbers and the shapes it draws for a cell frame or a device, which the pitch
 study draws from.
 
-The benches in benches/ (tail, steering, swing and soa) are plain ngspice decks that sign-off runs
-on the extracted cells at both corners and at -40, 27 and 125 C by 3.04, 3.2 and 3.36 V. Two of
+The benches in benches/ (tail, steering, swing, soa and toggle) are plain ngspice decks that
+sign-off runs on the extracted cells at both corners, the first four also at -40, 27 and 125 C by
+3.04, 3.2 and 3.36 V. Two of
 their files are written by scripts: `python3 flow/soa_bench.py` writes benches/soa.sp from the
 schematics, and `python3 flow/row_load.py` writes the row load benches/row_load.spice. After a
 change to a schematic, run the first, and the tests fail until its output is committed.
