@@ -363,8 +363,12 @@ wires rather than ``estimate_parasitics -global_routing``, since the block is ro
 The clock is defined on CLK with a 50% duty cycle and propagated through ``cml_bufef_1``. CLK_N gets
 no clock of its own, because OpenSTA has no differential clocks and an inverted second clock on
 CLK_N would only double every register path and need clock groups. The A_N arcs of the clock buffer
-are therefore not timed, which is right only while charlib gives them the delays of the A arcs. D,
-D_N, Q and Q_N get no input or output delays, so their paths are reported as delays, not as checks.
+are therefore not timed, which is right because charlib gives them exactly the delays of the A arcs
+(both members of a pair switch together). Every input port, the clock too, has a 10 ps edge, about
+that of a cml_buf_1 output at a fan-out of one. D, D_N, Q and Q_N get no input or output delays, so
+their paths are reported as delays, not as checks. The two bias cells' VB pins are outputs in the
+Liberty, and their nets are special nets that join by abutment, so OpenRCX extracts nothing for
+them. Those two drivers may stay unannotated, and any other unannotated driver stops the flow.
 
 In the register the master is transparent while CLK is low and the slave while CLK is high. Data
 leaves the master when it opens on a falling edge of CLK and must reach the slave before the slave
@@ -372,81 +376,79 @@ closes on the next falling edge, one period later, less the setup time. The scri
 of registers in which one drives the other, directly or through gates, and a pair without a
 constrained path stops the flow. It then searches for the shortest period in 40 bisection steps
 between 1 ps and 100 ns, puts the result on a 0.1 ps grid, and checks that every register path
-closes at that period and fails 0.1 ps below it. The search runs twice:
-
-.. list-table:: Timing figures of a block, for the register
-   :header-rows: 1
-   :widths: 22 40 38
-
-   * - Figure
-     - Meaning
-     - Sum of arcs, plus the wires
-   * - Period with time borrowing
-     - the slave may borrow up to its closing edge less setup, as OpenSTA allows by default
-     - A to Y_N rise, plus CLK to Q and setup, less A to Y fall
-   * - Period without time borrowing
-     - data must reach the slave before it opens (``set_max_time_borrow 0``)
-     - twice (A to Y_N rise, plus CLK to Q, less A to Y rise)
-   * - Hold slack
-     - at the first period, where the master opens on the edge that closes the slave
-     - A to Y_N rise, plus CLK to Q, less A to Y fall and hold
-
-Where the Liberty also has arcs from CLK_N, the master opens through whichever of its two clock pins
-is later for setup and earlier for hold. A negative hold slack stops the flow, because no period
-mends it. The three figures go on a ``block:`` line of the log, which ``make block`` prints, for
-example
+closes at that period and fails 0.1 ps below it. The search runs twice, once as OpenSTA times
+latches by default, where the slave may borrow time up to its closing edge, and once with
+``set_max_time_borrow 0``, where data must reach the slave before it opens. A negative hold slack
+stops the flow, because no period mends it. The three figures go on a ``block:`` line of the log,
+which ``make block`` prints. The ``make block`` run of the change that added charlib gave
 
 .. code-block:: text
 
-   block: timing at cml_tt: register paths close at 4.5997 ns with time borrowing, 9.1793 ns without, hold slack 4.5796 ns (build/block/cml_register.timing.rpt)
+   block: timing at cml_tt: register paths close at 0.0187 ns with time borrowing, 0.0231 ns without, hold slack 0.0027 ns (build/block/cml_register.timing.rpt)
 
+so the register works up to 53 GHz, or 43 GHz when the slave may not borrow. Both figures hold
+only for this small block at tt, with no clock uncertainty and no skew between CLK and CLK_N.
 ``build/block/cml_register.timing.rpt`` holds the setup paths at both periods with their time
-borrowing, the hold paths, the unconstrained input and output paths, the clock and its skew, OpenSTA's
-constraint check, the table lookups of the clock tree and of the latches' clock arcs and checks, the
-load of every signal net and the parasitic annotation.
+borrowing, the hold paths, the unconstrained input and output paths, the clock and its skew,
+OpenSTA's constraint check, the table lookups of the clock tree and of the latches' clock arcs and
+checks, the load of every signal net and the parasitic annotation.
 
-The line above comes from the ``make block`` run on branch block-timing with the characteriser's
-placeholder Liberty copied to ``lib/cml_tt.lib``, which has the real cells, pins and arc kinds but
-made-up numbers, and the table below checks it against sums of that Liberty's arcs. Each of its delay
-tables gives 0.02 ns at 0.002
-fF and 0.03 ns at 0.03 fF for every slew, so a delay is 0.02 + (C - 0.002) / 2.8 ns for a load of C
-fF. Every load in the block lies far beyond the table, so every delay is an extrapolation, which is
-why the figures come out in ns. They show that the flow adds the right arcs, not how fast the
-register is.
+The master's Q and Q_N both reach the slave. OpenSTA treats D, the latch's data pin, as a latch
+input that may borrow, and D_N, whose setup_falling constraint charlib writes too, as a plain setup
+against the closing edge. With borrowing, the D_N path is the one that binds. The table gives the
+arcs of the three paths as the report gives them, each with the wire after it.
 
-.. list-table:: Register path arcs with the placeholder Liberty
+.. list-table:: Register path arcs at tt (ps, from build/block/cml_register.timing.rpt)
    :header-rows: 1
-   :widths: 44 18 18 20
+   :widths: 52 16 32
 
    * - Arc
-     - Load (fF)
-     - From the table (ns)
-     - Report (ns)
-   * - cml_bufef_1 A fall to Y_N rise (master opens)
-     - 22.0509
-     - 7.8946
-     - 7.8946
-   * - cml_latch_1 CLK rise to Q
-     - 8.6248
-     - 3.0996
-     - 3.0996
-   * - cml_bufef_1 A fall to Y fall (slave closes)
-     - 17.8791
-     - 6.4047
-     - 6.4047
-   * - setup and hold of D
+     - Delay
+     - Path
+   * - CLK port to the clock buffer's A
+     - 0.4
+     - every path
+   * - cml_bufef_1 A fall to Y fall, 21.0 fF
+     - 6.6
+     - master opens (on CLK_N), slave closes
+   * - cml_bufef_1 A rise to Y rise, 21.0 fF
+     - 4.9
+     - slave opens
+   * - cml_bufef_1 A fall to Y_N rise, 25.2 fF
+     - 5.1
+     - master opens (on CLK), hold
+   * - clk_buf to the master's CLK_N and to the slave's CLK, clk_buf_n to the master's CLK
+     - 1.2, 1.0 and 1.0
      -
-     - 0.0100
-     - 0.0100
+   * - cml_latch_1 CLK_N fall to Q fall, 8.8 fF, and the wire m
+     - 9.5 and 0.1
+     - without borrowing
+   * - cml_latch_1 CLK_N fall to Q_N rise, 12.2 fF, and the wire m_n
+     - 8.9 and 1.4
+     - with borrowing
+   * - cml_latch_1 CLK rise to Q rise, 8.8 fF
+     - 8.1
+     - hold
+   * - setup of D_N and hold of D against the slave's closing edge
+     - 8.1 and 4.0
+     -
 
-The wires add 0.0009 ns to the master's clock and 0.0001 ns to m and take 0.0008 ns from the slave's
-clock, 0.0002 ns in all. With borrowing the sum is 7.8946 + 3.0996 + 0.0100 - 6.4047 + 0.0002 =
-4.5997 ns, as reported. Without it, 2 x (7.8946 + 3.0996 - 6.4047 + 0.0002) = 9.1794 ns against
-9.1793 ns, and the hold slack is 7.8946 + 3.0996 - 6.4047 - 0.0100 + 0.0002 = 4.5797 ns against
-4.5796 ns, the last digit being the rounding of the four-place delays. The two clock nets carry
-different loads, so swapped clock pins would have given 6.4047 + 3.0996 + 0.0100 - 7.8946 = 1.62 ns,
-and a lost factor of two 4.59 ns in the second figure. The sums must be repeated with charlib's
-Liberty, whose tables should span the loads of up to 23 fF found here.
+With borrowing, data leaves at T/2 + 0.4 + 6.6 + 1.2 + 8.9 + 1.4 = T/2 + 18.5 ps and must arrive by
+3T/2 + 0.4 + 6.6 + 1.0 - 8.1 = 3T/2 - 0.1 ps, so T is at least 18.6 ps by hand against 18.7 ps
+reported. Without borrowing, the master's Q leaves at
+T/2 + 0.4 + 6.6 + 1.2 + 9.5 + 0.1 = T/2 + 17.8 ps and must arrive by the slave's opening at
+T + 0.4 + 4.9 + 1.0 = T + 6.3 ps, so T is at least 2 x 11.5 = 23.0 ps against 23.1 ps. For hold,
+the master opens through Y_N and its Q reaches the slave 0.4 + 5.1 + 1.0 + 8.1 + 0.1 = 14.7 ps after
+the falling edge, against 0.4 + 6.6 + 1.0 + 4.0 = 12.0 ps for the slave's closing and its hold, 2.7 ps
+of slack as reported. The sums differ from the report only by the rounding of the 0.1 ps figures.
+A swapped clock pin would show, because the opening and the closing arcs differ by 1.7 ps, and a lost
+factor of two in the second figure would give 11.5 ps.
+
+One arc was also read from the Liberty by hand. The master's CLK_N to Q fall at 7.4 ps of clock
+slew and 8.8 fF lies between the entries at 5 ps and 10 ps and at 8 fF and 16 fF of
+``lib/cml_tt.lib`` (9.18, 9.58, 10.91 and 11.21 ps), which gives 9.5 ps, as reported. OpenSTA
+reduces the clock buffer's loads to an effective capacitance because of the wires' resistance,
+so its A to Y fall of 6.6 ps lies under the 7.0 ps that the table gives for the whole 21.0 fF.
 
 Open points
 -----------
@@ -466,3 +468,4 @@ under and just over the figure. ``cml_bufef_1`` draws 2.581 mA of VEE current in
 The block is timed at tt only, and the slow Liberty ``lib/cml_slow.lib`` is not read yet. OpenSTA
 grounds the coupling capacitance that OpenRCX extracts, although the two wires of a pair switch in
 opposite directions, so the coupling between them counts once where it should count about twice.
+The skew between the two wires of a differential pair is not timed, since only CLK carries a clock.
