@@ -7,8 +7,8 @@ swings 300 mV below VCC at the typical corner. The tail comes from one npn13G2 w
 base sits on VB and whose emitter has 250 ohm of rppd degeneration to VEE. cml_bias_1 sets VB for
 every tail of its row. The schematics in ``cells/NAME/NAME.spice`` are written as source, never
 taken from a layout, and use the kit's subcircuits directly. The Verilog model beside each schematic
-has the same signal ports in the same order. Its function is written by hand and its specify block by
-charlib from the typical Liberty (Liberty and Verilog timing, below).
+has the same signal ports in the same order. Its function is written as source, and its specify block
+by charlib from the typical Liberty (Liberty and Verilog timing, below).
 
 Supply, levels and devices
 --------------------------
@@ -657,6 +657,7 @@ tau is then 300 ohm x 15.3 fF = 4.6 ps and T is 21.7 ps, so the hand estimate is
 44.82 GHz from the bench. The fan-out of one is 9.5 fF of the 15.3 fF. The same sum for Q of
 cml_latch_1 gives 29.0 fF, with 7.5 fF of wiring (1.3 fF from Q to Q_N, counted twice) and 8.5 fF
 from the hold pair XQ3 and XQ4, and so 24.3 GHz against 21.29 GHz.
+
 Liberty and Verilog timing
 --------------------------
 
@@ -801,7 +802,7 @@ Delay against load. A rising Y of cml_buf_1 is its 300 ohm load resistor chargin
 delay should grow by 0.69 R_L C_L over the unloaded figure. From 2 fF to 30 fF at 5 ps and tt, the
 hand figure is 2.42 ps + 0.69 x 300 ohm x 28 fF = 8.22 ps, and the table gives 8.02 ps. The falling
 Y is pulled by the transistor with the charge of its emitter node on top, so it is faster than the
-RC figure: 3.02 ps + 5.80 ps = 8.82 ps by hand against 7.94 ps.
+RC figure, 3.02 ps + 5.80 ps = 8.82 ps against 7.94 ps in the table.
 
 Input capacitance. When A rises, XQ1's base rises 0.3 V while its emitter stays at the pair node,
 so its base-emitter junction takes 0.3 V, and the base-collector junction 0.6 V because Y_N falls.
@@ -817,7 +818,7 @@ about 926 ohm, and its emitter the 250 ohm degeneration, so a step on VB moves t
 times as far the other way. Its base-collector capacitance (cbc 0.37 fF and cbep 0.86 fF at the
 operating point) then counts 4.25 times, 5.23 fF. The base-emitter capacitance of 8.82 fF counts only
 for the 12% of the step that the emitter does not follow, 1.08 fF, and the wiring on VB for
-2.04 fF. That is 8.35 fF by hand. An AC run of the extracted cml_buf_1 with VB from an ideal source
+2.04 fF. The hand figure is 8.35 fF. An AC run of the extracted cml_buf_1 with VB from an ideal source
 gives 10.77 fF, and charlib 11.17 fF.
 
 Leakage. A CML cell draws its tail current from VCC in every state. cml_buf_1 draws 1.009 mA at tt

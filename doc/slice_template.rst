@@ -434,8 +434,8 @@ arcs of the three paths as the report gives them, each with the wire after it.
      -
 
 With borrowing, data leaves at T/2 + 0.4 + 6.6 + 1.2 + 8.9 + 1.4 = T/2 + 18.5 ps and must arrive by
-3T/2 + 0.4 + 6.6 + 1.0 - 8.1 = 3T/2 - 0.1 ps, so T is at least 18.6 ps by hand against 18.7 ps
-reported. Without borrowing, the master's Q leaves at
+3T/2 + 0.4 + 6.6 + 1.0 - 8.1 = 3T/2 - 0.1 ps, so the sum puts T at 18.6 ps or more against
+18.7 ps reported. Without borrowing, the master's Q leaves at
 T/2 + 0.4 + 6.6 + 1.2 + 9.5 + 0.1 = T/2 + 17.8 ps and must arrive by the slave's opening at
 T + 0.4 + 4.9 + 1.0 = T + 6.3 ps, so T is at least 2 x 11.5 = 23.0 ps against 23.1 ps. For hold,
 the master opens through Y_N and its Q reaches the slave 0.4 + 5.1 + 1.0 + 8.1 + 0.1 = 14.7 ps after
@@ -444,7 +444,7 @@ of slack as reported. The sums differ from the report only by the rounding of th
 A swapped clock pin would show, because the opening and the closing arcs differ by 1.7 ps, and a lost
 factor of two in the second figure would give 11.5 ps.
 
-One arc was also read from the Liberty by hand. The master's CLK_N to Q fall at 7.4 ps of clock
+One arc was also worked out from the Liberty's tables. The master's CLK_N to Q fall at 7.4 ps of clock
 slew and 8.8 fF lies between the entries at 5 ps and 10 ps and at 8 fF and 16 fF of
 ``lib/cml_tt.lib`` (9.18, 9.58, 10.91 and 11.21 ps), which gives 9.5 ps, as reported. OpenSTA
 reduces the clock buffer's loads to an effective capacitance because of the wires' resistance,

@@ -28,7 +28,7 @@ fn project(test: &str) -> PathBuf {
 
 fn characterise(folder: &Path, fake: &str) -> Output {
     Command::new(env!("CARGO_BIN_EXE_charlib"))
-        .args(["characterise", "--corner", "tt", "--config", "signoff/small.toml", "--extracted", "extracted", "--out", "out/small.lib", "--jobs", "1"])
+        .args(["characterise", "--corner", "tt", "--config", "signoff/small.toml", "--extracted", "netlists", "--out", "out/small.lib", "--jobs", "1"])
         .current_dir(folder)
         .env("PDK_ROOT", cases().join("kit"))
         .env("CHARLIB_NGSPICE", cases().join("fake_ngspice"))
@@ -76,14 +76,14 @@ fn a_garbled_plan_fails() {
 #[test]
 fn a_missing_netlist_fails() {
     let folder = project("missing_netlist");
-    std::fs::remove_file(folder.join("extracted/cml_x.spice")).unwrap();
+    std::fs::remove_file(folder.join("netlists/cml_x.spice")).unwrap();
     fails_with(&characterise(&folder, "error"), &folder, "cannot read the extracted netlist");
 }
 
 #[test]
 fn a_garbled_netlist_fails() {
     let folder = project("garbled_netlist");
-    std::fs::write(folder.join("extracted/cml_x.spice"), "* cut short\n.subckt cml_x A A_N Y Y_N VB VCC VEE\nR1 A Y 1k\n").unwrap();
+    std::fs::write(folder.join("netlists/cml_x.spice"), "* cut short\n.subckt cml_x A A_N Y Y_N VB VCC VEE\nR1 A Y 1k\n").unwrap();
     fails_with(&characterise(&folder, "error"), &folder, "has no .ends");
 }
 
