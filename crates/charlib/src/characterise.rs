@@ -300,7 +300,7 @@ impl<'a> Bench<'a> {
         for pin in &self.outputs {
             lines.push(format!("Cload_{pin} {pin} 0 1f"));
         }
-        lines.push(".option method=gear reltol=1e-4".into());
+        lines.push(".option method=gear reltol=1e-4 seed=1".into());
         lines.push(".end".into());
         Ok(lines.join("\n") + "\n")
     }
