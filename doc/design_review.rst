@@ -81,14 +81,14 @@ row names its key in ``signoff/pending``, so the gap stays visible until the tes
      - The budget is 120 core-minutes. Each table is one ngspice session using ``alter``, delay
        grids are 4 by 4 with setup and hold at 2 by 2 points, and the critical-charge study uses
        one latch with its extracted neighbours.
-     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit f660850 with an
-       empty HOME took 474 s of wall time on an 8-core machine: generator build 38 s, device
-       PCells 4 s, the recipe current check 26 s, cells 1 s, the routed block 145 s, tests 163 s
-       and ``signoff run`` 97 s with the four benches and the routed check. The block runs
-       OpenROAD on two threads, and its pin access alone took 2 min 22 s of wall time and 4 min
-       26 s of CPU time in that run. Core-minutes were not measured in that run, and a 2-core
-       machine has not been measured. Characterisation and the decks are not built yet, so their
-       shares of the budget are still estimates (``library:views:liberty``).
+     - The step times that ``.ci/run`` prints. Its run on a clean clone of commit 10af600 with an
+       empty HOME, pinned to two cores with ``taskset -c 0,1``, took 2015 s of wall time, 34
+       minutes: generator build 168 s, device PCells 5 s, the recipe current check 43 s, cells 1 s,
+       extraction 5 s, characterisation by charlib at both corners 617 s, the routed block 121 s,
+       tests 230 s and ``signoff run`` 825 s, of which the spec benches took all 825 s, logic 542 s
+       and arcs 325 s in parallel. charlib's ngspice sessions took 7.5 core-minutes at tt and 12.2
+       at slow. Two cores give at most 67 core-minutes in that time, against the budget of 120, and
+       the critical-charge study and the decks are not built yet.
    * - 7
      - The 1.6 V collector-emitter limit is the typical BVCEO, and the specification's minimum is
        1.4 V. A one-level current source reached 1.41 V to 1.52 V.
