@@ -3,7 +3,7 @@ use crate::lef::Macro;
 use crate::logic::{assignments, when, Expr, Pair, State};
 use crate::ngspice::Session;
 use crate::tables::{mean, slowest, Table};
-use crate::wave::{delay, pwl_text, slew, Edge, Run, Trace};
+use crate::wave::{pwl_text, slew, Edge, Run, Trace};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::io::IsTerminal;
@@ -437,9 +437,67 @@ fn is_supply(port: &str) -> bool {
     ["VCC", "VEE"].iter().any(|supply| port.eq_ignore_ascii_case(supply))
 }
 
-/// Delay and transition tables of every arc from one pair, with the pair switching both ways
-fn pair_tables(bench: &Bench, pair: &Pair) -> Result<Vec<Measured>> {
+/// Delay, transition and energy tables of one pair switching at `edge`, over the whole grid. Each
+/// delay is taken from both pins of the pair, each from the middle of its own levels, because an
+/// enable pin crosses its middle once before the measured edge too. `stimulus` builds the run for
+/// a slew and a load, with the pair's edge in the middle at `edge`.
+fn switch_tables(
+    bench: &Bench,
+    session: &mut Session,
+    pair: &Pair,
+    pair_rises: bool,
+    edge: f64,
+    changed: &[(String, bool)],
+    kind: impl Fn(bool) -> ArcKind,
+    mut stimulus: impl FnMut(f64, f64) -> Stimulus,
+) -> Result<Vec<Measured>> {
+    if changed.is_empty() {
+        bail!("{}: no output follows {}", bench.name(), pair.pin);
+    }
     let plan = bench.setting.plan;
+    let empty = || Table::filled(&plan.slews_ps, &plan.loads_ff, f64::NAN);
+    let rises = |pin: &String| (*pin == pair.pin) == pair_rises;
+    let mut delays: BTreeMap<(String, String), Table> = BTreeMap::new();
+    let mut transitions: BTreeMap<String, Table> = BTreeMap::new();
+    let mut energies = Table::filled(&plan.slews_ps, &plan.loads_ff, 0.0);
+    for (row, slew_ps) in plan.slews_ps.iter().enumerate() {
+        for (column, load_ff) in plan.loads_ff.iter().enumerate() {
+            let slew_time = slew_ps * PS;
+            let run = bench.run(session, &stimulus(slew_time, load_ff * FF))?;
+            let after = edge - bench.edge.duration(slew_time);
+            let at = || format!("{}: at {slew_ps} ps and {load_ff} fF", bench.name());
+            for (output, _) in changed {
+                let output_trace = run.trace(bench.column(&format!("v({output})")));
+                let output_time = output_trace.share_crossing(0.5, after).with_context(|| format!("{}, {output} does not follow {}", at(), pair.pin))?;
+                for pin in [&pair.pin, &pair.complement] {
+                    let (low, high) = bench.setup.levels[pin];
+                    let input_time = run
+                        .trace(bench.column(&format!("v({pin})")))
+                        .crossing(0.5 * (low + high), rises(pin), after)
+                        .with_context(|| format!("{}, {pin} has no edge", at()))?;
+                    delays.entry((pin.clone(), output.clone())).or_insert_with(empty).values[row][column] = output_time - input_time;
+                }
+                let measured = slew(output_trace, after).with_context(|| format!("{}, transition of {output}", at()))?;
+                transitions.entry(output.clone()).or_insert_with(empty).values[row][column] = measured;
+            }
+            energies.values[row][column] = bench.supply_energy(&run, edge, slew_time) / changed.len() as f64;
+        }
+    }
+
+    let mut found = Vec::new();
+    for ((pin, output), table) in delays {
+        let output_rises = changed.iter().any(|(name, rises)| *name == output && *rises);
+        let input_rises = rises(&pin);
+        found.push(Measured::Timing { kind: kind(input_rises), from: pin, to: output.clone(), output_rises, input_rises, delay: table, transition: transitions[&output].clone() });
+    }
+    for (output, rises) in changed {
+        found.push(Measured::Energy { related: pair.pin.clone(), pin: output.clone(), output_rises: *rises, energy: energies.clone() });
+    }
+    Ok(found)
+}
+
+/// Tables of every arc from one pair, with the pair switching both ways in every side state that an output follows
+fn pair_tables(bench: &Bench, pair: &Pair) -> Result<Vec<Measured>> {
     let others: Vec<&Pair> = bench.setup.pairs.iter().filter(|other| *other != pair).collect();
     let mut cases = Vec::new();
     for side in assignments(&others) {
@@ -470,57 +528,13 @@ fn pair_tables(bench: &Bench, pair: &Pair) -> Result<Vec<Measured>> {
     let mut session = bench.start(&format!("arcs_{}", pair.pin))?;
     let mut found = Vec::new();
     for (before, value, changed) in &cases {
-        let rows = plan.slews_ps.len();
-        let columns = plan.loads_ff.len();
-        let mut delays: BTreeMap<(String, String), Table> = BTreeMap::new();
-        let mut transitions: BTreeMap<String, Table> = BTreeMap::new();
-        let mut energies = Table::filled(&plan.slews_ps, &plan.loads_ff, 0.0);
-        for (row, slew_ps) in plan.slews_ps.iter().enumerate() {
-            for (column, load_ff) in plan.loads_ff.iter().enumerate() {
-                let slew_time = slew_ps * PS;
-                let mut drives = bench.drives_for(before);
-                let drive = drives.remove(&pair.pin).expect("a drive for the pair");
-                drives.insert(pair.pin.clone(), drive.then(MAIN_EDGE, *value, slew_time));
-                let stimulus = Stimulus {
-                    drives,
-                    bias_step: None,
-                    load: load_ff * FF,
-                    stop: MAIN_EDGE + bench.edge.duration(slew_time) + SETTLE,
-                    step: MAX_STEP,
-                };
-                let run = bench.run(&mut session, &stimulus)?;
-                let after = MAIN_EDGE - bench.edge.duration(slew_time);
-                for (output, _) in changed {
-                    let output_trace = run.trace(bench.column(&format!("v({output})")));
-                    for pin in [&pair.pin, &pair.complement] {
-                        let input = run.trace(bench.column(&format!("v({pin})")));
-                        let measured = delay(input, output_trace, after)
-                            .with_context(|| format!("{}: {pin} to {output} at {slew_ps} ps, {load_ff} fF", bench.name()))?;
-                        delays.entry((pin.clone(), output.clone())).or_insert_with(|| Table::filled(&plan.slews_ps, &plan.loads_ff, f64::NAN)).values[row][column] = measured;
-                    }
-                    let measured = slew(output_trace, after).with_context(|| format!("{}: transition of {output}", bench.name()))?;
-                    transitions.entry(output.clone()).or_insert_with(|| Table::filled(&plan.slews_ps, &plan.loads_ff, f64::NAN)).values[row][column] = measured;
-                }
-                energies.values[row][column] = bench.supply_energy(&run, MAIN_EDGE, slew_time) / changed.len() as f64;
-            }
-        }
-        debug_assert!(rows > 0 && columns > 0);
-        for ((pin, output), table) in delays {
-            let output_rises = changed.iter().find(|(name, _)| *name == output).map(|(_, rises)| *rises).unwrap_or(false);
-            let input_rises = if pin == pair.pin { *value } else { !*value };
-            found.push(Measured::Timing {
-                from: pin,
-                to: output.clone(),
-                kind: ArcKind::Combinational,
-                output_rises,
-                input_rises,
-                delay: table,
-                transition: transitions[&output].clone(),
-            });
-        }
-        for (output, rises) in changed {
-            found.push(Measured::Energy { related: pair.pin.clone(), pin: output.clone(), output_rises: *rises, energy: energies.clone() });
-        }
+        let stimulus = |slew_time: f64, load: f64| {
+            let mut drives = bench.drives_for(before);
+            let drive = drives.remove(&pair.pin).expect("a drive for the pair");
+            drives.insert(pair.pin.clone(), drive.then(MAIN_EDGE, *value, slew_time));
+            Stimulus { drives, bias_step: None, load, stop: MAIN_EDGE + bench.edge.duration(slew_time) + SETTLE, step: MAX_STEP }
+        };
+        found.extend(switch_tables(bench, &mut session, pair, *value, MAIN_EDGE, changed, |_| ArcKind::Combinational, stimulus)?);
     }
     session.finish()?;
     Ok(found)
@@ -573,7 +587,6 @@ const ENABLE_OPEN: f64 = 700.0 * PS;
 
 /// Clock-to-output tables of a latch: it closes on the old value, the data moves, and it opens
 fn enable_tables(bench: &Bench) -> Result<Vec<Measured>> {
-    let plan = bench.setting.plan;
     let pins = LatchPins::of(bench)?;
     let mut session = bench.start("arcs_enable")?;
     let mut found = Vec::new();
@@ -599,53 +612,13 @@ fn enable_tables(bench: &Bench) -> Result<Vec<Measured>> {
             }
         }
 
-        let mut delays: BTreeMap<(String, String), Table> = BTreeMap::new();
-        let mut transitions: BTreeMap<String, Table> = BTreeMap::new();
-        let mut energies = Table::filled(&plan.slews_ps, &plan.loads_ff, 0.0);
-        for (row, slew_ps) in plan.slews_ps.iter().enumerate() {
-            for (column, load_ff) in plan.loads_ff.iter().enumerate() {
-                let slew_time = slew_ps * PS;
-                let enable = Drive::steady(pins.enable(true)).then(ENABLE_CLOSE, pins.enable(false), PREAMBLE_SLEW).then(ENABLE_OPEN, pins.enable(true), slew_time);
-                let data = Drive::steady(pins.data(!captured)).then(ENABLE_DATA, pins.data(captured), PREAMBLE_SLEW);
-                let stimulus = Stimulus {
-                    drives: pins.drives(bench, enable, data),
-                    bias_step: None,
-                    load: load_ff * FF,
-                    stop: ENABLE_OPEN + bench.edge.duration(slew_time) + SETTLE,
-                    step: MAX_STEP,
-                };
-                let run = bench.run(&mut session, &stimulus)?;
-                let after_time = ENABLE_OPEN - bench.edge.duration(slew_time);
-                for (output, _) in &changed {
-                    let output_trace = run.trace(bench.column(&format!("v({output})")));
-                    let output_time = output_trace
-                        .share_crossing(0.5, after_time)
-                        .with_context(|| format!("{}: {output} does not follow the opening edge", bench.name()))?;
-                    for pin in [&pins.enable.pin, &pins.enable.complement] {
-                        let input = run.trace(bench.column(&format!("v({pin})")));
-                        let (low, high) = bench.setup.levels[pin];
-                        let rising = (*pin == pins.enable.pin) == pins.enable(true);
-                        let input_time = input
-                            .crossing(0.5 * (low + high), rising, after_time)
-                            .with_context(|| format!("{}: {pin} has no opening edge", bench.name()))?;
-                        delays.entry((pin.clone(), output.clone())).or_insert_with(|| Table::filled(&plan.slews_ps, &plan.loads_ff, f64::NAN)).values[row][column] =
-                            output_time - input_time;
-                    }
-                    let measured = slew(output_trace, after_time).with_context(|| format!("{}: transition of {output}", bench.name()))?;
-                    transitions.entry(output.clone()).or_insert_with(|| Table::filled(&plan.slews_ps, &plan.loads_ff, f64::NAN)).values[row][column] = measured;
-                }
-                energies.values[row][column] = bench.supply_energy(&run, ENABLE_OPEN, slew_time) / changed.len().max(1) as f64;
-            }
-        }
-        for ((pin, output), table) in delays {
-            let output_rises = changed.iter().find(|(name, _)| *name == output).map(|(_, rises)| *rises).unwrap_or(false);
-            let input_rises = (pin == pins.enable.pin) == pins.enable(true);
-            let kind = if input_rises { ArcKind::RisingEdge } else { ArcKind::FallingEdge };
-            found.push(Measured::Timing { from: pin, to: output.clone(), kind, output_rises, input_rises, delay: table, transition: transitions[&output].clone() });
-        }
-        for (output, rises) in &changed {
-            found.push(Measured::Energy { related: pins.enable.pin.clone(), pin: output.clone(), output_rises: *rises, energy: energies.clone() });
-        }
+        let stimulus = |slew_time: f64, load: f64| {
+            let enable = Drive::steady(pins.enable(true)).then(ENABLE_CLOSE, pins.enable(false), PREAMBLE_SLEW).then(ENABLE_OPEN, pins.enable(true), slew_time);
+            let data = Drive::steady(pins.data(!captured)).then(ENABLE_DATA, pins.data(captured), PREAMBLE_SLEW);
+            Stimulus { drives: pins.drives(bench, enable, data), bias_step: None, load, stop: ENABLE_OPEN + bench.edge.duration(slew_time) + SETTLE, step: MAX_STEP }
+        };
+        let kind = |rises: bool| if rises { ArcKind::RisingEdge } else { ArcKind::FallingEdge };
+        found.extend(switch_tables(bench, &mut session, &pins.enable, pins.enable(true), ENABLE_OPEN, &changed, kind, stimulus)?);
     }
     session.finish()?;
     Ok(found)

@@ -177,13 +177,6 @@ impl Trace<'_> {
     }
 }
 
-/// Delay from an input's 50% point to an output's, each on its own swing
-pub fn delay(input: Trace, output: Trace, after: f64) -> Result<f64> {
-    let from = input.share_crossing(0.5, after).context("the input never crosses 50% of its swing")?;
-    let to = output.share_crossing(0.5, after).context("the output never crosses 50% of its swing")?;
-    Ok(to - from)
-}
-
 /// 20% to 80% time of an output on its own swing
 pub fn slew(output: Trace, after: f64) -> Result<f64> {
     let low = output.share_crossing(0.2, after).context("the output never crosses 20% of its swing")?;
@@ -218,22 +211,22 @@ mod tests {
     }
 
     #[test]
-    fn delay_and_slew_on_each_signals_own_swing() {
+    fn crossings_and_slew_on_the_signals_own_swing() {
         let time = [0.0, 1.0, 2.0, 3.0, 4.0];
-        let input = [0.0, 0.0, 1.0, 1.0, 1.0];
         let output = [3.2, 3.2, 3.2, 2.9, 2.9];
-        let input = Trace { time: &time, values: &input };
         let output = Trace { time: &time, values: &output };
-        assert!((delay(input, output, 0.0).unwrap() - 1.0).abs() < 1e-12);
+        assert!((output.share_crossing(0.5, 0.0).unwrap() - 2.5).abs() < 1e-12);
         assert!((slew(output, 0.0).unwrap() - 0.6).abs() < 1e-12);
+        assert!(output.crossing(3.05, true, 0.0).is_none());
     }
 
     #[test]
-    fn an_output_that_never_moves_has_no_delay() {
+    fn an_output_that_never_moves_has_no_slew() {
         let time = [0.0, 1.0, 2.0];
-        let input = [0.0, 1.0, 1.0];
         let output = [3.2, 3.2, 3.2];
-        assert!(delay(Trace { time: &time, values: &input }, Trace { time: &time, values: &output }, 0.0).is_err());
+        let output = Trace { time: &time, values: &output };
+        assert!(output.share_crossing(0.5, 0.0).is_none());
+        assert!(slew(output, 0.0).is_err());
     }
 
     #[test]
