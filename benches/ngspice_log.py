@@ -1,5 +1,6 @@
-"""What the bench post scripts share: their error and the reading of an ngspice log."""
+"""What the bench post scripts share: their error, their run folder and the reading of an ngspice log."""
 
+import os
 import re
 from pathlib import Path
 
@@ -20,3 +21,11 @@ def check_log(path):
     for line in text.splitlines():
         if NGSPICE_ERROR.search(line):
             raise BenchError(f"ngspice reported '{line.strip()}' in {path}")
+
+
+def run_folder(given):
+    """The run folder: --dir where given, else $SIGNOFF_DIR"""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
+    return Path(folder)

@@ -3,11 +3,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, check_log
+from ngspice_log import BenchError, check_log, run_folder
 
 # ramps of tail.sp, by file name
 RAMPS = {"1ns": 1e-9, "10us": 10e-6}
@@ -175,11 +174,8 @@ def main():
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
 
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
-        lines = figures(Path(folder))
+        lines = figures(run_folder(arguments.dir))
     except BenchError as error:
         print(f"tail: {error}", file=sys.stderr)
         return 1

@@ -3,12 +3,11 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, check_log
+from ngspice_log import BenchError, check_log, run_folder
 from worst import check_complete, read_data, read_expected
 
 # An output reaches its level at this single-ended swing, the floor of the swing_min row.
@@ -137,11 +136,8 @@ def main():
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
 
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
-        folder = Path(folder)
+        folder = run_folder(arguments.dir)
         expected = read_expected(arguments.deck)
         bottom, top = search_range(arguments.deck)
         check_log(folder / "run.log")

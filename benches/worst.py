@@ -3,11 +3,10 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, check_log
+from ngspice_log import BenchError, check_log, run_folder
 
 # figure name, quantity, pick
 FIGURES = {
@@ -117,12 +116,9 @@ def main():
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
 
-    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     bench = arguments.deck.stem
     try:
-        if not folder:
-            raise BenchError("no run folder: give --dir or set SIGNOFF_DIR")
-        folder = Path(folder)
+        folder = run_folder(arguments.dir)
         expected = read_expected(arguments.deck)
         check_log(folder / "run.log")
         data = read_data(folder / f"{bench}.txt")
