@@ -11,11 +11,12 @@ from unittest import mock
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from post_script import GOOD_LOG, PostScriptCase  # noqa: E402
 import soa_bench  # noqa: E402
 
 WORST = ROOT / "benches" / "worst.py"
-GOOD_LOG = "Doing analysis at TEMP = 27.000000\nNote: Simulation executed from .control section\n"
 
 STEERING = "steering test\n* expect op : share_pct : level0_pos level1_pos\n"
 SWING = "swing test\n* expect dc : swing_mv : xbuf.y xbuf.y_n\n"
@@ -64,36 +65,11 @@ def npn_names(path):
     return [match[1].lower() for match in re.finditer(r"(?im)^(X\S+)\s.*\snpn13G2(\s|$)", pathlib.Path(path).read_text())]
 
 
-class WorstTest(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = pathlib.Path(self.folder.name)
-        self.run_dir = self.root / "run"
-        self.run_dir.mkdir()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
+class WorstTest(PostScriptCase):
     def run_worst(self, bench, deck, lines, log=GOOD_LOG):
         deck_path = self.root / f"{bench}.sp"
         deck_path.write_text(deck)
-        if lines is not None:
-            (self.run_dir / f"{bench}.txt").write_text("\n".join(lines) + "\n")
-        if log is not None:
-            (self.run_dir / "run.log").write_text(log)
-        environment = dict(os.environ, SIGNOFF_DIR=str(self.run_dir))
-        return subprocess.run([sys.executable, str(WORST), str(deck_path)], capture_output=True, text=True,
-                              env=environment, timeout=60)
-
-    def figures(self, result):
-        self.assertEqual(result.returncode, 0, result.stderr)
-        return {name: (float(value), where) for name, value, where in
-                re.findall(r"(?m)^(\w+) = (\S+) at (.*)$", result.stdout)}
-
-    def assertFails(self, result, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertNotIn(" = ", result.stdout)
+        return self.run_post(WORST, deck_path, lines, log)
 
     def test_least_share_in_both_orders(self):
         for first, second in ((99.2, 99.9), (99.9, 99.2)):

@@ -6,19 +6,19 @@ import pathlib
 import re
 import subprocess
 import sys
-import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "toggle"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
+from post_script import GOOD_LOG, PostScriptCase  # noqa: E402
 import toggle  # noqa: E402
 import worst  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "toggle.py"
 DECK = ROOT / "benches" / "toggle.sp"
-GOOD_LOG = "Doing analysis at TEMP = 27.000000\nNote: Simulation executed from .control section\n"
 
 
 def deck_text(steps=8, cells=("buf", "latch"), low="5e9", high="160e9"):
@@ -61,37 +61,12 @@ CURVES = {"out_buf": falling(44.0), "out_n_buf": falling(44.0, 1.0),
           "out_latch": falling(21.0), "out_n_latch": falling(21.0, -1.0)}
 
 
-class ToggleTest(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = pathlib.Path(self.folder.name)
-        self.run_dir = self.root / "run"
-        self.run_dir.mkdir()
-
-    def tearDown(self):
-        self.folder.cleanup()
-
+class ToggleTest(PostScriptCase):
     def run_toggle(self, lines, deck=None, log=GOOD_LOG, deck_path=None):
         if deck_path is None:
             deck_path = self.root / "toggle.sp"
             deck_path.write_text(deck if deck is not None else deck_text())
-        if lines is not None:
-            (self.run_dir / "toggle.txt").write_text("\n".join(lines) + "\n")
-        if log is not None:
-            (self.run_dir / "run.log").write_text(log)
-        environment = dict(os.environ, SIGNOFF_DIR=str(self.run_dir))
-        return subprocess.run([sys.executable, str(SCRIPT), str(deck_path)], capture_output=True, text=True,
-                              env=environment, timeout=60)
-
-    def figures(self, result):
-        self.assertEqual(result.returncode, 0, result.stderr)
-        return {name: (float(value), where) for name, value, where in
-                re.findall(r"(?m)^(\w+) = (\S+) at (.*)$", result.stdout)}
-
-    def assertFails(self, result, message):
-        self.assertNotEqual(result.returncode, 0)
-        self.assertIn(message, result.stderr)
-        self.assertNotIn(" = ", result.stdout)
+        return self.run_post(SCRIPT, deck_path, lines, log)
 
     def test_figure_within_the_last_bracket(self):
         found = self.figures(self.run_toggle(search(CURVES)))
