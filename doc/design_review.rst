@@ -211,3 +211,47 @@ bit-true model ``accmodel``.
        unbroken along both rows. Sign-off's routed check passed DRC and LVS.
      - Covered by the routed block; the bias_track deck is still listed
      - ``library:deck:bias_track``
+
+Rails, feeds and bias after the bias cell
+-----------------------------------------
+
+A later review of the slice template, the block flow and cml_bias_1 found four faults, numbered
+13 to 16 as in the section "Review of the rails, feeds and bias after the bias cell" of the design
+review of the architecture. Issues 14 and 15 repair them, and
+until they land each stays in ``signoff/pending``.
+
+.. list-table:: Rails, feeds and bias
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Straps are spaced for current spread evenly along a rail, but it enters at resistor heads.
+       The two bias cells of cml_register put 2.99 mA on the shared VCC rail at one x, and the
+       Metal1 piece to the next strap carries 1.85 mA against 0.90 mA.
+     - High
+     - A strap by every heavy tap, and a check that splits each tap's current between its nearest
+       straps.
+     - Pending: ``library:rule:strap_by_heavy_tap``.
+   * - 14
+     - The feed placement cannot build a row longer than 400 sites.
+     - Medium
+     - The feed count from the row width, and the end checks on the first and the last feed only.
+     - Pending: issue 15, block runs with rows of 390, 400 and 428 sites.
+   * - 15
+     - The VB drop along a row has no limit. At slow, 3.04 V and 125 C the far tail falls to
+       0.843 mA at 44 tails.
+     - Medium
+     - A stated largest number of tails and track length per bias cell, held on every block.
+     - Pending: ``library:rule:bias_row_limit``.
+   * - 16
+     - VB oscillates at 6.8 GHz with extracted cells on its track, which the row load in the
+       benches does not show.
+     - High
+     - Compensation of the bias loop, and a stability bench with real cells along the track.
+     - Pending: ``library:bench:stability``. The Liberty of this change was taken with the row
+       load on VB, which is stable.
