@@ -40,6 +40,14 @@ RECIPE_CONDITIONS = [(corner, vdd, temp)
 # --report's condition unless --corner, --vcc or --temp say otherwise
 REPORT_CONDITION = ("tt", 3.2, 27)
 
+# The kit's temperature range, from the SG13G2 Process Specification (section 1.2, Process
+# Control), which extracts every temperature coefficient for -40 C < T < 125 C. The heads of
+# the HBT and diode model files give -40C ... +125C, ends included, as the recipe grid uses them.
+MODEL_TEMPS = (-40.0, 125.0)
+
+# a --vcc must be above the first and at most the second, in volts
+SUPPLY_RANGE = (0.0, 4.0)
+
 # drive levels as offsets below VCC (low, high)
 # Level 1 stands for an emitter follower. One 0.85 V offset lies between its VBE
 # at the tt and at the slow corner, which doc/cells.rst gives as measured.
@@ -825,6 +833,32 @@ def print_table(cell, runs, worst):
               + f"   worst {format_current(current)} at {condition_label(condition)}")
 
 
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
+def temperature(text):
+    value = number(text)
+    low, high = MODEL_TEMPS
+    if not low <= value <= high:
+        raise argparse.ArgumentTypeError(f"{text} C lies outside the models' range of {low:g} C to {high:g} C")
+    return value
+
+
+def supply(text):
+    value = number(text)
+    low, high = SUPPLY_RANGE
+    if not low < value <= high:
+        raise argparse.ArgumentTypeError(f"VCC of {text} V must be above {low:g} V and at most {high:g} V")
+    return value
+
+
 def main():
     def listed(items):
         items = [f"{item:g}" if isinstance(item, (int, float)) else item for item in items]
@@ -846,8 +880,11 @@ def main():
                         help="also print each net's current at every condition and where the worst lies")
     corner, vdd, temp = REPORT_CONDITION
     parser.add_argument("--corner", choices=sorted(CORNERS), help=f"--report only (default: {corner})")
-    parser.add_argument("--vcc", type=float, help=f"--report only (default: {vdd:g})")
-    parser.add_argument("--temp", type=float, help=f"--report only (default: {temp:g})")
+    parser.add_argument("--vcc", type=supply,
+                        help=f"--report only, above {SUPPLY_RANGE[0]:g} V and at most {SUPPLY_RANGE[1]:g} V "
+                             f"(default: {vdd:g})")
+    parser.add_argument("--temp", type=temperature,
+                        help=f"--report only, {MODEL_TEMPS[0]:g} C to {MODEL_TEMPS[1]:g} C (default: {temp:g})")
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "net_currents")
     parser.add_argument("--jobs", type=int, choices=range(1, MAX_JOBS + 1), default=MAX_JOBS, metavar="N",
                         help=f"ngspice sessions at once, at most {MAX_JOBS} (default: {MAX_JOBS})")

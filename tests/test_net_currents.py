@@ -706,6 +706,79 @@ class SessionTest(unittest.TestCase):
         self.compare("cml_latch_1", 3, ("slow", 3.36, -40))
 
 
+class ReportConditionTest(unittest.TestCase):
+    """--temp and --vcc of --report, each end of both ranges, refused before ngspice starts."""
+
+    def setUp(self):
+        self.assertTrue(SLICEGEN.is_file(), f"{SLICEGEN} is missing; run make generator")
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.tree = pathlib.Path(self.folder.name)
+        # an ngspice that leaves a mark and fails, so that a run shows whether it got that far
+        self.mark = self.tree / "ngspice_started"
+        fake = self.tree / "bin" / "ngspice"
+        fake.parent.mkdir()
+        fake.write_text(f"#!/bin/sh\ntouch {self.mark}\nexit 1\n")
+        fake.chmod(0o755)
+        self.environment = dict(os.environ, SLICEGEN=str(SLICEGEN), PATH=f"{fake.parent}:{os.environ['PATH']}")
+
+    def run_report(self, option, value):
+        self.mark.unlink(missing_ok=True)
+        shutil.rmtree(self.tree / "build", ignore_errors=True)
+        command = [sys.executable, str(ROOT / "flow" / "net_currents.py"), "--report", f"{option}={value}",
+                   "--run-dir", str(self.tree / "build"), "cml_buf_1"]
+        return subprocess.run(command, env=self.environment, capture_output=True, text=True, timeout=120)
+
+    def assertRefused(self, option, value, message):
+        result = self.run_report(option, value)
+        self.assertEqual(result.returncode, 2, result.stderr)
+        self.assertIn(f"argument {option}: {message}", result.stderr)
+        self.assertFalse(self.mark.exists(), f"{option}={value} started ngspice")
+        self.assertFalse((self.tree / "build").exists())
+
+    def assertAccepted(self, option, value):
+        result = self.run_report(option, value)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertIn("ngspice failed", result.stderr)
+        self.assertTrue(self.mark.exists(), f"{option}={value} did not reach ngspice")
+
+    def test_temperature_range(self):
+        low, high = script.MODEL_TEMPS
+        self.assertEqual((low, high), (-40.0, 125.0))
+        for value in (low, high):
+            with self.subTest(value=value):
+                self.assertAccepted("--temp", repr(value))
+        for value in (math.nextafter(low, -math.inf), math.nextafter(high, math.inf)):
+            with self.subTest(value=value):
+                self.assertRefused("--temp", repr(value), f"{value!r} C lies outside the models' range of -40 C to 125 C")
+        self.assertRefused("--temp", "300", "300 C lies outside")
+
+    def test_supply_range(self):
+        low, high = script.SUPPLY_RANGE
+        self.assertEqual((low, high), (0.0, 4.0))
+        for value in (math.nextafter(low, math.inf), high):
+            with self.subTest(value=value):
+                self.assertAccepted("--vcc", repr(value))
+        for value in (low, math.nextafter(high, math.inf)):
+            with self.subTest(value=value):
+                self.assertRefused("--vcc", repr(value), f"VCC of {value!r} V must be above 0 V and at most 4 V")
+        self.assertRefused("--vcc", "3200", "VCC of 3200 V must be above")
+
+    def test_values_that_are_not_finite_numbers(self):
+        for option in ("--temp", "--vcc"):
+            for value in ("nan", "inf", "-inf"):
+                with self.subTest(option=option, value=value):
+                    self.assertRefused(option, value, f"'{value}' is not a finite number")
+            for value in ("3.2V", "27 C", "", "0x1p1"):
+                with self.subTest(option=option, value=value):
+                    self.assertRefused(option, value, f"'{value}' is not a number")
+
+    def test_recipe_grid_lies_within_both_ranges(self):
+        for _, vdd, temp in script.RECIPE_CONDITIONS + [script.REPORT_CONDITION]:
+            self.assertEqual(script.supply(repr(vdd)), vdd)
+            self.assertEqual(script.temperature(repr(temp)), temp)
+
+
 class RunTest(unittest.TestCase):
     """Runs of a copy of the script on cml_buf_1, in a scratch tree with ngspice, the kit and slicegen."""
 
