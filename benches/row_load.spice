@@ -1,8 +1,13 @@
 * cml_row_load: the VB load of one full row, written by flow/row_load.py
 * 32 current sources as in every cell (npn13G2 Nx=1 with 250 ohm rppd degeneration), tapped
 * every 20 um along a 640 um Metal3 track 0.5 um wide, 3.52 ohm and 1.37 fF a segment
+* The collectors share the 6 um series rppd and the conducting pair transistors of 32 buffers.
 .subckt cml_row_load VB VCC VEE
-Rcollector VCC collector 56
+XQpair1 VCC VCC pair VEE npn13G2 Nx=8
+XQpair2 VCC VCC pair VEE npn13G2 Nx=8
+XQpair3 VCC VCC pair VEE npn13G2 Nx=8
+XQpair4 VCC VCC pair VEE npn13G2 Nx=8
+XRpair pair collector VEE rppd w=1.8u l=6u b=0 m=32
 Rtrack1 VB track1 3.52
 Ctrack1 track1 VEE 1.37f
 XQsource1 collector track1 degen1 VEE npn13G2 Nx=1

@@ -19,8 +19,11 @@ METAL3_OHM_PER_SQUARE = 0.088
 METAL3_AREA_AF_PER_UM2 = 11.994
 METAL3_PERIMETER_AF_PER_UM = 31.352
 
-# holds the shared collectors near the 1.4 V of a cell's tail node at 32 mA
-COLLECTOR_OHM = 56
+# A tail of cml_buf_1 drives the emitters of its pair through a 6 um rppd, which holds its
+# collector near 1.4 V and sets the Miller part of its input capacitance. VB moves every tail at
+# once, so the row shares one such network, 32 times the size: the rppd with m=32 and the
+# conducting pair transistors as npn13G2 Nx=8 diodes at 1 mA per emitter, as in a cell.
+PAIR_NX = 8
 
 
 def deck():
@@ -32,9 +35,11 @@ def deck():
         f"* {SOURCES} current sources as in every cell (npn13G2 Nx=1 with 250 ohm rppd degeneration), tapped",
         f"* every {segment:g} um along a {TRACK_UM:g} um Metal3 track {TRACK_WIDTH_UM:g} um wide, {ohm:.2f} ohm and "
         f"{farad * 1e15:.2f} fF a segment",
+        f"* The collectors share the 6 um series rppd and the conducting pair transistors of {SOURCES} buffers.",
         ".subckt cml_row_load VB VCC VEE",
-        f"Rcollector VCC collector {COLLECTOR_OHM}",
     ]
+    lines += [f"XQpair{index} VCC VCC pair VEE npn13G2 Nx={PAIR_NX}" for index in range(1, SOURCES // PAIR_NX + 1)]
+    lines.append(f"XRpair pair collector VEE rppd w=1.8u l=6u b=0 m={SOURCES}")
     node = "VB"
     for index in range(1, SOURCES + 1):
         tap = f"track{index}"

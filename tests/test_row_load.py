@@ -28,6 +28,15 @@ class RowLoadTest(unittest.TestCase):
         self.assertAlmostEqual(capacitance, 44.0, delta=0.5)
         self.assertEqual(len(re.findall(r"^XQsource\d+ collector track\d+ ", text, re.M)), 32)
 
+    def test_collectors_see_the_pairs_of_32_buffers(self):
+        # 32 cml_buf_1 tails, each with a 6 um rppd to its pair and one conducting npn13G2 Nx=1
+        text = row_load.deck()
+        self.assertEqual(re.findall(r"^XRpair pair collector VEE (.*)$", text, re.M), ["rppd w=1.8u l=6u b=0 m=32"])
+        emitters = re.findall(r"^XQpair\d+ VCC VCC pair VEE npn13G2 Nx=(\d+)$", text, re.M)
+        self.assertEqual(sum(int(nx) for nx in emitters), 32)
+        self.assertTrue(all(int(nx) <= 10 for nx in emitters))
+        self.assertNotRegex(text, r"(?m)^R\w* VCC ")
+
     def test_a_changed_or_missing_file_fails_the_check(self):
         with tempfile.TemporaryDirectory() as folder:
             changed = Path(folder) / "row_load.spice"
