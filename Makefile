@@ -17,7 +17,7 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_THREADS ?= 2
 BLOCK_LIBERTY := lib/cml_tt.lib
 
-.PHONY: all generator devices currents cells extract lib views block test check clean
+.PHONY: all generator devices currents cells extract rowload lib views block test check clean
 
 all: cells extract lib block
 
@@ -43,6 +43,10 @@ cells: generator devices currents
 
 extract: cells
 	$(call TIMED,signoff extract signoff/cml.toml)
+
+# VB impedance of benches/row_load.spice against a row of extracted cells, at tt and slow
+rowload: extract
+	$(call TIMED,$(PYTHON) flow/row_load_match.py)
 
 # Liberty at both corners from the extracted netlists, and the cells' Verilog timing from the typical one
 lib: extract

@@ -459,17 +459,48 @@ Every run of a cell takes VB from cml_bias_1 with the load of a whole row on it,
 in a real row. ``benches/row_load.spice`` (written by ``flow/row_load.py``) holds the subcircuit
 ``cml_row_load``: 32 current sources like those of our cells along the RC ladder of a 640 um Metal3
 VB track, with 3.52 ohm and 1.37 fF a segment from the kit's Magic extraction figures for Metal3.
-The 32 collectors share one node, which a 56 ohm resistor from VCC holds near the 1.4 V of a
-cell's tail. The operating points of ``flow/net_currents.py`` place the schematic of cml_bias_1
-and one row load beside the cell. Sign-off places the extracted cml_bias_1 and the same row load
-around each logic cell (``fixture`` and ``[spice] include`` in ``signoff/cml.toml``), and so do
-the benches below.
+The operating points of ``flow/net_currents.py`` place the schematic of cml_bias_1 and one row
+load beside the cell. Sign-off places the extracted cml_bias_1 and the same row load around each
+logic cell (``fixture`` and ``[spice] include`` in ``signoff/cml.toml``), and so do the benches
+below.
+
+A tail loads VB mostly through its base-collector capacitance. The 250 ohm degeneration
+bootstraps the base-emitter capacitance, while the base-collector capacitance appears multiplied
+by the gain from base to collector, which depends on what the collector sees. In cml_buf_1 and
+cml_bufef_1 the collector drives the emitters of the pair through the 6 um rppd. Because VB moves every tail at once, the 32 collectors of the row load
+share one such path at 32 times the size: the same rppd with ``m=32``, and four npn13G2 Nx=8 from
+VCC as diodes, which stand for the conducting pair transistors at 1 mA an emitter. The collectors
+sit at 1.422 V at tt, 3.2 V, 27 C and at 1.359 V at slow, 3.04 V, 125 C.
+
+``flow/row_load_match.py`` checks the row load against a row of real cells. It puts 32 extracted
+cells on the resistance of the same track, one on each tap: 11 cml_buf_1, 11 cml_latch_1
+(transparent) and 10 cml_bufef_1 in turn, with static legal inputs at the levels of
+``signoff/cml.toml``. That row has no track capacitance of its own, because every extracted cell
+holds the capacitance of the VB Metal3 over its width. VB comes from the extracted cml_bias_1 with
+a row load on it, and an ideal copy of it drives each row through an AC source from 100 kHz to
+20 GHz. The check fails when the row load's impedance lies more than a factor of 1.2 either way
+from the real row's, or more than 15 degrees from it in phase, at any frequency. The run of
+``python3 flow/row_load_match.py`` (``make rowload``) gives:
+
+==================== =================================== ==================================
+Condition            Row load's \|Z\| over real row's     Row load's phase less real row's
+==================== =================================== ==================================
+tt, 3.2 V, 27 C      0.955 to 1.008 (worst at 6.3 GHz)   +6.5 degrees at 20 GHz
+slow, 3.04 V, 125 C  0.952 to 1.024 (worst at 4.5 GHz)   +6.8 degrees at 20 GHz
+==================== =================================== ==================================
+
+The real row takes 52.51 uA from VB at tt (the row load 52.44 uA), and its tails' collectors
+lie between 1.412 V and 1.472 V. The previous row load, whose collectors shared one node held by
+56 ohm from VCC, fails the same run (``--row-load`` on ``benches/row_load.spice`` of commit
+e060ab0): its impedance falls to 0.65 of the real row's at 0.89 GHz at tt and to 0.72 at 1.26 GHz
+at slow. That node gave each tail a collector load of 32 x 56 ohm, so too much Miller capacitance.
 
 A self-biased reference also has a state in which no current flows, so every run of
 ``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of
 the four cells, VB lies between 1.039 V and 1.193 V in the run of ``python3 flow/net_currents.py
---check cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1``. At tt, 3.2 V and 27 C VB is 1.1281 V and
-the row takes 0.0523 mA of base current from it.
+--check cml_bias_1 cml_buf_1 cml_bufef_1 cml_latch_1``. In the run of ``python3
+flow/net_currents.py --report cml_bias_1`` VB is 1.1281 V at tt, 3.2 V and 27 C, and the row takes
+0.0524 mA of base current from it.
 
 Benches
 -------
