@@ -492,8 +492,16 @@ slow, 3.04 V, 125 C  0.952 to 1.024 (worst at 4.5 GHz)   +6.8 degrees at 20 GHz
 The real row takes 52.51 uA from VB at tt (the row load 52.44 uA), and its tails' collectors
 lie between 1.412 V and 1.472 V. The previous row load, whose collectors shared one node held by
 56 ohm from VCC, fails the same run (``--row-load`` on ``benches/row_load.spice`` of commit
-e060ab0): its impedance falls to 0.65 of the real row's at 0.89 GHz at tt and to 0.72 at 1.26 GHz
+e060ab0): its impedance falls to 0.655 of the real row's at 0.89 GHz at tt and to 0.725 at 1.26 GHz
 at slow. That node gave each tail a collector load of 32 x 56 ohm, so too much Miller capacitance.
+
+The row load stands for a mixed row, and a row of one kind falls outside the margin. With
+``--order cml_latch_1`` the row load's impedance is 0.62 of the real row's at 1.26 GHz at tt (0.63
+at slow) and 18.3 degrees off at 15.9 GHz, because the latch's tail drives the clock pair's
+emitters directly and shows VB little Miller capacitance. With ``--order cml_bufef_1`` it is 1.22
+times the real row's at 0.80 GHz at tt (1.19 at slow), from the longer VB Metal3 of that cell,
+and with ``--order cml_buf_1`` 1.07 times. A bench that must hold for such rows loads VB with the
+real cells instead.
 
 A self-biased reference also has a state in which no current flows, so every run of
 ``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of

@@ -125,12 +125,12 @@ def track(row_load_text):
     return lines, taps
 
 
-def cell_states():
-    """(cell, state) on each tap, in order along the track."""
-    counts = {cell: 0 for cell in ROW_ORDER}
+def cell_states(order=ROW_ORDER):
+    """(cell, state) on each tap along the track, the cells of ORDER in turn."""
+    counts = {cell: 0 for cell in order}
     row = []
     for index in range(ROW_CELLS):
-        cell = ROW_ORDER[index % len(ROW_ORDER)]
+        cell = order[index % len(order)]
         states = CELLS[cell]["states"]
         row.append((cell, states[counts[cell] % len(states)]))
         counts[cell] += 1
@@ -152,7 +152,7 @@ def output_pin(cell):
                 and not pin.endswith("_N"))
 
 
-def real_row(track_lines, taps):
+def real_row(track_lines, taps, order=ROW_ORDER):
     """Subcircuit real_row: the resistance of the row load's track with one extracted cell on every tap.
 
     The track's capacitance is left out, because every extracted cell holds that of the VB Metal3
@@ -160,7 +160,7 @@ def real_row(track_lines, taps):
     """
     lines = [".subckt real_row VB VCC VEE"]
     lines += track_lines
-    for index, ((cell, state), tap) in enumerate(zip(cell_states(), taps), 1):
+    for index, ((cell, state), tap) in enumerate(zip(cell_states(order), taps), 1):
         offsets = input_offsets(cell, state)
         nets = []
         for pin in CELLS[cell]["pins"]:
@@ -173,25 +173,25 @@ def real_row(track_lines, taps):
     return lines
 
 
-def output_vectors():
+def output_vectors(order=ROW_ORDER):
     """(vector of the true output, vector of the complement, wanted sign) of every cell of the driven row."""
     vectors = []
-    for index, (cell, state) in enumerate(cell_states(), 1):
+    for index, (cell, state) in enumerate(cell_states(order), 1):
         pin = output_pin(cell)
         vectors.append((f"v(xreal.{pin.lower()}{index})", f"v(xreal.{pin.lower()}_n{index})",
                         1 if state[pin] else -1))
     return vectors
 
 
-def operating_vectors():
+def operating_vectors(order=ROW_ORDER):
     """What the deck writes of its operating point: VB, the rows' currents, the tails' collectors and the outputs."""
     vectors = ["v(vb)", "v(vb_model)", "v(vb_real)", "i(vmodel)", "i(vreal)", MODEL_COLLECTOR]
     vectors += [f"v(xreal.xcell{index}.tail)" for index in range(1, ROW_CELLS + 1)]
-    vectors += [vector for true, complement, _ in output_vectors() for vector in (true, complement)]
+    vectors += [vector for true, complement, _ in output_vectors(order) for vector in (true, complement)]
     return vectors
 
 
-def deck(condition, row_load_text, extracted):
+def deck(condition, row_load_text, extracted, order=ROW_ORDER):
     """One ngspice deck: VB of the bias cell with a row load, then both rows driven from a source at that VB."""
     corner, vdd, temp = condition
     track_lines, taps = track(row_load_text)
@@ -201,7 +201,7 @@ def deck(condition, row_load_text, extracted):
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines.append(row_load_text.rstrip())
     lines += [f".include {path}" for path in extracted]
-    lines += real_row(track_lines, taps)
+    lines += real_row(track_lines, taps, order)
     lines += [
         "",
         "Vcc VCC 0 {vdd}",
@@ -224,7 +224,7 @@ def deck(condition, row_load_text, extracted):
         "set wr_vecnames",
         "set numdgt=10",
         "op",
-        f"wrdata {OPERATING_FILE} {' '.join(operating_vectors())}",
+        f"wrdata {OPERATING_FILE} {' '.join(operating_vectors(order))}",
         f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
         f"wrdata {DATA_FILE} i(vmodel) i(vreal)",
         ".endc",
@@ -313,17 +313,17 @@ def judge(magnitude, phase):
     return problems
 
 
-def read_operating_point(path):
+def read_operating_point(path, order=ROW_ORDER):
     """VB and the DC current of each row, and a problem for every cell not in its state."""
     header, rows = read_rows(path)
     if len(rows) != 1:
         raise MatchError(f"{path} has {len(rows)} rows, not one operating point")
     values = dict(zip(header, rows[0]))
-    missing = [name for name in operating_vectors() if name not in values]
+    missing = [name for name in operating_vectors(order) if name not in values]
     if missing:
         raise MatchError(f"{path} has no column {missing[0]}")
     problems = []
-    for index, (true, complement, sign) in enumerate(output_vectors(), 1):
+    for index, (true, complement, sign) in enumerate(output_vectors(order), 1):
         difference = values[true] - values[complement]
         if difference * sign < STATE_MARGIN:
             problems.append(f"cell {index} of the real row settled at {true} - {complement} = "
@@ -358,7 +358,7 @@ def check_log(path, temp):
             raise MatchError(f"{path} has an analysis at {found} C, not {temp:g} C")
 
 
-def run_condition(condition, row_load_text, extracted, folder):
+def run_condition(condition, row_load_text, extracted, folder, order=ROW_ORDER):
     """Write the deck of CONDITION into FOLDER, run ngspice there and leave its files."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
@@ -367,7 +367,7 @@ def run_condition(condition, row_load_text, extracted, folder):
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     for name in (DATA_FILE, OPERATING_FILE, "run.log"):
         (folder / name).unlink(missing_ok=True)
-    (folder / "deck.cir").write_text(deck(condition, row_load_text, extracted))
+    (folder / "deck.cir").write_text(deck(condition, row_load_text, extracted, order))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.cir"], cwd=folder, env=environment,
@@ -382,12 +382,23 @@ def run_condition(condition, row_load_text, extracted, folder):
                          f"(see {shown(folder)})")
 
 
-def evaluate(condition, folder):
+def evaluate(condition, folder, order=ROW_ORDER):
     """Figures of a finished run folder and the problems found in them."""
     check_log(folder / "run.log", condition[2])
-    operating, problems = read_operating_point(folder / OPERATING_FILE)
-    magnitude, phase = compare(read_impedances(folder / DATA_FILE))
-    return {"operating": operating, "magnitude": magnitude, "phase": phase}, problems + judge(magnitude, phase)
+    operating, problems = read_operating_point(folder / OPERATING_FILE, order)
+    points = read_impedances(folder / DATA_FILE)
+    magnitude, phase = compare(points)
+    ratios = [abs(real / model) for _, model, real in points]
+    figures = {"operating": operating, "magnitude": magnitude, "phase": phase, "ratios": (min(ratios), max(ratios))}
+    return figures, problems + judge(magnitude, phase)
+
+
+def row_order(text):
+    order = text.split(",")
+    unknown = [cell for cell in order if cell not in CELLS]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"'{unknown[0]}' is none of {', '.join(CELLS)}")
+    return order
 
 
 def report(condition, figures, problems):
@@ -397,7 +408,8 @@ def report(condition, figures, problems):
     print(f"{label}: VB {operating['vb']:.4f} V, DC current into VB {operating['model'] * 1e6:.2f} uA (row load) "
           f"and {operating['real'] * 1e6:.2f} uA (real row), tail collectors at {operating['collector']:.3f} V "
           f"(row load) and {operating['tails'][0]:.3f} V to {operating['tails'][1]:.3f} V (real row)")
-    print(f"{label}: worst magnitude factor {magnitude[0]:.4f} at {magnitude[1]:.4g} Hz, "
+    print(f"{label}: row load's |Z| {figures['ratios'][0]:.4f} to {figures['ratios'][1]:.4f} times the real row's, "
+          f"worst magnitude factor {magnitude[0]:.4f} at {magnitude[1]:.4g} Hz, "
           f"worst phase difference {phase[0]:+.2f} degrees at {phase[1]:.4g} Hz")
     for problem in problems:
         print(f"row_load_match: {label}: {problem}", file=sys.stderr)
@@ -417,6 +429,8 @@ def main():
     parser.add_argument("--run-dir", type=Path, default=ROOT / "build" / "row_load_match")
     parser.add_argument("--judge", action="store_true",
                         help="judge what an earlier run left in the run folder, without running ngspice")
+    parser.add_argument("--order", type=row_order, default=ROW_ORDER, metavar="CELL,...",
+                        help=f"cells of the real row in turn (default: {','.join(ROW_ORDER)})")
     parser.add_argument("--jobs", type=int, choices=range(1, MAX_JOBS + 1), default=MAX_JOBS, metavar="N",
                         help=f"ngspice sessions at once, at most {MAX_JOBS} (default: {MAX_JOBS})")
     arguments = parser.parse_args()
@@ -435,7 +449,8 @@ def main():
             print(f"row_load_match: no extracted netlist {shown(missing[0])}; run make extract", file=sys.stderr)
             return 1
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            runs = {condition: pool.submit(run_condition, condition, row_load_text, extracted, folder)
+            runs = {condition: pool.submit(run_condition, condition, row_load_text, extracted, folder,
+                                                    arguments.order)
                     for condition, folder in folders.items()}
             for condition, run in runs.items():
                 try:
@@ -448,7 +463,7 @@ def main():
         try:
             if condition in failures:
                 raise failures[condition]
-            figures, problems = evaluate(condition, folder)
+            figures, problems = evaluate(condition, folder, arguments.order)
         except MatchError as error:
             print(f"row_load_match: {condition_label(condition)}: {error}", file=sys.stderr)
             failed = True

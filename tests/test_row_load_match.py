@@ -1,5 +1,6 @@
 """Tests of flow/row_load_match.py: its judge, its readers and its deck."""
 
+import argparse
 import math
 import os
 import pathlib
@@ -250,8 +251,9 @@ class JudgeRunTest(FileCase):
     def test_fixture_passes(self):
         result = self.run_script()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("tt 3.2 V 27 C: worst magnitude factor 1.0442 at 3.169e+09 Hz", result.stdout)
-        self.assertIn("slow 3.04 V 125 C: worst magnitude factor", result.stdout)
+        self.assertIn("tt 3.2 V 27 C: row load's |Z| 0.9576 to 1.0084 times the real row's, "
+                      "worst magnitude factor 1.0442 at 3.169e+09 Hz", result.stdout)
+        self.assertIn("slow 3.04 V 125 C: row load's |Z| 0.9527 to 1.0241 times", result.stdout)
 
     def turn_last_point(self, degrees):
         path = self.tt / script.DATA_FILE
@@ -267,14 +269,14 @@ class JudgeRunTest(FileCase):
         self.turn_last_point(-8)
         result = self.run_script()
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertIn("tt 3.2 V 27 C: worst magnitude factor 1.0442 at 3.169e+09 Hz, worst phase difference "
+        self.assertIn("worst magnitude factor 1.0442 at 3.169e+09 Hz, worst phase difference "
                       "+14.51 degrees at 2e+10 Hz", result.stdout)
         self.turn_last_point(-2)
         result = self.run_script()
         self.assertEqual(result.returncode, 1)
         self.assertIn("row_load_match: tt 3.2 V 27 C: phase off by +16.51 degrees at 2e+10 Hz, past 15",
                       result.stderr)
-        self.assertIn("slow 3.04 V 125 C: worst magnitude factor", result.stdout)
+        self.assertIn("slow 3.04 V 125 C: row load's |Z| 0.9527 to 1.0241 times", result.stdout)
 
     def test_missing_condition_fails(self):
         shutil.rmtree(self.run_dir / script.condition_folder(("slow", 3.04, 125)))
@@ -315,6 +317,22 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(len(cells), 32)
         self.assertEqual({cell: cells.count(cell) for cell in set(cells)},
                          {"cml_buf_1": 11, "cml_latch_1": 11, "cml_bufef_1": 10})
+
+    def test_row_of_one_kind(self):
+        self.assertEqual(script.row_order("cml_latch_1"), ["cml_latch_1"])
+        row = script.cell_states(["cml_latch_1"])
+        self.assertEqual([cell for cell, _ in row], ["cml_latch_1"] * 32)
+        self.assertEqual([state["Q"] for _, state in row[:4]], [1, 0, 1, 0])
+        extracted = [pathlib.Path(f"/extracted/{cell}.spice") for cell in ("cml_bias_1", *script.CELLS)]
+        lines = script.deck(TT, self.row_load, extracted, ["cml_latch_1"]).splitlines()
+        self.assertIn("Xcell1 d1 d_n1 clk1 clk_n1 q1 q_n1 track1 VCC VEE cml_latch_1", lines)
+        self.assertIn("v(xreal.q_n32)", script.operating_vectors(["cml_latch_1"]))
+
+    def test_unknown_or_empty_order(self):
+        for text in ("nocell", "cml_buf_1,nocell", "", "cml_buf_1,"):
+            with self.subTest(text=text):
+                with self.assertRaisesRegex(argparse.ArgumentTypeError, "is none of cml_buf_1, cml_bufef_1"):
+                    script.row_order(text)
 
     def test_deck(self):
         extracted = [pathlib.Path(f"/extracted/{cell}.spice") for cell in ("cml_bias_1", *script.CELLS)]
