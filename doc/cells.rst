@@ -911,7 +911,10 @@ with the helper's collector voltage of the cml_bias_1 section, and its recipe fi
 naming the cell and the net or terminal, when a committed table differs from the run. Every make
 target that draws a cell runs it first, so ``make`` stops before any GDS is written from an
 out-of-date recipe. ``--report`` prints node voltages and device figures at one condition, by
-default tt, 3.2 V and 27 C. The script refuses to write anything when the schematic of the cell or
+default tt, 3.2 V and 27 C. It refuses, before any simulation, a ``--temp`` outside -40 C to 125 C,
+the range over which the SG13G2 Process Specification (section 1.2, Process Control) extracts
+its temperature coefficients, and a ``--vcc`` that is not a finite value above 0 V and at most
+4 V. The script refuses to write anything when the schematic of the cell or
 of the bias cell, the row load or a recipe it must compare with is missing or garbled, or when
 ngspice reports an error. It also refuses when a figure is missing or unreadable, when ngspice ran
 at another temperature or VCC than the condition asks for, when the currents on an internal net do
