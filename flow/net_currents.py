@@ -41,8 +41,8 @@ RECIPE_CONDITIONS = [(corner, vdd, temp)
 REPORT_CONDITION = ("tt", 3.2, 27)
 
 # The kit's temperature range, from the SG13G2 Process Specification (section 1.2, Process
-# Control), which extracts every temperature coefficient for -40 C < T < 125 C. The heads of
-# the HBT and diode model files give -40C ... +125C, ends included, as the recipe grid uses them.
+# Control), which extracts every temperature coefficient for -40 C < T < 125 C. Both ends are
+# taken, as in the recipe grid and in the "-40C ... +125C" of the kit's diode and pnpMPA models.
 MODEL_TEMPS = (-40.0, 125.0)
 
 # a --vcc must be above the first and at most the second, in volts
