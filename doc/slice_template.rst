@@ -203,7 +203,8 @@ Bias track
 VB runs on Metal3, 0.50 um wide, across the whole cell at 5.52 um. That puts it over the base pads
 of the lower row, 1.92 um below the emitters, where every current source takes its base, so a drop
 is one Via2 onto a Metal2 landing. No rail and no other net uses Metal3, so VB can only reach a
-supply through a drawn via. Each row gets its own bias cell and its own VB net, so the track never
+supply through a drawn via. The one exception is the via stacks of the capacitors in cml_bias_1,
+whose Metal3 landings are 0.80 um squares that keep at least 0.24 um from the track (M3.e). Each row gets its own bias cell and its own VB net, so the track never
 leaves its row (second review, case 4, in ``doc/design_review.rst``). In a routed block the signals
 also use Metal3, but each VB net is a special net that the routers treat as fixed metal, so they keep
 their spacing from the track and never connect to it.
@@ -332,13 +333,13 @@ rail, the outer ones 12 sites from the row ends. Above them a VEE and a VCC stri
 row. The stripes sit at most 192 um apart and at most 102 um from the row ends, and they are the
 block's supply pins.
 
-The register of ``make block`` shows how the numbers come out. Its rows are 263 sites (126.24 um)
-long, so straps stand at sites 12, 37 and so on to 237, plus one at 251, which is 12 sites from the
-right end. The largest gap is 25 sites and the last one 14. The core is narrower than 192 um, so
-one stripe of each net is enough. The pair is centred on the site edge just left of the middle, 62.88 um from the left end, with each stripe 8 um to one side,
-which puts the VEE feed 54.88 um from the left end and 71.36 um from the right. ``flow/grid_check.py``
+The register of ``make block`` shows how the numbers come out. Its rows are 290 sites (139.20 um)
+long, so straps stand at sites 12, 37 and so on to 262, plus one at 278, which is 12 sites from the
+right end. The largest gap is 25 sites and the last one 16. The core is narrower than 192 um, so
+one stripe of each net is enough. The pair is centred on the middle site edge, 69.60 um from the left end, with each stripe 8 um to one side,
+which puts the VEE feed 61.60 um from the left end and 77.60 um from the right. ``flow/grid_check.py``
 reads the same figures back from the DEF (largest strap gap 25 sites, end distance 12 sites, feed
-end distance 71.36 um), and it fails a block that breaks any of them.
+end distance 77.60 um), and it fails a block that breaks any of them.
 
 pdngen does not draw the stacks. It puts vias only where stripes of two layers cross, and a rail
 and its twin run on top of each other along the whole row, so a connection between them would either
@@ -463,7 +464,7 @@ only while no cell draws more VCC or VEE current per um of width than ``cml_buf_
 refuses a denser cell and names this figure (1.051 mA in 14.40 um, ``RAIL_REFERENCE_MA`` in
 ``template.rs``). Its test ``rail_current_per_um_stops_just_past_cml_buf_1`` builds a cell just
 under and just over the figure. ``cml_bufef_1`` draws 2.581 mA of VEE current in 37.44 um and
-``cml_bias_1`` 2.833 mA in 48.00 um, so both are less dense than the buffer.
+``cml_bias_1`` 2.833 mA in 60.96 um, so both are less dense than the buffer.
 
 The block is timed at tt only, and the slow Liberty ``lib/cml_slow.lib`` is not read yet. OpenSTA
 grounds the coupling capacitance that OpenRCX extracts, although the two wires of a pair switch in

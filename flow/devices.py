@@ -3,9 +3,9 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r flow/devices.py \
 #           -rd out=build/devices -rd schematics="cells/a/a.spice cells/b/b.spice" [-rd slicegen=PATH]
 #
-# Every npn13G2 and rppd variant that a schematic instantiates is written to OUT/VARIANT.gds with
-# one top cell named VARIANT. The HBT layout is the PCell's own and is never flattened or edited
-# (SG13G2 layout rules, Section 6.1), so slicegen places these cells as references.
+# Every npn13G2, rppd and cap_cmim variant that a schematic instantiates is written to
+# OUT/VARIANT.gds with one top cell named VARIANT. The layout is the PCell's own and is never
+# flattened or edited (SG13G2 layout rules, Section 6.1), so slicegen places these cells as references.
 
 import os
 import sys

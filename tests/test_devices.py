@@ -70,6 +70,27 @@ class DevicesTest(unittest.TestCase):
             self.assertEqual([cell.name for cell in layout.top_cells()], [variant])
             self.assertFalse(layout.top_cell().bbox().empty())
 
+    def test_capacitor_is_the_kit_pcell_at_its_size(self):
+        path = self.schematic("cap", ["XC1 A VEE cap_cmim w=26.5u l=25u"])
+        result = self.run_devices(path)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual([file.stem for file in self.out.glob("*.gds")], ["cap_cmim_w26500_l25000"])
+        layout = db.Layout()
+        layout.read(str(self.out / "cap_cmim_w26500_l25000.gds"))
+        cell = layout.top_cell()
+        boxes = {}
+        for layer, datatype in ((36, 0), (67, 0), (126, 0)):
+            region = db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype)))
+            boxes[layer] = region.bbox().to_dtype(layout.dbu)
+        self.assertEqual(boxes[36], db.DBox(0, 0, 26.5, 25))
+        self.assertEqual(boxes[67], db.DBox(-0.6, -0.6, 27.1, 25.6))
+        self.assertTrue(boxes[36].contains(boxes[126].p1) and boxes[36].contains(boxes[126].p2))
+        self.assertEqual(cell.child_cells(), 0)
+
+    def test_capacitor_off_the_grid_fails(self):
+        path = self.schematic("cap", ["XC1 A VEE cap_cmim w=26.502u l=25u"])
+        self.assert_refused(self.run_devices(path), "w = 26.502u")
+
     def test_unknown_suffix_fails_instead_of_reading_metres(self):
         # the old reader took l=1.82q as 1.82 m and drew rppd_w1800_l1820000000
         path = self.schematic("load", ["XR1 A B VEE rppd w=1.8u l=1.82q b=0"])

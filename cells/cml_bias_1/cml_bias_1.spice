@@ -27,4 +27,9 @@ XQ4 c4 d VB VEE npn13G2 Nx=1
 XRC4 VCC c4 VEE rppd w=3.4u l=7.605u b=0
 XRB c4 VEE VEE rppd w=1.6u l=18.330u b=0
 
+* MIM capacitors on d and d2: they hold both nodes at high frequency, so the
+* helper's output stays resistive. Top plates on d and d2, bottom plates on VEE
+XC1 d2 VEE cap_cmim w=26.5u l=25u
+XC2 d VEE cap_cmim w=26.5u l=25u
+
 .ends cml_bias_1

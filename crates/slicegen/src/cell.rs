@@ -138,7 +138,7 @@ impl CellLayout {
             let pins: Vec<(String, Layer, Rect)> =
                 device.pins.iter().map(|(terminal, layer, rect)| (terminal.clone(), *layer, placed.placement.rect(rect))).collect();
             for (layer, rect) in &device.shapes {
-                if *layer != layers::METAL1 && *layer != layers::METAL2 {
+                if layers::lef_name(*layer).is_none() {
                     continue;
                 }
                 let rect = placed.placement.rect(rect);
@@ -240,7 +240,6 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
         if !recipe.device.contains_key(&instance.name) {
             bail!("device {} has no placement in the recipe", instance.name);
         }
-        let substrate = instance.nets.last().map(String::as_str).unwrap_or("");
         let kind = kinds::kind(&instance.model).with_context(|| format!("device {} has no kind", instance.name))?;
         for key in recipe.terminal_ma.keys() {
             if let Some(terminal) = key.strip_prefix(&format!("{}.", instance.name)) {
@@ -249,8 +248,11 @@ fn check_sources(name: &str, schematic: &Schematic, recipe: &Recipe) -> Result<B
                 }
             }
         }
-        if substrate != "VEE" {
-            bail!("device {} has its substrate on {substrate}, not VEE", instance.name);
+        if kind.terminals().last() == Some(&"S") {
+            let substrate = instance.nets.last().map(String::as_str).unwrap_or("");
+            if substrate != "VEE" {
+                bail!("device {} has its substrate on {substrate}, not VEE", instance.name);
+            }
         }
         nets.extend(instance.nets.iter().cloned());
     }

@@ -91,7 +91,7 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 }
 
 /// LEF layers in the order they are written
-const LEF_LAYERS: [&str; 4] = ["Metal1", "Metal2", "Metal3", "TopMetal1"];
+const LEF_LAYERS: [&str; 6] = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"];
 
 /// Shapes of one pin or of the obstructions, by LEF layer, as drawn
 pub type LayerShapes = BTreeMap<&'static str, Vec<Rect>>;
@@ -106,7 +106,11 @@ pub fn abstract_of(layout: &CellLayout) -> Result<Abstract> {
     let mut metal: BTreeMap<Option<String>, LayerShapes> = BTreeMap::new();
     for shape in layout.shapes.iter().chain(layout.device_metal.iter()) {
         if let Some(layer) = layers::lef_name(shape.layer) {
-            let net = shape.net.clone().filter(|net| layout.ports.contains(net));
+            // A rail's pin is its Metal1, Metal2 and twin. Its metal in between (a capacitor plate and
+            // its stack) is an obstruction, so the block's grid never takes it for a place to join the rail.
+            let between = shape.layer == layers::METAL3 || shape.layer == layers::METAL4 || shape.layer == layers::METAL5;
+            let rail = shape.net.as_deref().is_some_and(|net| crate::cell::RAIL_NETS.contains(&net));
+            let net = shape.net.clone().filter(|net| layout.ports.contains(net) && !(rail && between));
             metal.entry(net).or_default().entry(layer).or_default().push(shape.rect);
         }
     }

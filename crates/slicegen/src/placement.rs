@@ -5,7 +5,7 @@ use crate::devices::DeviceCell;
 use crate::geom::{too_close, Placement, Rect};
 use crate::kinds::{self, DeviceKind, Footprint};
 use crate::layers;
-use crate::recipe::{DevicePlacement, Recipe};
+use crate::recipe::{DevicePlacement, Recipe, Row};
 use crate::schematic::Schematic;
 use crate::template as t;
 use anyhow::{bail, Context, Result};
@@ -18,15 +18,27 @@ enum Outside {
     TopOrBottom,
 }
 
-fn outside(device: &DeviceCell, placement: &Placement, width: i64) -> Option<Outside> {
+fn outside(kind: &dyn DeviceKind, device: &DeviceCell, placement: &Placement, row: &Row, width: i64) -> Option<Outside> {
     let outline = placement.rect(&device.outline);
-    let implant = placement.rect(&device.extent(layers::PSD).unwrap_or(device.outline));
-    if implant.x0 < t::EDGE_MARGIN || implant.x1 > width - t::EDGE_MARGIN {
+    let near_side = kind
+        .side_extents(device, placement, row)
+        .iter()
+        .any(|(rect, margin)| rect.x0 < *margin || rect.x1 > width - margin);
+    if near_side {
         Some(Outside::Side)
     } else if outline.y0 < 0 || outline.y1 > t::HEIGHT {
         Some(Outside::TopOrBottom)
     } else {
         None
+    }
+}
+
+/// Article before a model name as it is read out (an npn13G2, an rppd, a cap_cmim)
+fn article(model: &str) -> &'static str {
+    if model.starts_with(['a', 'e', 'i', 'o', 'u', 'n', 'r']) {
+        "an"
+    } else {
+        "a"
     }
 }
 
@@ -36,7 +48,8 @@ fn legal_columns(kind: &dyn DeviceKind, device: &DeviceCell, spot: &DevicePlacem
     let legal: Vec<usize> = (0..columns)
         .filter(|&column| {
             let trial = DevicePlacement { column, ..spot.clone() };
-            kind.place(device, &trial).is_ok_and(|placement| !matches!(outside(device, &placement, width), Some(Outside::Side)))
+            kind.place(device, &trial)
+                .is_ok_and(|placement| !matches!(outside(kind, device, &placement, &spot.row, width), Some(Outside::Side)))
         })
         .collect();
     Some((*legal.first()?, *legal.last()?))
@@ -56,18 +69,19 @@ pub fn place_devices(layout: &mut CellLayout, schematic: &Schematic, recipe: &Re
         let spot = &recipe.device[&instance.name];
         let placement = kind.place(device, spot).with_context(|| format!("device {}", instance.name))?;
 
-        match outside(device, &placement, layout.width) {
+        match outside(kind, device, &placement, &spot.row, layout.width) {
             None => {}
             Some(Outside::Side) => {
                 let range = match legal_columns(kind, device, spot, recipe.sites) {
-                    Some((first, last)) => format!("an {} there may take column {first} to {last}", kind.model()),
-                    None => format!("no column leaves an {} there inside the margins", kind.model()),
+                    Some((first, last)) => format!("{} {} there may take column {first} to {last}", article(kind.model()), kind.model()),
+                    None => format!("no column leaves {} {} there inside the margins", article(kind.model()), kind.model()),
                 };
+                let margin = kind.side_extents(device, &placement, &spot.row).iter().map(|(_, margin)| *margin).max().unwrap_or(t::EDGE_MARGIN);
                 bail!(
                     "device {}: column = {} puts it within {:.2} um of the cell's side; with sites = {} {range}",
                     instance.name,
                     spot.column,
-                    t::EDGE_MARGIN as f64 / 1000.0,
+                    margin as f64 / 1000.0,
                     recipe.sites
                 );
             }
@@ -85,13 +99,16 @@ pub fn place_devices(layout: &mut CellLayout, schematic: &Schematic, recipe: &Re
 
 fn footprint(layout: &CellLayout, placed: &PlacedDevice) -> Footprint {
     let device = &layout.device_cells[&placed.variant];
+    let kind = placed.kind();
     Footprint {
         name: placed.instance.name.clone(),
         model: placed.instance.model.clone(),
         column: placed.column,
         placement: placed.placement,
         outline: placed.placement.rect(&device.outline),
-        body: placed.placement.rect(&placed.kind().body(device)),
+        body: placed.placement.rect(&kind.body(device)),
+        upper: kind.upper_metal(device, &placed.placement, &placed.row),
+        over_devices: kind.over_devices(),
     }
 }
 
@@ -101,6 +118,10 @@ pub fn check_spacing(layout: &CellLayout) -> Result<()> {
         layout.devices.iter().map(|placed| (footprint(layout, placed), placed.kind())).collect();
     for (index, (first, first_kind)) in footprints.iter().enumerate() {
         for (second, second_kind) in &footprints[index + 1..] {
+            // a kind over the devices meets the others in no layer they draw
+            if first.over_devices != second.over_devices {
+                continue;
+            }
             if let Some(rule) = first_kind.clash(first, second).or_else(|| second_kind.clash(second, first)) {
                 bail!("{rule}");
             }

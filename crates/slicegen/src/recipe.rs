@@ -11,7 +11,7 @@ use std::path::Path;
 pub enum Row {
     /// "lower" or "upper" for an npn13G2, "top" (hangs from VCC) or "bottom" (stands on VEE) for an rppd
     Named(String),
-    /// grid row of an rppd's lower head
+    /// grid row of an rppd's lower head, or of the lower via row of a cap_cmim's stacks
     Track(usize),
 }
 
@@ -24,6 +24,8 @@ impl std::fmt::Display for Row {
     }
 }
 
+/// A cap_cmim's column is the left column of its landing stack, and its plate stands to the right of
+/// the landing, or to the left with mirror
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct DevicePlacement {

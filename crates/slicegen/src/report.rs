@@ -30,6 +30,11 @@ fn layer_name(layer: Layer) -> String {
         layers::CONT => "Cont".into(),
         layers::VIA1 => "Via1".into(),
         layers::VIA2 => "Via2".into(),
+        layers::VIA3 => "Via3".into(),
+        layers::VIA4 => "Via4".into(),
+        layers::TOPVIA1 => "TopVia1".into(),
+        layers::MIM => "MIM".into(),
+        layers::VMIM => "Vmim".into(),
         other => layers::lef_name(other).map(str::to_string).unwrap_or_else(|| format!("{}/{}", other.number, other.datatype)),
     }
 }

@@ -1,17 +1,20 @@
 //! Kit devices that slicegen can place, one file for each kind
 
+mod cmim;
 mod npn13g2;
 mod rppd;
 
 use crate::cell::{Pad, PlacedDevice, Shape};
 use crate::devices::{DeviceCell, Label};
 use crate::geom::{Placement, Rect};
-use crate::layers::Layer;
-use crate::recipe::DevicePlacement;
+use crate::layers::{self, Layer};
+use crate::recipe::{DevicePlacement, Row};
 use crate::schematic::Instance;
+use crate::template as t;
 use anyhow::Result;
 use std::collections::BTreeMap;
 
+pub use cmim::Cmim;
 pub use npn13g2::Npn13g2;
 pub use rppd::Rppd;
 
@@ -40,6 +43,9 @@ pub struct Footprint {
     pub outline: Rect,
     /// The part that other devices keep their distance from (TRANS of an HBT, a resistor's poly)
     pub body: Rect,
+    /// Upper metal of a device that sits over the others, by layer (a capacitor's plates, landing and strap)
+    pub upper: Vec<(Layer, Rect)>,
+    pub over_devices: bool,
 }
 
 /// Everything a kind draws in the top cell for one device, and the router terminals it adds
@@ -94,9 +100,25 @@ pub trait DeviceKind: Sync {
     fn breaks_tap_strip(&self, _outline: &Rect) -> bool {
         false
     }
+
+    /// Shapes that keep a margin from the cell's left and right sides, each with its margin
+    fn side_extents(&self, device: &DeviceCell, placement: &Placement, _row: &Row) -> Vec<(Rect, i64)> {
+        vec![(placement.rect(&device.extent(layers::PSD).unwrap_or(device.outline)), t::EDGE_MARGIN)]
+    }
+
+    /// A kind drawn in the upper metals only, which may sit over devices of the other kinds and
+    /// meets only its own kind's rules
+    fn over_devices(&self) -> bool {
+        false
+    }
+
+    /// Extents of its upper metal by layer, in cell coordinates, for a kind that sits over devices
+    fn upper_metal(&self, _device: &DeviceCell, _placement: &Placement, _row: &Row) -> Vec<(Layer, Rect)> {
+        Vec::new()
+    }
 }
 
-pub const KINDS: [&dyn DeviceKind; 2] = [&Npn13g2, &Rppd];
+pub const KINDS: [&dyn DeviceKind; 3] = [&Npn13g2, &Rppd, &Cmim];
 
 pub fn kind(model: &str) -> Option<&'static dyn DeviceKind> {
     KINDS.iter().copied().find(|kind| kind.model() == model)

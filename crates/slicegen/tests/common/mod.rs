@@ -36,7 +36,34 @@ fn save(folder: &Path, name: &str, elems: Vec<GdsElement>) {
     library.save(folder.join(format!("{name}.gds"))).unwrap();
 }
 
+/// The kit's cmim PCell in numbers: MIM, Metal5 0.60 um around it, and a Vmim array of 0.42 um at
+/// 1.26 um under a TopMetal1 plate that reaches 0.06 um past the outer Vmim edges less 0.42 um
+fn cmim(folder: &Path, width: i32, length: i32) {
+    let array = |side: i32| {
+        let count = (side - 720 + 840) / 1260;
+        let offset = (side - (count * 1260 - 120)) / 2 / 5 * 5;
+        (count, offset)
+    };
+    let ((columns, x_offset), (rows, y_offset)) = (array(width), array(length));
+    let mut elems = vec![
+        rect(36, 0, 0, 0, width, length),
+        rect(67, 0, -600, -600, width + 600, length + 600),
+        rect(126, 0, x_offset - 60, y_offset - 60, x_offset + columns * 1260 - 60, y_offset + rows * 1260 - 60),
+    ];
+    for column in 0..columns {
+        for row in 0..rows {
+            let (x, y) = (x_offset + 360 + column * 1260, y_offset + 360 + row * 1260);
+            elems.push(rect(129, 0, x, y, x + 420, y + 420));
+        }
+    }
+    save(folder, &format!("cap_cmim_w{width}_l{length}"), elems);
+}
+
 pub fn write_devices(folder: &Path) {
+    cmim(folder, 26_500, 25_000);
+    cmim(folder, 26_500, 26_000);
+    cmim(folder, 1_500, 25_000);
+    cmim(folder, 60_000, 25_000);
     save(
         folder,
         "npn13G2_nx1",

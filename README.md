@@ -2,7 +2,7 @@
 
 arrayslicecheck is a library of bit-sliced SiGe HBT current-mode logic (CML) cells on IHP SG13G2,
 made for a radar phase accumulator. Each cell is built from a hand-written schematic and a short
-placement recipe. Our Rust crate `slicegen` places the kit's npn13G2 and rppd devices on a fixed
+placement recipe. Our Rust crate `slicegen` places the kit's npn13G2, rppd and cap_cmim devices on a fixed
 slice template, routes them on Metal1 and Metal2 with wire widths and via counts set by the current
 of each branch, and writes GDS and LEF. Cells abut left to right into a slice and share rails with the
 flipped row above, so a 4-bit accumulator slice can be tiled like a standard-cell row.
@@ -13,7 +13,7 @@ cml_bias_1, which sets the tails of that row through its own VB track.
 
 | cell | function | size (um) |
 |---|---|---|
-| cml_bias_1 | row bias: drives VB for the current sources of one row | 48.00 x 30.24 |
+| cml_bias_1 | row bias: drives VB for the current sources of one row | 60.96 x 30.24 |
 | cml_buf_1 | CML buffer, Y = A, with the one-level level shift | 14.40 x 30.24 |
 | cml_bufef_1 | buffer with emitter-follower outputs, level-0 in and level-1 out | 37.44 x 30.24 |
 | cml_latch_1 | D latch, transparent while CLK is high | 27.84 x 30.24 |
