@@ -27,7 +27,8 @@ const TOPMETAL1_WIDTH: i64 = 1_640; // TM1.a
 /// Space from a line wider than 0.39 um on Metal3 to Metal5 (M3.e to M5.e)
 const WIDE_SPACING: i64 = 240;
 
-/// Metal5 landing to its own bottom plate; the landing runs 0.80 um beside the plate, so M5.b holds
+/// Metal5 landing to its own bottom plate. The landing runs only 0.80 um beside the plate, so the
+/// 0.21 um of M5.b applies.
 const LANDING_SPACING: i64 = 300;
 
 /// A stack covers 2 by 2 grid points with a via of each layer on every point
