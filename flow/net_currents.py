@@ -166,9 +166,15 @@ def probe_name(device, terminal):
     return f"vprobe_{device.name}_{terminal}".lower()
 
 
+# A capacitor carries no DC current, so the operating-point decks leave it out. The kit's cap_cmim
+# puts 55 mohm in series with its plate, and that 18 S conductance made gmin stepping fail on the
+# first point of cml_latch_1 at -40 C with cml_bias_1's two capacitors in.
+DC_OPEN = {"cap_cmim"}
+
+
 def plain_subcircuit(cell, ports, devices):
     lines = [f".subckt {cell} {' '.join(ports)}"]
-    lines.extend(device.line for device in devices)
+    lines.extend(device.line for device in devices if device.model not in DC_OPEN)
     lines.append(f".ends {cell}")
     return "\n".join(lines)
 
@@ -184,7 +190,8 @@ def probed_subcircuit(cell, ports, devices):
             probes.append(f"{probe_name(device, terminal)} {net} {node} 0")
             tokens[1 + terminal] = node
         lines.extend(probes)
-        lines.append(" ".join(tokens))
+        if device.model not in DC_OPEN:
+            lines.append(" ".join(tokens))
     lines.append(f".ends {cell}")
     return "\n".join(lines)
 

@@ -674,6 +674,20 @@ class DeckTest(unittest.TestCase):
         self.assertFalse(any(line.startswith("Bdrive") for line in lines))
         self.assertTrue(all("[" not in line for line in lines if line.startswith("print ")))
 
+    def test_capacitors_are_left_out_of_the_dc_decks(self):
+        # in the bias cell's own deck the capacitors keep their probes, which then carry nothing
+        own = self.deck("cml_bias_1", 0, [("tt", 3.2, 27)])
+        self.assertFalse(any("cap_cmim" in line for line in own))
+        self.assertIn("vprobe_xc2_0 d probe_XC2_0 0", own)
+        self.assertIn("XQ4 probe_XQ4_0 probe_XQ4_1 probe_XQ4_2 probe_XQ4_3 npn13G2 nx=1", own)
+
+        # as the bias of another cell it is written plain, without them
+        other = self.deck("cml_latch_1", 0)
+        start = other.index(".subckt cml_bias_1 VB VCC VEE")
+        bias = other[start:other.index(".ends cml_bias_1")]
+        self.assertFalse(any("cap_cmim" in line for line in bias))
+        self.assertTrue(any(line.startswith("XQ4 c4 d VB VEE npn13G2") for line in bias))
+
 
 class SessionTest(unittest.TestCase):
     """One ngspice session over the grid gives what a session of one condition gives."""
