@@ -1,0 +1,29 @@
+ringdown bench: VB of cml_bias_1 under a row of extracted cells after a kick at its pin
+
+.include stability_loads.spice
+
+* the load of the sign-off row's point
+.param selected = {load}
+.include stability_select.spice
+
+Vcc VCC 0 {vdd}
+Vee VEE 0 0
+Vhigh high 0 {vdd}
+Vlow low 0 {vdd - 0.3}
+Vclock_high clock_high 0 {vdd - 0.85}
+Vclock_low clock_low 0 {vdd - 1.15}
+Xbias VB VCC VEE cml_bias_1
+
+* kick: 2 fC into the pin, 0.2 mA for 10 ps at 100 ps
+Ikick 0 VB pulse(0 0.2m 100p 1p 1p 9p 10n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* The step limit keeps 40 points in a period of the 12 GHz ring that the uncompensated cell shows.
+tran 2p 2.6n 0 2p
+wrdata ringdown.txt v(vb) v(far)
+.endc
+
+.end

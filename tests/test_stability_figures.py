@@ -1,0 +1,101 @@
+"""Damping of the VB port by AC (benches/stability.py) against the ring-down of a transient run."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stability  # noqa: E402
+
+# The compensated cell rings for less than a period, which leaves nothing to measure a decrement
+# on. Without its capacitors and with one cml_buf_1 on the pin the port still has a positive
+# damping of about 0.05, and the ring lasts over 30 periods.
+LOAD = 1
+HEADER = """* tt, 3.2 V, 27 C
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerMOSlv.lib mos_tt
+.temp 27
+.param vdd=3.2 load={load}
+.include {cells}
+"""
+
+# the kick's end, and the ring that is measured after it
+FREE_FROM_S = 150e-12
+FREE_TO_S = 1.5e-9
+LEAST_EXTREMA = 8
+
+
+def uncompensated_cells(folder):
+    """The extracted cells, with the bias cell's cap_cmim instances left out."""
+    text = "".join((EXTRACTED / f"{cell}.spice").read_text()
+                   for cell in ("cml_bias_1", "cml_buf_1", "cml_bufef_1", "cml_latch_1"))
+    kept = [line for line in text.splitlines() if not re.search(r"\bcap_cmim\b", line)]
+    path = folder / "cells.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def run_deck(deck, folder, cells):
+    """The bench deck with a header as sign-off writes one, run in its own folder."""
+    body = (ROOT / "benches" / deck).read_text().splitlines()[1:]
+    body = [re.sub(r"^\.include (\S+)$", lambda found: f".include {ROOT / 'benches' / found[1]}", line) for line in body]
+    folder.mkdir()
+    header = HEADER.format(models=KIT / "libs.tech" / "ngspice" / "models", load=LOAD, cells=cells)
+    (folder / "run.sp").write_text(f"{deck} at tt\n" + header + "\n".join(body) + "\n")
+    osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
+    with open(folder / "run.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=600, check=True)
+    stability.check_finished(folder / "run.log")
+
+
+def ring_down(rows):
+    """(damping, frequency in GHz) from the decay and spacing of the extrema of VB after the kick."""
+    settled = rows[-1][1]
+    free = [(time, value - settled) for time, value, _ in rows if FREE_FROM_S <= time <= FREE_TO_S]
+    extrema = [free[index] for index in range(1, len(free) - 1)
+               if (free[index][1] - free[index - 1][1]) * (free[index + 1][1] - free[index][1]) < 0]
+    if len(extrema) < LEAST_EXTREMA:
+        raise AssertionError(f"{len(extrema)} extrema after the kick, too few for a decrement")
+
+    # least squares of log amplitude against time gives the decay rate
+    times = [time for time, _ in extrema]
+    logs = [math.log(abs(value)) for _, value in extrema]
+    mean_time, mean_log = sum(times) / len(times), sum(logs) / len(logs)
+    slope = (sum((time - mean_time) * (value - mean_log) for time, value in zip(times, logs))
+             / sum((time - mean_time) ** 2 for time in times))
+    half_period = (times[-1] - times[0]) / (len(times) - 1)
+    omega = math.pi / half_period
+    return -slope / math.hypot(slope, omega), omega / (2 * math.pi) / 1e9
+
+
+class RingDownTest(unittest.TestCase):
+    def test_ac_damping_matches_ring_down(self):
+        self.assertTrue((EXTRACTED / "cml_bias_1.spice").is_file(), "no extracted cells; run make extract")
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            cells = uncompensated_cells(folder)
+            run_deck("stability.sp", folder / "ac", cells)
+            run_deck("ringdown.sp", folder / "tran", cells)
+            by_ac, ac_ghz = stability.damping(folder / "ac")
+            rows = stability.read_table(folder / "tran" / "ringdown.txt", ["v(vb)", "v(far)"])
+            by_ring, ring_ghz = ring_down(rows)
+        print(f"\nAC {by_ac:.4f} at {ac_ghz:.3f} GHz, ring-down {by_ring:.4f} at {ring_ghz:.3f} GHz")
+        self.assertGreater(by_ac, 0)
+        self.assertLess(abs(math.log(by_ring / by_ac)), math.log(1.25))
+        self.assertLess(abs(ring_ghz / ac_ghz - 1), 0.05)
+
+
+if __name__ == "__main__":
+    unittest.main()
