@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes benches/row_load.spice, the VB load of one full row; --check compares instead."""
+"""Writes benches/row_load.spice, the VB load of one full row, and benches/row_limit.spice, the row at the
+limit of one bias cell; --check compares instead."""
 
 import argparse
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "row_load.spice"
+LIMIT_OUT = ROOT / "benches" / "row_limit.spice"
 
 # one row: 32 current sources along a 640 um Metal3 track 0.5 um wide
 SOURCES = 32
@@ -54,18 +56,68 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
+# The row at the limit of one cml_bias_1: LIMIT_TAILS tails of cml_buf_1, our densest cell, one at the
+# right-hand end of each of its cells, after a track across the whole bias cell. Metal3 at 125 C from the
+# SG13G2 process specification, Section 2.13: RSMET3 target 88 mohm, TC1RSMET3 3500 ppm/K from 27 C.
+LIMIT_TAILS = 34
+BIAS_CELL_UM = 48.0
+TAIL_PITCH_UM = 14.4
+LIMIT_TRACK_UM = BIAS_CELL_UM + LIMIT_TAILS * TAIL_PITCH_UM
+METAL3_TC1_PER_K = 3500e-6
+METAL3_HOT_OHM_PER_SQUARE = METAL3_OHM_PER_SQUARE * (1 + METAL3_TC1_PER_K * (125 - 27))
+
+
+def limit_deck(tails=LIMIT_TAILS, scale=1.0, name="cml_row_limit"):
+    """The row at the limit; the row limit study also writes other counts and scales the track resistance."""
+    def segment(length_um):
+        ohm = scale * METAL3_HOT_OHM_PER_SQUARE * length_um / TRACK_WIDTH_UM
+        farad = (METAL3_AREA_AF_PER_UM2 * length_um * TRACK_WIDTH_UM + METAL3_PERIMETER_AF_PER_UM * 2 * length_um) * 1e-18
+        return f"{ohm:.3f}", f"{farad * 1e15:.2f}f"
+
+    sources = tails - 1
+    collector_ohm = round((3.2 - 1.4) / (sources * 1e-3))
+    track_um = BIAS_CELL_UM + tails * TAIL_PITCH_UM
+    ohm_per_square = scale * METAL3_HOT_OHM_PER_SQUARE
+    lines = [
+        f"* {name}: the longest row that one cml_bias_1 serves, written by flow/row_load.py",
+        f"* {track_um:g} um of Metal3 track {TRACK_WIDTH_UM:g} um wide at {ohm_per_square * 1e3:.1f} mohm "
+        f"a square (125 C): {BIAS_CELL_UM:g} um across the bias cell,",
+        f"* then a tap every {TAIL_PITCH_UM:g} um. Taps 1 to {sources} hold a current source as in every cell, and the",
+        f"* far tap, the {tails}th, is left to the bench.",
+        f".subckt {name} VB VCC VEE far",
+        f"Rcollector VCC collector {collector_ohm}",
+    ]
+    ohm, farad = segment(BIAS_CELL_UM)
+    lines += [f"Rtrack0 VB track0 {ohm}", f"Ctrack0 track0 VEE {farad}"]
+    ohm, farad = segment(TAIL_PITCH_UM)
+    node = "track0"
+    for index in range(1, tails + 1):
+        tap = "far" if index == tails else f"track{index}"
+        lines += [f"Rtrack{index} {node} {tap} {ohm}", f"Ctrack{index} {tap} VEE {farad}"]
+        if index < tails:
+            lines += [
+                f"XQsource{index} collector {tap} degen{index} VEE npn13G2 Nx=1",
+                f"XRsource{index} degen{index} VEE VEE rppd w=1.8u l=1.47u b=0",
+            ]
+        node = tap
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="fail if the file differs")
-    parser.add_argument("--file", type=Path, default=OUT, help="file to write or check")
+    parser.add_argument("--check", action="store_true", help="fail if a file differs")
+    parser.add_argument("--file", type=Path, default=OUT, help="row load to write or check")
+    parser.add_argument("--limit-file", type=Path, default=LIMIT_OUT, help="limit row to write or check")
     arguments = parser.parse_args()
-    text = deck()
+    outputs = [(arguments.file, deck()), (arguments.limit_file, limit_deck())]
     if arguments.check:
-        if not arguments.file.is_file() or arguments.file.read_text() != text:
-            print(f"row_load: {arguments.file} differs from flow/row_load.py; run it", file=sys.stderr)
-            return 1
-        return 0
-    arguments.file.write_text(text)
+        stale = [path for path, text in outputs if not path.is_file() or path.read_text() != text]
+        for path in stale:
+            print(f"row_load: {path} differs from flow/row_load.py; run it", file=sys.stderr)
+        return 1 if stale else 0
+    for path, text in outputs:
+        path.write_text(text)
     return 0
 
 

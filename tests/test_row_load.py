@@ -48,5 +48,32 @@ class RowLoadTest(unittest.TestCase):
                 self.assertIn("differs", result.stderr)
 
 
+class RowLimitTest(unittest.TestCase):
+    def test_track_and_sources_match_a_hand_figure(self):
+        text = row_load.limit_deck()
+        # 88 mohm at 27 C and 3500 ppm/K make 118.2 mohm at 125 C, and 537.6 um / 0.5 um is 1075.2 squares
+        self.assertAlmostEqual(row_load.METAL3_HOT_OHM_PER_SQUARE, 0.11818, places=5)
+        self.assertAlmostEqual(row_load.LIMIT_TRACK_UM, 537.6, places=9)
+        resistors = re.findall(r"^Rtrack(\d+) (\S+) (\S+) (\S+)$", text, re.M)
+        self.assertAlmostEqual(sum(float(ohm) for *_, ohm in resistors), 127.07, delta=0.05)
+        # 48 um across the bias cell with no tail, then 14.4 um a tail
+        self.assertEqual(resistors[0][1:], ("VB", "track0", "11.346"))
+        self.assertEqual({ohm for *_, ohm in resistors[1:]}, {"3.404"})
+        self.assertEqual(resistors[-1][2], "far")
+        self.assertEqual(len(resistors), 35)
+        self.assertEqual(len(re.findall(r"^XQsource\d+ collector track\d+ ", text, re.M)), 33)
+        self.assertIn(".subckt cml_row_limit VB VCC VEE far\n", text)
+
+    def test_a_changed_or_missing_limit_file_fails_the_check(self):
+        with tempfile.TemporaryDirectory() as folder:
+            changed = Path(folder) / "row_limit.spice"
+            changed.write_text(row_load.limit_deck().replace("Rtrack34 track33 far 3.404", "Rtrack34 track33 far 2.552"))
+            for path in [changed, Path(folder) / "missing.spice"]:
+                result = subprocess.run([sys.executable, str(ROOT / "flow" / "row_load.py"), "--check", "--limit-file",
+                                         str(path)], capture_output=True, text=True)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn(f"{path} differs", result.stderr)
+
+
 if __name__ == "__main__":
     unittest.main()
