@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Start-up count, tail current and output resistance from what benches/tail.sp wrote to the run folder."""
+"""Start-up count, tail currents and output resistance from what benches/tail.sp wrote to the run folder."""
 
 import argparse
+import collections
 import math
 import sys
 from pathlib import Path
@@ -29,6 +30,9 @@ COLLECTOR_MID_V = 1.4
 LEAST_TAIL_A = 0.1e-3
 
 VOLTAGE_SLACK = 1e-6
+
+OperatingPoint = collections.namedtuple("OperatingPoint", "vb tail far_vb far_tail")
+
 
 def read_table(path, columns):
     """Rows of a wrdata file, each as its first column followed by the named ones."""
@@ -63,15 +67,16 @@ def read_table(path, columns):
 
 
 def operating_point(folder):
-    """(VB, tail current) with the collector at 1.4 V."""
-    rows = read_table(folder / "tail_op.txt", ["v(vb)", "i(vreference)"])
+    """VB and the tail at the pin, and the same at the far end of the row, with the collectors at 1.4 V."""
+    path = folder / "tail_op.txt"
+    rows = read_table(path, ["v(vb)", "i(vreference)", "v(far)", "i(vfar)"])
     if len(rows) != 1:
-        raise BenchError(f"{folder / 'tail_op.txt'} has {len(rows)} rows, not one operating point")
-    _, vb, current = rows[0]
-    tail = -current
+        raise BenchError(f"{path} has {len(rows)} rows, not one operating point")
+    _, vb, current, far_vb, far_current = rows[0]
+    tail, far_tail = -current, -far_current
     if tail < LEAST_TAIL_A:
         raise BenchError(f"the operating point has a tail of {tail * 1e3:.4g} mA, which is the zero-current state")
-    return vb, tail
+    return OperatingPoint(vb, tail, far_vb, far_tail)
 
 
 def ramp_deviation(op, rows, ramp_s, where):
@@ -79,16 +84,15 @@ def ramp_deviation(op, rows, ramp_s, where):
     start, end = ramp_s + SETTLE_S, ramp_s + SETTLE_S + WINDOW_S
     if rows[-1][0] < end * (1 - 1e-6):
         raise BenchError(f"{where} ends at {rows[-1][0]:.4g} s, before {end:.4g} s")
-    vb_op, tail_op = op
     window = [(vb, -current) for time, vb, current in rows if time >= start]
     if len(window) < 2:
         raise BenchError(f"{where} has fewer than two points after {start:.4g} s")
-    return max(max(abs(vb / vb_op - 1), abs(tail / tail_op - 1)) for vb, tail in window)
+    return max(max(abs(vb / op.vb - 1), abs(tail / op.tail - 1)) for vb, tail in window)
 
 
 def switch_on_supply(op, rows, where):
     """Supply at which the tail first reaches half its operating point on a ramp."""
-    half = 0.5 * op[1]
+    half = 0.5 * op.tail
     for _, _, current, supply in rows:
         if -current >= half:
             return supply
@@ -162,7 +166,8 @@ def figures(folder):
     settling = ", ".join(f"{name} ramp {deviation * 100:.3g}%" for name, deviation in deviations.items())
     return [
         f"startup_failures = {failures} (largest deviation after settling: {settling})",
-        f"tail_ma = {op[1] * 1e3:.6g} (VB {op[0]:.5g} V)",
+        f"tail_ma = {op.tail * 1e3:.6g} (VB {op.vb:.5g} V)",
+        f"far_tail_ma = {op.far_tail * 1e3:.6g} (VB {op.far_vb:.5g} V at the far end of the row)",
         f"rout_kohm = {least / 1e3:.5g} at {least_at:.3f} V",
         f"rout_mid_kohm = {middle / 1e3:.5g} at {COLLECTOR_MID_V:g} V",
         f"switch_on_v = {switch_on:.4g} (supply at which the tail reaches half its current on the {SLOW_RAMP} ramp)",

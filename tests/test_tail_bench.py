@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -19,11 +20,14 @@ GOOD_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: Simul
 
 VB = 1.128
 TAIL = 1.0e-3
+FAR_VB = 1.12
+FAR_TAIL = 0.97e-3
 MEGA = 1e6
+OP_HEADER = " vcc v(vb) i(vreference) v(far) i(vfar)\n"
 
 
-def op_file(vb=VB, tail_a=TAIL):
-    return f" vcc v(vb) i(vreference)\n 3.2 {vb:.8e} {-tail_a:.8e}\n"
+def op_file(vb=VB, tail_a=TAIL, far_vb=FAR_VB, far_tail_a=FAR_TAIL):
+    return OP_HEADER + f" 3.2 {vb:.8e} {-tail_a:.8e} {far_vb:.8e} {-far_tail_a:.8e}\n"
 
 
 def ramp_file(ramp_s, vb=VB, tail_a=TAIL, end_s=None):
@@ -175,6 +179,56 @@ class PostTest(unittest.TestCase):
         self.assertFigures({"startup_failures": 2}, **{"tail_ramp_1ns.txt": ramp_file(1e-9, vb=1e-5, tail_a=1e-10),
                                                        "tail_ramp_10us.txt": ramp_file(10e-6, vb=1e-5, tail_a=1e-10)})
 
+    # tail at the far end of the row, held to the range of the far_tail_current row
+    def far_row(self):
+        rows = [row for row in tomllib.loads((ROOT / "signoff" / "cml.toml").read_text())["spec"]
+                if row["figure"] == "tail.far_tail_ma"]
+        self.assertEqual(len(rows), 1)
+        return rows[0]
+
+    def assertFarTail(self, milliamps, inside):
+        row = self.far_row()
+        found = self.assertFigures({"tail_ma": 1.0}, **{"tail_op.txt": op_file(far_tail_a=milliamps * 1e-3)})
+        self.assertEqual(row["min"] <= found["far_tail_ma"] <= row["max"], inside, found["far_tail_ma"])
+
+    def test_far_row_holds_the_tail_range_on_the_bias_cell_over_the_grid(self):
+        row = self.far_row()
+        self.assertEqual((row["min"], row["max"], row["cell"]), (0.85, 1.15, "cml_bias_1"))
+        self.assertEqual(row["at"], {"temp": [-40, 27, 125], "vdd": [3.04, 3.2, 3.36]})
+
+    def test_far_tail_just_inside_the_low_end(self):
+        self.assertFarTail(0.8501, True)
+
+    def test_far_tail_just_past_the_low_end(self):
+        self.assertFarTail(0.8499, False)
+
+    def test_far_tail_just_inside_the_high_end(self):
+        self.assertFarTail(1.1499, True)
+
+    def test_far_tail_just_past_the_high_end(self):
+        self.assertFarTail(1.1501, False)
+
+    def test_far_tail_is_its_own_column(self):
+        # the pin and the far end differ, so a swapped column would show
+        self.assertFigures({"tail_ma": 1.0, "far_tail_ma": 0.9}, **{"tail_op.txt": op_file(far_tail_a=0.9e-3)})
+        self.assertFigures({"tail_ma": 0.9, "far_tail_ma": 1.0},
+                           **{"tail_op.txt": op_file(tail_a=0.9e-3, far_tail_a=1.0e-3)})
+
+    def test_op_without_the_far_tail_is_refused(self):
+        self.assertRefused("no column i(vfar)", **{"tail_op.txt": " vcc v(vb) i(vreference) v(far)\n 3.2 1.128 -1e-3 1.12\n"})
+
+    def test_op_from_before_the_far_tail_is_refused(self):
+        self.assertRefused("no column v(far)", **{"tail_op.txt": " vcc v(vb) i(vreference)\n 3.2 1.128 -1e-3\n"})
+
+    def test_garbled_far_tail_is_refused(self):
+        self.assertRefused("not all numbers", **{"tail_op.txt": op_file().replace(f"{-FAR_TAIL:.8e}", "-9.7e-0x")})
+
+    def test_op_cut_in_the_far_tail_is_refused(self):
+        self.assertRefused("fields", **{"tail_op.txt": op_file().rsplit(" ", 1)[0] + "\n"})
+
+    def test_op_with_only_its_header_is_refused(self):
+        self.assertRefused("no data", **{"tail_op.txt": OP_HEADER})
+
     # missing and garbled input
     def test_missing_op(self):
         self.assertRefused("tail_op.txt", **{"tail_op.txt": None})
@@ -199,7 +253,7 @@ class PostTest(unittest.TestCase):
         self.assertRefused("fields", **{"tail_sweep.txt": sweep_file(sweep_points()) + " 1.85\n"})
 
     def test_nan(self):
-        self.assertRefused("not all finite", **{"tail_op.txt": " vcc v(vb) i(vreference)\n 3.2 nan -1e-3\n"})
+        self.assertRefused("not all finite", **{"tail_op.txt": OP_HEADER + " 3.2 nan -1e-3 1.12 -0.97e-3\n"})
 
     def test_missing_column(self):
         self.assertRefused("no column", **{"tail_op.txt": " vcc v(vb)\n 3.2 1.128\n"})
@@ -275,6 +329,7 @@ class DeckRunTest(unittest.TestCase):
 
         self.assertEqual(found["startup_failures"], 0)
         self.assertTrue(0.98 <= found["tail_ma"] <= 1.04, found)
+        self.assertTrue(0.95 <= found["far_tail_ma"] < found["tail_ma"], found)
         self.assertTrue(20 <= found["rout_kohm"] <= found["rout_mid_kohm"] <= 100, found)
 
 
