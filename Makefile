@@ -62,6 +62,7 @@ block: cells
 	  || { tail -20 build/block/openroad.log; exit 1; }; \
 	  grep '^block:' build/block/openroad.log \
 	  && $(PYTHON) flow/vb_check.py --def build/block/$(BLOCK).def --lef cells/cml_site.lef $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef) \
+	     $(foreach cell,$(CELLS),--schematic cells/$(cell)/$(cell).spice) \
 	  && $(PYTHON) flow/grid_check.py --def build/block/$(BLOCK).def \
 	  && $(PYTHON) flow/stream_block.py --def build/block/$(BLOCK).def --top $(BLOCK) --out build/block/$(BLOCK).gds \
 	     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef cells/cml_site.lef \

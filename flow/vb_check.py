@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Checks the per-row VB nets and VB tracks of a placed and routed block in its DEF against the cell LEFs."""
+"""Checks the per-row VB nets, VB tracks and tails of a placed and routed block in its DEF against the cell LEFs."""
 
 import collections
+import re
 import sys
 
-from lefdef import ROW_ORIENTS, Parser, Unreadable, listed, plural, read_def, read_lef, verdict
+import slicegen
+from lefdef import DEF_UNITS, ROW_ORIENTS, Parser, Unreadable, listed, plural, read_def, read_lef, verdict
+from row_load import LIMIT_TAILS, LIMIT_TRACK_UM
 
 VB = "VB"
 TURNED = {"E", "W", "FE", "FW"}
+LIMIT_TRACK = round(LIMIT_TRACK_UM * DEF_UNITS)
 
 
 def row_end(row, sites):
@@ -82,7 +86,57 @@ def track_findings(row, cells, macros, sites, bias):
     return findings
 
 
-def check(def_path, lef_paths, bias):
+def tails_of(macro, schematic_paths):
+    """Number of npn13G2 whose base is on VB in the macro's schematic, the one given file that defines it."""
+    heading = re.compile(rf"^\s*\.subckt\s+{re.escape(macro)}\s", re.I | re.M)
+    holders = []
+    for path in schematic_paths:
+        try:
+            with open(path) as stream:
+                text = stream.read()
+        except OSError as error:
+            raise Unreadable(f"cannot read schematic {path}: {error.strerror}")
+        if heading.search(text):
+            holders.append(path)
+    if not holders:
+        raise Unreadable(f"no schematic given defines {macro}, so its tails are not known")
+    if len(holders) > 1:
+        raise Unreadable(f"{macro} is defined in {len(holders)} schematics: {', '.join(holders)}")
+    try:
+        found = slicegen.schematic(macro, holders[0])
+    except slicegen.SlicegenError as error:
+        raise Unreadable(f"cannot read {macro}: {str(error).removeprefix(f'cell {macro}: ')}")
+    if VB not in found["ports"]:
+        raise Unreadable(f"the schematic of {macro} in {holders[0]} has no port {VB}")
+    return sum(1 for device in found["devices"] if device["model"].lower() == "npn13g2"
+               and dict(zip(device["terminals"], device["nets"])).get("B") == VB)
+
+
+def limit_findings(row, cells, macros, tails, bias):
+    """The row's tail count and its track length from the bias cell's left edge to the farthest tail."""
+    biases = [cell for cell in cells if cell.macro == bias]
+    if len(biases) != 1:
+        return [], None
+    driver = biases[0]
+    left, right = driver.place[0], driver.place[0] + macros[bias].width
+    count, length = 0, 0
+    for cell in cells:
+        if cell.macro == bias or not tails[cell.macro]:
+            continue
+        count += tails[cell.macro]
+        start, end = cell.place[0], cell.place[0] + macros[cell.macro].width
+        length = max(length, end - left if start >= left else right - start)
+    serves = (f"row {row.name}: {driver.name} ({bias}) serves {plural(count, 'tail')} over "
+              f"{length / DEF_UNITS:.2f} um of {VB} track")
+    findings = []
+    if count > LIMIT_TAILS:
+        findings.append(f"{serves}, past the limit of {LIMIT_TAILS} tails")
+    if length > LIMIT_TRACK:
+        findings.append(f"{serves}, past the limit of {LIMIT_TRACK / DEF_UNITS:.2f} um")
+    return findings, (count, length)
+
+
+def check(def_path, lef_paths, bias, schematic_paths):
     macros, sites = {}, {}
     for path in lef_paths:
         read_lef(path, macros, sites)
@@ -215,6 +269,9 @@ def check(def_path, lef_paths, bias):
         for row in row_cells:
             if overlaps_row(component, macros[component.macro], row, sites):
                 strangers[row].append(component)
+    tails = {macro: tails_of(macro, schematic_paths)
+             for macro in sorted({cell.macro for cells in row_cells.values() for cell in cells}) if macro != bias}
+    most = [0, 0]
     for row in sorted(row_cells, key=lambda row: (row.name, row.line)):
         findings.extend(track_findings(row, row_cells[row], macros, sites, bias))
         for component in strangers[row]:
@@ -222,7 +279,13 @@ def check(def_path, lef_paths, bias):
             findings.append(f"{component.name} ({component.macro}) at ( {x} {y} ) {orient} sits in row {row.name} "
                             f"and has no {VB} pin")
 
-    summary = (len(biased), len(vb_nets), len(row_cells))
+        # row limit of one bias cell
+        limits, served = limit_findings(row, row_cells[row], macros, tails, bias)
+        findings.extend(limits)
+        if served:
+            most = [max(most[0], served[0]), max(most[1], served[1])]
+
+    summary = (len(biased), len(vb_nets), len(row_cells), most[0], most[1])
     return findings, summary
 
 
@@ -230,12 +293,15 @@ def main(arguments=None):
     parser = Parser(prog="vb_check", description=__doc__)
     parser.add_argument("--def", dest="def_path", required=True, help="the block's DEF")
     parser.add_argument("--lef", action="append", required=True, help="a LEF with sites or cells, repeated")
+    parser.add_argument("--schematic", action="append", required=True,
+                        help="a SPICE file with cell schematics, repeated; a tail is an npn13G2 with its base on VB")
     parser.add_argument("--bias", default="cml_bias_1", help="the macro that drives a row's VB")
     parsed = parser.parse_args(arguments)
 
     def run():
-        findings, (pins, nets, rows) = check(parsed.def_path, parsed.lef, parsed.bias)
-        return findings, f"{plural(pins, VB + ' pin')} on {plural(nets, 'net')} in {plural(rows, 'row')}"
+        findings, (pins, nets, rows, tails, track) = check(parsed.def_path, parsed.lef, parsed.bias, parsed.schematic)
+        return findings, (f"{plural(pins, VB + ' pin')} on {plural(nets, 'net')} in {plural(rows, 'row')}, "
+                          f"at most {plural(tails, 'tail')} and {track / DEF_UNITS:.2f} um of {VB} track a row")
 
     return verdict("vb_check", run)
 

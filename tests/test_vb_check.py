@@ -10,9 +10,14 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CHECK = ROOT / "flow" / "vb_check.py"
+sys.path.insert(0, str(ROOT / "flow"))
+
+import vb_check  # noqa: E402
 CASES = "tests/cases/vb"
 TEST_LEF = f"{CASES}/cells.lef"
+TEST_SCHEMATIC = f"{CASES}/cells.spice"
 CELL_LEFS = ["cells/cml_site.lef"] + sorted(str(path.relative_to(ROOT)) for path in ROOT.glob("cells/*/*.lef"))
+CELL_SCHEMATICS = sorted(str(path.relative_to(ROOT)) for path in ROOT.glob("cells/*/*.spice"))
 TIMEOUT = 120
 
 
@@ -21,10 +26,12 @@ def tech_lef():
                / "sg13g2_tech.lef")
 
 
-def run(def_path, lefs=(TEST_LEF,), bias="vb_bias"):
+def run(def_path, lefs=(TEST_LEF,), bias="vb_bias", schematics=(TEST_SCHEMATIC,)):
     command = [sys.executable, str(CHECK), "--def", def_path]
     for lef in lefs:
         command += ["--lef", lef]
+    for schematic in schematics:
+        command += ["--schematic", schematic]
     if bias:
         command += ["--bias", bias]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
@@ -36,16 +43,17 @@ class PassingBlocks(unittest.TestCase):
     def test_good_two_row_block_passes(self):
         status, lines, errors = run(f"{CASES}/good.def")
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows"])
+        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows, at most 2 tails and 14.40 um of VB track a row"])
 
     def test_property_value_over_lines_in_a_lef_passes(self):
         status, lines, errors = run(f"{CASES}/good.def", (f"{CASES}/property_lines.lef",))
         self.assertEqual(status, 0, lines + [errors])
 
     def test_our_cells_after_the_kit_technology_lef_pass(self):
-        status, lines, errors = run(f"{CASES}/cml_rows.def", [tech_lef()] + CELL_LEFS, bias=None)
+        status, lines, errors = run(f"{CASES}/cml_rows.def", [tech_lef()] + CELL_LEFS, bias=None,
+                                    schematics=CELL_SCHEMATICS)
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 4 VB pins on 2 nets in 2 rows"])
+        self.assertEqual(lines, ["pass, 4 VB pins on 2 nets in 2 rows, at most 1 tail and 62.40 um of VB track a row"])
 
     def test_openroad_rewrite_of_the_good_blocks_passes(self):
         # OpenROAD reads each passing case and writes it again, so the check meets write_def's own form
@@ -61,7 +69,8 @@ class PassingBlocks(unittest.TestCase):
                                         capture_output=True, text=True, timeout=TIMEOUT)
                 self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
                 self.assertNotIn("[ERROR", result.stdout)
-                status, lines, errors = run(str(folder / f"{name}.def"), lefs, bias="vb_bias" if name == "good" else None)
+                status, lines, errors = run(str(folder / f"{name}.def"), lefs, bias="vb_bias" if name == "good" else None,
+                                            schematics=[TEST_SCHEMATIC] if name == "good" else CELL_SCHEMATICS)
                 self.assertEqual(status, 0, lines + [errors])
                 self.assertTrue(lines[-1].startswith("pass, "), lines)
 
@@ -244,7 +253,7 @@ class TrackLimits(FindingCase):
     def test_cells_without_vb_abutting_the_rows_pass(self):
         status, lines, errors = run(f"{CASES}/plain_beside.def")
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows"])
+        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows, at most 2 tails and 14.40 um of VB track a row"])
 
     def test_cells_without_vb_one_unit_into_the_rows_fail(self):
         self.assertFindings("plain_edge.def", [
@@ -254,6 +263,45 @@ class TrackLimits(FindingCase):
             "plain1 (vb_plain) at ( -1439 35040 ) FS sits in row ROW_1 and has no VB pin",
             "plain2 (vb_plain) at ( 960 65279 ) N sits in row ROW_1 and has no VB pin",
         ])
+
+
+class TailLimits(FindingCase):
+    """Tails and VB track of one bias cell, at most 34 and 537.60 um; each case's other row is well inside."""
+
+    def test_34_tails_pass(self):
+        # a pair counts two, a bank eight and a filler none
+        status, lines, errors = run(f"{CASES}/count_inside.def")
+        self.assertEqual(status, 0, lines + [errors])
+        self.assertEqual(lines, ["pass, 15 VB pins on 2 nets in 2 rows, at most 34 tails and 249.60 um of VB track a row"])
+
+    def test_35_tails_fail(self):
+        self.assertFindings("count_past.def", [
+            "row ROW_0: r0_bias (vb_bias) serves 35 tails over 86.40 um of VB track, past the limit of 34 tails",
+        ])
+
+    def test_farthest_tail_at_the_track_limit_passes(self):
+        # a filler after the farthest tail takes the row past 537.60 um and does not count
+        status, lines, errors = run(f"{CASES}/length_inside.def")
+        self.assertEqual(status, 0, lines + [errors])
+        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows, at most 18 tails and 537.60 um of VB track a row"])
+
+    def test_farthest_tail_one_site_past_the_track_limit_fails(self):
+        self.assertFindings("length_past.def", [
+            "row ROW_0: r0_bias (vb_bias) serves 2 tails over 538.08 um of VB track, past the limit of 537.60 um",
+        ])
+
+    def test_limits_are_those_of_the_row_load(self):
+        self.assertEqual((vb_check.LIMIT_TAILS, vb_check.LIMIT_TRACK), (34, 537600))
+
+    def test_a_tail_is_an_npn13g2_with_its_base_on_vb(self):
+        # vb_pair also has an HBT with VB on its collector
+        found = {macro: vb_check.tails_of(macro, [TEST_SCHEMATIC]) for macro in ("vb_buf", "vb_pair", "vb_bank", "vb_span")}
+        self.assertEqual(found, {"vb_buf": 1, "vb_pair": 2, "vb_bank": 8, "vb_span": 0})
+
+    def test_tails_of_our_cells(self):
+        cells = ["cml_buf_1", "cml_bufef_1", "cml_latch_1"] + [f"cml_fill_{sites}" for sites in (4, 5, 6, 7, 8, 16)]
+        found = {cell: vb_check.tails_of(cell, CELL_SCHEMATICS) for cell in cells}
+        self.assertEqual(found, {cell: 0 if "fill" in cell else 1 for cell in cells})
 
 
 class UnreadableInput(unittest.TestCase):
@@ -304,16 +352,44 @@ class UnreadableInput(unittest.TestCase):
     def test_bias_macro_missing_from_the_lefs_fails(self):
         self.assertUnread(f"{CASES}/good.def", "bias macro cml_bias_1 is in no LEF", bias=None)
 
+    def test_macro_in_no_schematic_fails(self):
+        self.assertUnread(f"{CASES}/count_inside.def", "no schematic given defines vb_bank, so its tails are not known",
+                          schematics=("cells/cml_buf_1/cml_buf_1.spice",))
+
+    def test_macro_in_two_schematics_fails(self):
+        self.assertUnread(f"{CASES}/good.def",
+                          f"vb_buf is defined in 2 schematics: {TEST_SCHEMATIC}, {CASES}/no_vb_port.spice",
+                          schematics=(TEST_SCHEMATIC, f"{CASES}/no_vb_port.spice"))
+
+    def test_missing_schematic_fails(self):
+        self.assertUnread(f"{CASES}/good.def", f"cannot read schematic {CASES}/absent.spice: No such file or directory",
+                          schematics=(TEST_SCHEMATIC, f"{CASES}/absent.spice"))
+
+    def test_subcircuit_cut_off_fails(self):
+        self.assertUnread(f"{CASES}/good.def", f"cannot read vb_buf: schematic {CASES}/unterminated.spice: "
+                          "a .subckt is not closed by .ends", schematics=(f"{CASES}/unterminated.spice",))
+
+    def test_schematic_without_a_vb_port_fails(self):
+        self.assertUnread(f"{CASES}/good.def", f"the schematic of vb_buf in {CASES}/no_vb_port.spice has no port VB",
+                          schematics=(f"{CASES}/no_vb_port.spice",))
+
     def test_block_without_vb_pins_fails(self):
         status, lines, errors = run(f"{CASES}/no_vb.def")
         self.assertEqual(status, 1, lines + [errors])
-        self.assertEqual(lines, ["no component has a pin VB", "fail, 1 finding (0 VB pins on 0 nets in 0 rows)"])
+        self.assertEqual(lines, ["no component has a pin VB",
+                                 "fail, 1 finding (0 VB pins on 0 nets in 0 rows, at most 0 tails and 0.00 um of VB "
+                                 "track a row)"])
 
     def test_missing_argument_fails(self):
         result = subprocess.run([sys.executable, str(CHECK), "--def", f"{CASES}/good.def"], cwd=ROOT,
                                 capture_output=True, text=True, timeout=TIMEOUT)
         self.assertEqual(result.returncode, 1)
         self.assertEqual(result.stdout.splitlines()[-1], "vb_check: fail, the check did not run")
+
+    def test_missing_schematic_argument_fails(self):
+        status, lines, errors = run(f"{CASES}/good.def", schematics=())
+        self.assertEqual(status, 1, lines + [errors])
+        self.assertEqual(lines, ["the following arguments are required: --schematic", "fail, the check did not run"])
 
 
 if __name__ == "__main__":
