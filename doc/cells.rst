@@ -484,7 +484,7 @@ VB track, with 3.52 ohm and 1.37 fF a segment from the kit's Magic extraction fi
 The operating points of ``flow/net_currents.py`` place the schematic of cml_bias_1 and one row
 load beside the cell. Sign-off places the extracted cml_bias_1 and the same row load around each
 logic cell (``fixture`` and ``[spice] include`` in ``signoff/cml.toml``), and so do the benches
-below.
+below, except the tail bench.
 
 A tail loads VB mostly through its base-collector capacitance. The 250 ohm degeneration
 bootstraps the base-emitter capacitance, while the base-collector capacitance appears multiplied
@@ -525,6 +525,12 @@ times the real row's at 0.80 GHz at tt (1.19 at slow), from the longer VB Metal3
 and with ``--order cml_buf_1`` 1.07 times. A bench that must hold for such rows loads VB with the
 real cells instead.
 
+The tail bench does not use the row load. It takes the longest row that one bias cell serves,
+``cml_row_limit`` in ``benches/row_limit.spice`` from the same generator. It holds 33 current sources and a far tap
+for a 34th along 537.6 um of Metal3 at its 125 C resistance, 48 um across the bias cell and then
+14.40 um a tail, as dense as cml_buf_1 (doc/slice_template.rst, Row limit). Its collectors share
+the network of the row load, sized for 33 tails.
+
 A self-biased reference also has a state in which no current flows, so every run of
 ``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of
 the four cells, VB lies between 1.039 V and 1.193 V in the run of ``python3 flow/net_currents.py
@@ -546,10 +552,11 @@ unexpected value or on an ngspice error.
 ============ ======================================================================================
 Bench        What it does
 ============ ======================================================================================
-tail         cml_bias_1 with a row load and one more tail whose collector a source holds. An
-             operating point at 1.4 V gives the tail current, a DC sweep of the collector the
-             output resistance over 1.10 V to 1.75 V, and two supply ramps from 0 V (1 ns and
-             10 us, ``uic``) the start-up. A ramp fails when VB or the tail is more than 1% off the
+tail         cml_bias_1 with the longest row, one more tail at the pin and the row's last tail at
+             its far end, each with its collector held by a source. An operating point at 1.4 V
+             gives both tail currents, a DC sweep of the pin tail's collector the output
+             resistance over 1.10 V to 1.75 V, and two supply ramps from 0 V (1 ns and 10 us,
+             ``uic``) the start-up. A ramp fails when VB or the pin tail is more than 1% off the
              operating point 50 ns after the ramp, ten thermal time constants of an npn13G2.
 steering     Share of the tail on the side whose base is 250 mV higher, from collector currents,
              for cml_buf_1's pair at level 0 and cml_latch_1's clock pair at level 1, both signs.
@@ -563,8 +570,11 @@ toggle       Highest input frequency at which each output of cml_buf_1, cml_bufe
              transparent cml_latch_1 still swings 250 mV, at the two corners only (Toggle rate).
 ============ ======================================================================================
 
-The figures come from ``signoff run signoff/cml.toml`` on the tree of this change, whose table is
-``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). Every binding row holds at every point.
+The figures come from ``signoff run signoff/cml.toml`` on the tree of the change that added the
+toggle bench, whose table is ``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). The far
+tail came with the change that put the tail bench on the longest row, where ``signoff run
+signoff/cml.toml --only spec -j 2`` (7 min 30 s on 2 cores) gave every other figure unchanged.
+Every binding row holds at every point.
 
 =================== ============ ======================== ====================== ================
 Figure              Worst        Where                    Limit                  Device
@@ -572,6 +582,8 @@ Figure              Worst        Where                    Limit                 
 start-up failures   0            every point              at most 0
 tail current        0.889 mA     slow, 3.04 V, 125 C      0.85 mA to 1.15 mA
 tail current        1.042 mA     tt, 3.36 V, 125 C        0.85 mA to 1.15 mA
+far tail current    0.861 mA     slow, 3.04 V, 125 C      0.85 mA to 1.15 mA
+far tail current    1.024 mA     tt, 3.36 V, -40 C        0.85 mA to 1.15 mA
 output resistance   29.8 kohm    tt, 3.36 V, 125 C        at least 20 kohm
 switch-on supply    2.865 V      slow, 3.04 V, -40 C      2.74 V, stretch        cml_bias_1
 steered share       99.74%       slow, 3.36 V, 125 C      at least 99%
@@ -643,6 +655,36 @@ as a negative resistance.
 Tail current. The cml_bias_1 section derives the tail current from the reference voltage across
 XRE, 0.996 mA at tt, 3.2 V and 27 C and 1.024 mA at 3.04 V and -40 C. The tail bench gives
 1.009 mA and 0.998 mA there.
+
+Far tail. At slow, 3.04 V and 125 C the tail bench puts VB at 1.0485 V on the pin and 1.0385 V at
+the far tap. We swept one tail in a scratch folder with the kit's ``.spiceinit``:
+
+.. code-block:: spice
+
+   base current of one tail at slow, 125 C
+   .lib cornerHBT.lib hbt_wcs
+   .lib cornerRES.lib res_wcs
+   .temp 125
+   Vc c 0 1.4
+   Vb b 0 1.04
+   XQ c b e 0 npn13G2 Nx=1
+   XR e 0 0 rppd w=1.8u l=1.47u b=0
+   .control
+   set num_threads=1
+   dc Vb 1.030 1.050 0.001
+   let ic = -i(vc)
+   let ib = -i(vb)
+   print ic ib
+   .endc
+   .end
+
+It gives 4.13 uA of base current at 1.04 V and 2.85 uA of collector current per mV of base. Tail k
+of the row draws its base current across the 48 um in the bias cell and k steps of 14.40 um, so
+the 34 tails load the track like 48 x 34 + 14.40 x (1 + 2 + ... + 34) = 10200 um of it, 2411 ohm
+at 0.236 ohm per um. At about 4.2 uA a tail that is 10.1 mV, against 10.0 mV in the bench, and
+10.1 mV x 2.85 uA/mV takes 28.8 uA from the far tail, 0.889 - 0.029 = 0.860 mA against 0.861 mA.
+The track at its 27 C resistance would drop a quarter less, and half the tails would drop less
+than a third as much.
 
 Toggle rate
 ~~~~~~~~~~~

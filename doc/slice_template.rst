@@ -47,6 +47,9 @@ change to any of them is an architecture change and gets the same design review 
    * - Bias track
      - VB on Metal3, 0.50 um wide, centred at 5.52 um (grid row 11), across the whole cell
      - pad positions
+   * - Row limit
+     - at most 34 tails and 537.60 um of VB track for one cml_bias_1
+     - row limit study
    * - Cell pins
      - Metal2, 0.32 um by 1.28 um, on grid tracks
      - routing grid
@@ -72,7 +75,7 @@ change to any of them is an architecture change and gets the same design review 
 Runs
 ----
 
-Three kinds of evidence stand behind the table. The pitch study is ``flow/pitch_study.py``, run as
+Four kinds of evidence stand behind the table. The pitch study is ``flow/pitch_study.py``, run as
 
 .. code-block:: sh
 
@@ -95,7 +98,8 @@ on 10 side-by-side junctions in 6 rows, with the rows flipped so that they share
 the rails, the twins, the tap strip and the empty outer columns where cells meet.
 
 The rail calculation below is a hand calculation from the ratings in the SG13G2 process
-specification, Section 2.15.
+specification, Section 2.15. The row limit study is ``flow/row_limit_study.py``, an ngspice study
+of rows on the extracted cml_bias_1 described under Row limit.
 
 Rails, twins and taps
 ---------------------
@@ -208,6 +212,93 @@ whose Metal3 landings are 0.80 um squares that keep at least 0.24 um from the tr
 leaves its row (second review, case 4, in ``doc/design_review.rst``). In a routed block the signals
 also use Metal3, but each VB net is a special net that the routers treat as fixed metal, so they keep
 their spacing from the track and never connect to it.
+
+Row limit
+---------
+
+One cml_bias_1 serves at most 34 tails, and its VB track may run at most 537.60 um from the bias
+cell's left edge to the right-hand edge of the farthest cell with a tail. That is the bias cell and
+34 cml_buf_1, our densest cell with one tail in 14.40 um. ``flow/vb_check.py`` holds every row of a
+block to both numbers.
+
+Every tail draws its base current along the track, so VB falls from the bias cell outwards, and a
+tail turns the drop at its tap into less current through its 250 ohm degeneration. The worst point
+of the grid is slow, 3.04 V, 125 C. The tail at the pin carries 0.889 mA there, so the far tail may
+lose only 39 uA before it leaves the 0.85 mA to 1.15 mA range of the tail bench.
+
+We take the track at 125 C at every point of the grid. The SG13G2 process specification, Section
+2.13, gives Metal3 a sheet resistance of 88 mohm (73 to 103 mohm) and a temperature coefficient of
+3500 ppm/K from 27 C, which makes 118.2 mohm a square at 125 C, or 0.236 ohm per um of our 0.50 um
+track. The highest sheet resistance of that table on a line 56 nm narrower than drawn (the least
+DWMET3) has 1.318 times that resistance, and we call it the worst Metal3.
+
+The model row is ``cml_row_limit`` in ``benches/row_limit.spice``, which ``flow/row_load.py``
+writes. It takes the bias cell's drive at its left edge, runs 48 um of track across the bias cell,
+and then taps a tail at the right-hand end of each 14.40 um cell. Both put the tails farther out
+than a layout does, because XQ4 drives VB 13.2 um into the bias cell (grid column 27) and a tail
+takes its base inside its cell. A tail's base current crosses the track only up to its own tap, so
+the far tail loses most when every tail sits as far out as it can. slicegen refuses a cell that
+draws more current per um than cml_buf_1 (Open points), so no cell has a tail in less than 14.40 um.
+Within 537.60 um, then, no row of 34 tails or fewer puts its tails farther out than the model row,
+and that row is the worst one the check lets through.
+
+``python3 flow/row_limit_study.py`` runs the extracted cml_bias_1 with such rows of 30 to 44 tails
+at every point of the locked grid (tt and slow, -40, 27 and 125 C, 3.04, 3.2 and 3.36 V), once with
+the track at its 125 C resistance and once at the worst Metal3. Each run also has a tail at the
+bias cell's pin, as the tail bench has, so the bias cell drives one tail more than the count. The
+run on the tree of this change took 73 s on 2 cores, and slow, 3.04 V, 125 C was the worst point
+at every count.
+
+.. list-table:: Far tail at slow, 3.04 V, 125 C (``flow/row_limit_study.py``)
+   :header-rows: 1
+   :widths: 16 20 32 32
+
+   * - Tails
+     - Track (um)
+     - Far tail, Metal3 at 125 C (mA)
+     - Far tail, worst Metal3 (mA)
+   * - 30
+     - 480.00
+     - 0.8666
+     - 0.8596
+   * - 34
+     - 537.60
+     - 0.8606
+     - 0.8519
+   * - 35
+     - 552.00
+     - 0.8589
+     - 0.8499
+   * - 40
+     - 624.00
+     - 0.8504
+     - 0.8391
+   * - 41
+     - 638.40
+     - 0.8486
+     - 0.8369
+   * - 44
+     - 681.60
+     - 0.8431
+     - 0.8299
+
+The limit is the largest count whose far tail keeps 0.85 mA at every point with the track at the
+worst Metal3, so our margin is the whole spread of the kit's Metal3 resistance and line width. That
+count is 34. At the typical 125 C resistance the same row keeps 0.861 mA, and 40 tails would still
+keep 0.850 mA. Finding 15 of the design review saw 0.843 mA at 44 tails, as the study
+does. The study stops with an error when its limit differs from ``LIMIT_TAILS`` in
+``flow/row_load.py``, which the tail bench and ``flow/vb_check.py`` take it from.
+
+The tail bench places the limit row on the extracted cml_bias_1 with a tail at its far tap and
+holds that tail to the tail-current range at every point (``far_tail_current`` in
+``signoff/cml.toml``, doc/cells.rst, Benches). Its worst figure is 0.861 mA at slow, 3.04 V, 125 C.
+
+``flow/vb_check.py`` counts a row's tails from the cells' schematics, as the npn13G2 whose base is
+on VB. That gives one in cml_buf_1, cml_bufef_1 and cml_latch_1 and none in the fillers, and a
+later cell with two current sources counts two. The check measures the track from the bias cell's
+left edge to the right-hand edge of the farthest cell with a tail, so a filler beyond it does not
+count, and it fails a row past either number with the row, the bias cell, the count and the
+length. The register of ``make block`` has at most 2 tails and 126.24 um of track a row.
 
 Pins
 ----
