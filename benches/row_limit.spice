@@ -1,9 +1,14 @@
 * cml_row_limit: the longest row that one cml_bias_1 serves, written by flow/row_load.py
 * 537.6 um of Metal3 track 0.5 um wide at 118.2 mohm a square (125 C): 48 um across the bias cell,
 * then a tap every 14.4 um. Taps 1 to 33 hold a current source as in every cell, and the
-* far tap, the 34th, is left to the bench.
+* far tap, the 34th, is left to the bench. The collectors share the network of cml_row_load.
 .subckt cml_row_limit VB VCC VEE far
-Rcollector VCC collector 55
+XQpair1 VCC VCC pair VEE npn13G2 Nx=8
+XQpair2 VCC VCC pair VEE npn13G2 Nx=8
+XQpair3 VCC VCC pair VEE npn13G2 Nx=8
+XQpair4 VCC VCC pair VEE npn13G2 Nx=8
+XQpair5 VCC VCC pair VEE npn13G2 Nx=1
+XRpair pair collector VEE rppd w=1.8u l=6u b=0 m=33
 Rtrack0 VB track0 11.346
 Ctrack0 track0 VEE 3.30f
 Rtrack1 track0 track1 3.404

@@ -26,7 +26,11 @@ GRID_SUPPLIES = (3.04, 3.2, 3.36)
 # (RSMET3 at most 103 mohm against 88, DWMET3 down to -56 nm), as a factor on the 125 C track.
 WORST_SCALE = (103 / 88) * row_load.TRACK_WIDTH_UM / (row_load.TRACK_WIDTH_UM - 0.056)
 SCALES = {"125 C": 1.0, "125 C, worst Metal3": WORST_SCALE}
+
+# The limit is the largest count that keeps the far tail 1 uA above LEAST_TAIL_MA with the track at the
+# worst Metal3, because the row's collector network alone moved the far tail by 0.2 uA.
 LIMIT_SCALE = "125 C, worst Metal3"
+LIMIT_FLOOR_MA = LEAST_TAIL_MA + 0.001
 
 NGSPICE_TIMEOUT = 600
 
@@ -101,17 +105,17 @@ def far_current(output, place):
         raise StudyError(f"{place}: far tail current '{values[0]}' is not a number")
 
 
-def largest_count(currents):
-    """(count, mA, point) of the largest count before the first whose worst far tail is under LEAST_TAIL_MA.
+def largest_count(currents, floor):
+    """(count, mA, point) of the largest count before the first whose worst far tail is under floor mA.
 
     currents maps (point, count) to mA, and the counts must run past the crossing on both sides.
     """
     counts = sorted({count for _, count in currents})
     worst = {count: min((milliamps, point) for (point, each), milliamps in currents.items() if each == count)
              for count in counts}
-    failing = [count for count in counts if worst[count][0] < LEAST_TAIL_MA]
+    failing = [count for count in counts if worst[count][0] < floor]
     if not failing or failing[0] == counts[0]:
-        raise StudyError(f"the {LEAST_TAIL_MA} mA crossing lies outside {counts[0]} to {counts[-1]} tails")
+        raise StudyError(f"the {floor:g} mA crossing lies outside {counts[0]} to {counts[-1]} tails")
     largest = counts[counts.index(failing[0]) - 1]
     return largest, *worst[largest]
 
@@ -146,14 +150,15 @@ def main():
             corner, temp, vdd = point
             print(f"{corner}, {vdd} V, {temp} C".ljust(22)
                   + "".join(f"{results[point + (scale_name, count)]:8.4f}" for count in COUNTS))
+        floor = LIMIT_FLOOR_MA if scale_name == LIMIT_SCALE else LEAST_TAIL_MA
         try:
             count, milliamps, (corner, temp, vdd) = largest_count(
-                {(point, count): results[point + (scale_name, count)] for point in points for count in COUNTS})
+                {(point, count): results[point + (scale_name, count)] for point in points for count in COUNTS}, floor)
         except StudyError as error:
             print(f"row_limit_study: track at {scale_name}: {error}", file=sys.stderr)
             return 1
         largest[scale_name] = count
-        print(f"largest count with the far tail at {LEAST_TAIL_MA} mA or more: {count} tails "
+        print(f"largest count with the far tail at {floor:g} mA or more: {count} tails "
               f"({row_load.BIAS_CELL_UM + count * row_load.TAIL_PITCH_UM:g} um), worst {milliamps:.4f} mA "
               f"at {corner}, {vdd} V, {temp} C\n")
 

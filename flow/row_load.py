@@ -75,7 +75,7 @@ def limit_deck(tails=LIMIT_TAILS, scale=1.0, name="cml_row_limit"):
         return f"{ohm:.3f}", f"{farad * 1e15:.2f}f"
 
     sources = tails - 1
-    collector_ohm = round((3.2 - 1.4) / (sources * 1e-3))
+    pair_nx = [PAIR_NX] * (sources // PAIR_NX) + ([sources % PAIR_NX] if sources % PAIR_NX else [])
     track_um = BIAS_CELL_UM + tails * TAIL_PITCH_UM
     ohm_per_square = scale * METAL3_HOT_OHM_PER_SQUARE
     lines = [
@@ -83,10 +83,11 @@ def limit_deck(tails=LIMIT_TAILS, scale=1.0, name="cml_row_limit"):
         f"* {track_um:g} um of Metal3 track {TRACK_WIDTH_UM:g} um wide at {ohm_per_square * 1e3:.1f} mohm "
         f"a square (125 C): {BIAS_CELL_UM:g} um across the bias cell,",
         f"* then a tap every {TAIL_PITCH_UM:g} um. Taps 1 to {sources} hold a current source as in every cell, and the",
-        f"* far tap, the {tails}th, is left to the bench.",
+        f"* far tap, the {tails}th, is left to the bench. The collectors share the network of cml_row_load.",
         f".subckt {name} VB VCC VEE far",
-        f"Rcollector VCC collector {collector_ohm}",
     ]
+    lines += [f"XQpair{index} VCC VCC pair VEE npn13G2 Nx={nx}" for index, nx in enumerate(pair_nx, 1)]
+    lines.append(f"XRpair pair collector VEE rppd w=1.8u l=6u b=0 m={sources}")
     ohm, farad = segment(BIAS_CELL_UM)
     lines += [f"Rtrack0 VB track0 {ohm}", f"Ctrack0 track0 VEE {farad}"]
     ohm, farad = segment(TAIL_PITCH_UM)

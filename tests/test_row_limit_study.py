@@ -40,24 +40,31 @@ class LargestCount(unittest.TestCase):
 
     def test_worst_point_sets_the_count_in_either_order(self):
         low, high = {33: 0.8501, 34: 0.8499}, {33: 0.95, 34: 0.94}
-        self.assertEqual(study.largest_count(self.currents(low, high)), (33, 0.8501, HOT))
-        self.assertEqual(study.largest_count(self.currents(high, low)), (33, 0.8501, COLD))
+        self.assertEqual(study.largest_count(self.currents(low, high), 0.85), (33, 0.8501, HOT))
+        self.assertEqual(study.largest_count(self.currents(high, low), 0.85), (33, 0.8501, COLD))
 
-    def test_exactly_the_least_current_passes(self):
-        self.assertEqual(study.largest_count(self.currents({33: 0.86, 34: 0.85, 35: 0.8499}, {33: 1, 34: 1, 35: 1}))[0], 34)
+    def test_exactly_the_floor_passes(self):
+        currents = self.currents({33: 0.86, 34: 0.851, 35: 0.8509}, {33: 1, 34: 1, 35: 1})
+        self.assertEqual(study.largest_count(currents, 0.851)[0], 34)
+
+    def test_limit_floor_is_1_ua_over_the_range(self):
+        self.assertAlmostEqual(study.LIMIT_FLOOR_MA, 0.851, places=12)
+        currents = self.currents({34: 0.8522, 35: 0.8502, 36: 0.8481}, {34: 1, 35: 1, 36: 1})
+        self.assertEqual(study.largest_count(currents, study.LIMIT_FLOOR_MA)[0], 34)
+        self.assertEqual(study.largest_count(currents, study.LEAST_TAIL_MA)[0], 35)
 
     def test_first_failing_count_ends_the_search(self):
         # a count past a failing one never counts, even if it passes
-        found = study.largest_count(self.currents({32: 0.86, 33: 0.849, 34: 0.851}, {32: 1, 33: 1, 34: 1}))
+        found = study.largest_count(self.currents({32: 0.86, 33: 0.849, 34: 0.851}, {32: 1, 33: 1, 34: 1}), 0.85)
         self.assertEqual(found[0], 32)
 
     def test_no_crossing_fails(self):
         with self.assertRaisesRegex(study.StudyError, "outside 33 to 34"):
-            study.largest_count(self.currents({33: 0.9, 34: 0.89}, {33: 1, 34: 1}))
+            study.largest_count(self.currents({33: 0.9, 34: 0.89}, {33: 1, 34: 1}), 0.85)
 
     def test_crossing_before_the_first_count_fails(self):
         with self.assertRaisesRegex(study.StudyError, "outside 33 to 34"):
-            study.largest_count(self.currents({33: 0.84, 34: 0.83}, {33: 1, 34: 1}))
+            study.largest_count(self.currents({33: 0.84, 34: 0.83}, {33: 1, 34: 1}), 0.85)
 
 
 class Deck(unittest.TestCase):
