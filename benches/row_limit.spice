@@ -1,16 +1,15 @@
 * cml_row_limit: the longest row that one cml_bias_1 serves, written by flow/row_load.py
-* 537.6 um of Metal3 track 0.5 um wide at 118.2 mohm a square (125 C): 48 um across the bias cell,
-* then a tap every 14.4 um. Taps 1 to 33 hold a current source as in every cell, and the
-* far tap, the 34th, is left to the bench. The collectors share the network of cml_row_load.
+* 536.16 um of Metal3 track 0.5 um wide at 118.2 mohm a square (125 C): 60.96 um across the bias cell,
+* then a tap every 14.4 um. Taps 1 to 32 hold a current source as in every cell, and the
+* bench puts tail 33 on the far tap. The collectors share the network of cml_row_load.
 .subckt cml_row_limit VB VCC VEE far
 XQpair1 VCC VCC pair VEE npn13G2 Nx=8
 XQpair2 VCC VCC pair VEE npn13G2 Nx=8
 XQpair3 VCC VCC pair VEE npn13G2 Nx=8
 XQpair4 VCC VCC pair VEE npn13G2 Nx=8
-XQpair5 VCC VCC pair VEE npn13G2 Nx=1
-XRpair pair collector VEE rppd w=1.8u l=6u b=0 m=33
-Rtrack0 VB track0 11.346
-Ctrack0 track0 VEE 3.30f
+XRpair pair collector VEE rppd w=1.8u l=6u b=0 m=32
+Rtrack0 VB track0 14.409
+Ctrack0 track0 VEE 4.19f
 Rtrack1 track0 track1 3.404
 Ctrack1 track1 VEE 0.99f
 XQsource1 collector track1 degen1 VEE npn13G2 Nx=1
@@ -139,10 +138,6 @@ Rtrack32 track31 track32 3.404
 Ctrack32 track32 VEE 0.99f
 XQsource32 collector track32 degen32 VEE npn13G2 Nx=1
 XRsource32 degen32 VEE VEE rppd w=1.8u l=1.47u b=0
-Rtrack33 track32 track33 3.404
-Ctrack33 track33 VEE 0.99f
-XQsource33 collector track33 degen33 VEE npn13G2 Nx=1
-XRsource33 degen33 VEE VEE rppd w=1.8u l=1.47u b=0
-Rtrack34 track33 far 3.404
-Ctrack34 far VEE 0.99f
+Rtrack33 track32 far 3.404
+Ctrack33 far VEE 0.99f
 .ends cml_row_limit

@@ -69,6 +69,9 @@ def deck(models, temp, vdd, scale, count):
               "XQfar far_collector far far_degen VEE npn13G2 Nx=1",
               "XRfar far_degen VEE VEE rppd w=1.8u l=1.47u b=0",
               "Vfar far_collector 0 1.4",
+              "* Without a start on the collector network, the operating point of some rows met a",
+              "* singular matrix in dynamic gmin stepping, on the smallest diode of the pair network.",
+              ".nodeset v(xrow.collector)=1.4 v(xrow.pair)={vdd-0.85}",
               ".control", "set num_threads=1", "op", "echo far $&i(vfar)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -59,8 +59,8 @@ def deck():
 # The row at the limit of one cml_bias_1: LIMIT_TAILS tails of cml_buf_1, our densest cell, one at the
 # right-hand end of each of its cells, after a track across the whole bias cell. Metal3 at 125 C from the
 # SG13G2 process specification, Section 2.13: RSMET3 target 88 mohm, TC1RSMET3 3500 ppm/K from 27 C.
-LIMIT_TAILS = 34
-BIAS_CELL_UM = 48.0
+LIMIT_TAILS = 33
+BIAS_CELL_UM = 60.96
 TAIL_PITCH_UM = 14.4
 LIMIT_TRACK_UM = BIAS_CELL_UM + LIMIT_TAILS * TAIL_PITCH_UM
 METAL3_TC1_PER_K = 3500e-6
@@ -83,7 +83,7 @@ def limit_deck(tails=LIMIT_TAILS, scale=1.0, name="cml_row_limit"):
         f"* {track_um:g} um of Metal3 track {TRACK_WIDTH_UM:g} um wide at {ohm_per_square * 1e3:.1f} mohm "
         f"a square (125 C): {BIAS_CELL_UM:g} um across the bias cell,",
         f"* then a tap every {TAIL_PITCH_UM:g} um. Taps 1 to {sources} hold a current source as in every cell, and the",
-        f"* far tap, the {tails}th, is left to the bench. The collectors share the network of cml_row_load.",
+        f"* bench puts tail {tails} on the far tap. The collectors share the network of cml_row_load.",
         f".subckt {name} VB VCC VEE far",
     ]
     lines += [f"XQpair{index} VCC VCC pair VEE npn13G2 Nx={nx}" for index, nx in enumerate(pair_nx, 1)]

@@ -83,12 +83,12 @@ class Deck(unittest.TestCase):
 
 class RealRun(unittest.TestCase):
     def test_limit_row_at_the_worst_point(self):
-        # the same row as the tail bench's, so the same far tail within the rounding of its resistors
+        # the tail bench's row, whose far tail sign-off gave as 0.8612 mA here
         self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not on the PATH")
         self.assertTrue(study.BIAS.is_file(), f"{study.BIAS} is missing; run make extract")
         with tempfile.TemporaryDirectory() as folder:
-            milliamps = study.run(pathlib.Path(folder), study.corners(), HOT + ("125 C", 34))
-        self.assertAlmostEqual(milliamps, 0.8606, delta=0.0005)
+            milliamps = study.run(pathlib.Path(folder), study.corners(), HOT + ("125 C", study.row_load.LIMIT_TAILS))
+        self.assertAlmostEqual(milliamps, 0.8612, delta=0.0005)
 
 
 if __name__ == "__main__":

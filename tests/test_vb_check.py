@@ -53,7 +53,7 @@ class PassingBlocks(unittest.TestCase):
         status, lines, errors = run(f"{CASES}/cml_rows.def", [tech_lef()] + CELL_LEFS, bias=None,
                                     schematics=CELL_SCHEMATICS)
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 4 VB pins on 2 nets in 2 rows, at most 1 tail and 62.40 um of VB track a row"])
+        self.assertEqual(lines, ["pass, 4 VB pins on 2 nets in 2 rows, at most 1 tail and 75.36 um of VB track a row"])
 
     def test_openroad_rewrite_of_the_good_blocks_passes(self):
         # OpenROAD reads each passing case and writes it again, so the check meets write_def's own form
@@ -266,32 +266,32 @@ class TrackLimits(FindingCase):
 
 
 class TailLimits(FindingCase):
-    """Tails and VB track of one bias cell, at most 34 and 537.60 um; each case's other row is well inside."""
+    """Tails and VB track of one bias cell, at most 33 and 536.16 um; each case's other row is well inside."""
 
-    def test_34_tails_pass(self):
+    def test_33_tails_pass(self):
         # a pair counts two, a bank eight and a filler none
         status, lines, errors = run(f"{CASES}/count_inside.def")
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 15 VB pins on 2 nets in 2 rows, at most 34 tails and 249.60 um of VB track a row"])
+        self.assertEqual(lines, ["pass, 18 VB pins on 2 nets in 2 rows, at most 33 tails and 249.60 um of VB track a row"])
 
-    def test_35_tails_fail(self):
+    def test_34_tails_fail(self):
         self.assertFindings("count_past.def", [
-            "row ROW_0: r0_bias (vb_bias) serves 35 tails over 86.40 um of VB track, past the limit of 34 tails",
+            "row ROW_0: r0_bias (vb_bias) serves 34 tails over 76.80 um of VB track, past the limit of 33 tails",
         ])
 
     def test_farthest_tail_at_the_track_limit_passes(self):
-        # a filler after the farthest tail takes the row past 537.60 um and does not count
+        # a filler after the farthest tail takes the row past 536.16 um and does not count
         status, lines, errors = run(f"{CASES}/length_inside.def")
         self.assertEqual(status, 0, lines + [errors])
-        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows, at most 18 tails and 537.60 um of VB track a row"])
+        self.assertEqual(lines, ["pass, 19 VB pins on 2 nets in 2 rows, at most 18 tails and 536.16 um of VB track a row"])
 
     def test_farthest_tail_one_site_past_the_track_limit_fails(self):
         self.assertFindings("length_past.def", [
-            "row ROW_0: r0_bias (vb_bias) serves 2 tails over 538.08 um of VB track, past the limit of 537.60 um",
+            "row ROW_0: r0_bias (vb_bias) serves 1 tail over 536.64 um of VB track, past the limit of 536.16 um",
         ])
 
     def test_limits_are_those_of_the_row_load(self):
-        self.assertEqual((vb_check.LIMIT_TAILS, vb_check.LIMIT_TRACK), (34, 537600))
+        self.assertEqual((vb_check.LIMIT_TAILS, vb_check.LIMIT_TRACK), (33, 536160))
 
     def test_a_tail_is_an_npn13g2_with_its_base_on_vb(self):
         # vb_pair also has an HBT with VB on its collector

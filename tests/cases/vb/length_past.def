@@ -3,10 +3,10 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN vb_length_past ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 540000 40320 ) ;
-ROW ROW_0 vb_site 960 4800 N DO 1121 BY 1 STEP 480 0 ;
+DIEAREA ( 0 0 ) ( 538560 40320 ) ;
+ROW ROW_0 vb_site 960 4800 N DO 1118 BY 1 STEP 480 0 ;
 COMPONENTS 15 ;
-    - r0_buf1 vb_buf + PLACED ( 536640 4800 ) N ;
+    - r0_buf vb_buf + PLACED ( 535200 4800 ) FN ;
     - r0_bias vb_bias + PLACED ( 960 4800 ) N ;
     - r0_span0 vb_span + PLACED ( 5760 4800 ) N ;
     - r0_span1 vb_span + PLACED ( 53760 4800 ) N ;
@@ -19,13 +19,13 @@ COMPONENTS 15 ;
     - r0_span8 vb_span + PLACED ( 389760 4800 ) N ;
     - r0_span9 vb_span + PLACED ( 437760 4800 ) N ;
     - r0_span10 vb_span + PLACED ( 485760 4800 ) N ;
-    - r0_buf0 vb_buf + PLACED ( 534240 4800 ) FN ;
-    - r0_fill vb_fill1 + PLACED ( 533760 4800 ) N ;
+    - r0_fill0 vb_fill1 + PLACED ( 533760 4800 ) N ;
+    - r0_fill1 vb_fill + PLACED ( 534240 4800 ) N ;
 END COMPONENTS
 SPECIALNETS 3 ;
     - VB_0 ( r0_bias VB ) ( r0_span0 VB ) ( r0_span1 VB ) ( r0_span2 VB ) ( r0_span3 VB ) ( r0_span4 VB )
       ( r0_span5 VB ) ( r0_span6 VB ) ( r0_span7 VB ) ( r0_span8 VB ) ( r0_span9 VB ) ( r0_span10 VB )
-      ( r0_buf0 VB ) ( r0_buf1 VB ) ( r0_fill VB ) + USE SIGNAL ;
+      ( r0_fill0 VB ) ( r0_fill1 VB ) ( r0_buf VB ) + USE SIGNAL ;
     - VCC ( * VCC ) + USE POWER ;
     - VEE ( * VEE ) + USE GROUND ;
 END SPECIALNETS

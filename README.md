@@ -87,7 +87,7 @@ the register paths on the extracted wires after routing. The shortest clock peri
 line and the paths to build/block/cml_register.timing.rpt (doc/slice_template.rst, Timing of a
 block). Two checks of ours then read the DEF: `flow/vb_check.py` (each VB net
 reaches only the VB pins of its own row, holds one bias cell and carries no router wire, the
-VB track runs unbroken, and no row passes 34 tails or 537.60 um of track, doc/slice_template.rst,
+VB track runs unbroken, and no row passes 33 tails or 536.16 um of track, doc/slice_template.rst,
 Row limit) and `flow/grid_check.py` (strap and feed pitch and via counts). Last,
 `flow/stream_block.py` streams the GDS with KLayout and puts our cells' own GDS in place of the LEF
 macros. Sign-off's `routed` check runs the kit's DRC and LVS on build/block/cml_register.gds. A
