@@ -93,7 +93,7 @@ and the amplifier is balanced. Half its tail current then flows through XRD, and
 that holds ``d`` near (VCC + VBE) / 2, so VB sits near (VCC - VBE) / 2. The core conducts, and the
 loop takes over, once that is about one VBE, at a supply of about three VBE. The tail bench below
 ramps the supply with no initial condition and finds the cell running at every point of the grid.
-On the 10 us ramp the core switches on at 2.85 V of supply at -40 C (2.87 V slow), only 0.17 V
+On the 10 us ramp the core switches on at 2.86 V of supply at -40 C (2.88 V slow), only 0.16 V
 below the lowest supply. That margin is thin, and it is listed in ``signoff/pending``
 (``library:stretch:bias_switch_on``). A larger XRA or a smaller XRD would lower the switch-on
 supply, at the cost of more current from the supply in XRD.
@@ -526,10 +526,10 @@ and with ``--order cml_buf_1`` 1.07 times. A bench that must hold for such rows 
 real cells instead.
 
 The tail bench does not use the row load. It takes the longest row that one bias cell serves,
-``cml_row_limit`` in ``benches/row_limit.spice`` from the same generator. It holds 33 current sources and a far tap
-for a 34th along 537.6 um of Metal3 at its 125 C resistance, 48 um across the bias cell and then
-14.40 um a tail, as dense as cml_buf_1 (doc/slice_template.rst, Row limit). Its collectors share
-the network of the row load, sized for 33 tails.
+``cml_row_limit`` in ``benches/row_limit.spice`` from the same generator. It holds 32 current sources and a far tap
+for a 33rd along 536.16 um of Metal3 at its 125 C resistance, 60.96 um across the bias cell and
+then 14.40 um a tail, as dense as cml_buf_1 (doc/slice_template.rst, Row limit). Its collectors
+share the network of the row load.
 
 A self-biased reference also has a state in which no current flows, so every run of
 ``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of
@@ -571,10 +571,11 @@ toggle       Highest input frequency at which each output of cml_buf_1, cml_bufe
 ============ ======================================================================================
 
 The figures come from ``signoff run signoff/cml.toml`` on the tree of the change that added the
-toggle bench, whose table is ``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). The far
-tail came with the change that put the tail bench on the longest row, where ``signoff run
-signoff/cml.toml --only spec -j 2`` (7 min 30 s on 2 cores) gave every other figure unchanged.
-Every binding row holds at every point.
+toggle bench, whose table is ``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). The
+tail bench's rows are those of ``signoff run signoff/cml.toml --only spec -j 2`` on the tree of
+the change that put it on the longest row (13 min 46 s on 2 cores with the stability bench). That
+run added the far tail and moved the switch-on supply from 2.865 V. Every binding row holds at
+every point.
 
 =================== ============ ======================== ====================== ================
 Figure              Worst        Where                    Limit                  Device
@@ -585,7 +586,7 @@ tail current        1.042 mA     tt, 3.36 V, 125 C        0.85 mA to 1.15 mA
 far tail current    0.861 mA     slow, 3.04 V, 125 C      0.85 mA to 1.15 mA
 far tail current    1.024 mA     tt, 3.36 V, -40 C        0.85 mA to 1.15 mA
 output resistance   29.8 kohm    tt, 3.36 V, 125 C        at least 20 kohm
-switch-on supply    2.865 V      slow, 3.04 V, -40 C      2.74 V, stretch        cml_bias_1
+switch-on supply    2.877 V      slow, 3.04 V, -40 C      2.74 V, stretch        cml_bias_1
 steered share       99.74%       slow, 3.36 V, 125 C      at least 99%
 least swing         279.6 mV     slow, 3.04 V, 125 C      at least 250 mV
 greatest swing      314.8 mV     tt, 3.36 V, 125 C        at most 400 mV
@@ -656,7 +657,7 @@ Tail current. The cml_bias_1 section derives the tail current from the reference
 XRE, 0.996 mA at tt, 3.2 V and 27 C and 1.024 mA at 3.04 V and -40 C. The tail bench gives
 1.009 mA and 0.998 mA there.
 
-Far tail. At slow, 3.04 V and 125 C the tail bench puts VB at 1.0485 V on the pin and 1.0385 V at
+Far tail. At slow, 3.04 V and 125 C the tail bench puts VB at 1.0486 V on the pin and 1.0387 V at
 the far tap. We swept one tail in a scratch folder with the kit's ``.spiceinit``:
 
 .. code-block:: spice
@@ -679,10 +680,10 @@ the far tap. We swept one tail in a scratch folder with the kit's ``.spiceinit``
    .end
 
 It gives 4.13 uA of base current at 1.04 V and 2.85 uA of collector current per mV of base. Tail k
-of the row draws its base current across the 48 um in the bias cell and k steps of 14.40 um, so
-the 34 tails load the track like 48 x 34 + 14.40 x (1 + 2 + ... + 34) = 10200 um of it, 2411 ohm
-at 0.236 ohm per um. At about 4.2 uA a tail that is 10.1 mV, against 10.0 mV in the bench, and
-10.1 mV x 2.85 uA/mV takes 28.8 uA from the far tail, 0.889 - 0.029 = 0.860 mA against 0.861 mA.
+of the row draws its base current across the 60.96 um in the bias cell and k steps of 14.40 um, so
+the 33 tails load the track like 60.96 x 33 + 14.40 x (1 + 2 + ... + 33) = 10090 um of it, 2385
+ohm at 0.236 ohm per um. At about 4.2 uA a tail that is 10.0 mV, against 9.9 mV in the bench, and
+10.0 mV x 2.85 uA/mV takes 28.5 uA from the far tail, 0.889 - 0.029 = 0.860 mA against 0.861 mA.
 The track at its 27 C resistance would drop a quarter less, and half the tails would drop less
 than a third as much.
 

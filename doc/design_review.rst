@@ -247,7 +247,9 @@ until they land each stays in ``signoff/pending``.
        0.843 mA at 44 tails.
      - Medium
      - A stated largest number of tails and track length per bias cell, held on every block.
-     - Pending: ``library:rule:bias_row_limit``.
+       33 tails and 536.16 um (doc/slice_template.rst, Row limit).
+     - The tail bench's ``far_tail_current`` row at every point, and ``flow/vb_check.py`` with
+       the cases ``count_past.def`` and ``length_past.def``.
    * - 16
      - VB oscillates at 6.8 GHz with extracted cells on its track, which the row load in the
        benches does not show.

@@ -48,7 +48,7 @@ change to any of them is an architecture change and gets the same design review 
      - VB on Metal3, 0.50 um wide, centred at 5.52 um (grid row 11), across the whole cell
      - pad positions
    * - Row limit
-     - at most 34 tails and 537.60 um of VB track for one cml_bias_1
+     - at most 33 tails and 536.16 um of VB track for one cml_bias_1
      - row limit study
    * - Cell pins
      - Metal2, 0.32 um by 1.28 um, on grid tracks
@@ -216,10 +216,10 @@ their spacing from the track and never connect to it.
 Row limit
 ---------
 
-One cml_bias_1 serves at most 34 tails, and its VB track may run at most 537.60 um from the bias
-cell's left edge to the right-hand edge of the farthest cell with a tail. That is the bias cell and
-34 cml_buf_1, our densest cell with one tail in 14.40 um. ``flow/vb_check.py`` holds every row of a
-block to both numbers.
+One cml_bias_1 serves at most 33 tails, and its VB track may run at most 536.16 um from the bias
+cell's left edge to the right-hand edge of the farthest cell with a tail. That is the bias cell,
+60.96 um wide, and 33 cml_buf_1, our densest cell with one tail in 14.40 um. ``flow/vb_check.py``
+holds every row of a block to both numbers.
 
 Every tail draws its base current along the track, so VB falls from the bias cell outwards, and a
 tail turns the drop at its tap into less current through its 250 ohm degeneration. The worst point
@@ -233,20 +233,21 @@ track. The highest sheet resistance of that table on a line 56 nm narrower than 
 DWMET3) has 1.318 times that resistance, and we call it the worst Metal3.
 
 The model row is ``cml_row_limit`` in ``benches/row_limit.spice``, which ``flow/row_load.py``
-writes. It takes the bias cell's drive at its left edge, runs 48 um of track across the bias cell,
-and then taps a tail at the right-hand end of each 14.40 um cell. Both put the tails farther out
-than a layout does, because XQ4 drives VB 13.2 um into the bias cell (grid column 27) and a tail
-takes its base inside its cell. A tail's base current crosses the track only up to its own tap, so
-the far tail loses most when every tail sits as far out as it can. slicegen refuses a cell that
-draws more current per um than cml_buf_1 (Open points), so no cell has a tail in less than 14.40 um.
-Within 537.60 um, then, no row of 34 tails or fewer puts its tails farther out than the model row,
-and that row is the worst one the check lets through.
+writes. It takes the bias cell's drive at its left edge, runs 60.96 um of track across the bias
+cell, and then taps a tail at the right-hand end of each 14.40 um cell. Its collectors share the
+pair network of ``cml_row_load`` (doc/cells.rst, VB bias and row load). Both choices of position
+put the tails farther out than a layout does, because XQ4 drives VB 13.2 um into the bias cell
+(grid column 27) and a tail takes its base inside its cell. A tail's base current crosses the track
+only up to its own tap, so the far tail loses most when every tail sits as far out as it can.
+slicegen refuses a cell that draws more current per um than cml_buf_1 (Open points), so no cell has
+a tail in less than 14.40 um. Within 536.16 um, then, no row of 33 tails or fewer puts its tails
+farther out than the model row, and that row is the worst one the check lets through.
 
 ``python3 flow/row_limit_study.py`` runs the extracted cml_bias_1 with such rows of 30 to 44 tails
 at every point of the locked grid (tt and slow, -40, 27 and 125 C, 3.04, 3.2 and 3.36 V), once with
 the track at its 125 C resistance and once at the worst Metal3. Each run also has a tail at the
 bias cell's pin, as the tail bench has, so the bias cell drives one tail more than the count. The
-run on the tree of this change took 73 s on 2 cores, and slow, 3.04 V, 125 C was the worst point
+run on the tree of this change took 54 s on 2 cores, and slow, 3.04 V, 125 C was the worst point
 at every count.
 
 .. list-table:: Far tail at slow, 3.04 V, 125 C (``flow/row_limit_study.py``)
@@ -258,36 +259,40 @@ at every count.
      - Far tail, Metal3 at 125 C (mA)
      - Far tail, worst Metal3 (mA)
    * - 30
-     - 480.00
-     - 0.8666
-     - 0.8596
+     - 492.96
+     - 0.8658
+     - 0.8585
+   * - 33
+     - 536.16
+     - 0.8612
+     - 0.8527
    * - 34
-     - 537.60
-     - 0.8606
-     - 0.8519
-   * - 35
-     - 552.00
-     - 0.8589
-     - 0.8499
+     - 550.56
+     - 0.8596
+     - 0.8507
+   * - 39
+     - 622.56
+     - 0.8512
+     - 0.8400
    * - 40
-     - 624.00
-     - 0.8504
-     - 0.8391
-   * - 41
-     - 638.40
-     - 0.8486
-     - 0.8369
+     - 636.96
+     - 0.8494
+     - 0.8378
    * - 44
-     - 681.60
-     - 0.8431
-     - 0.8299
+     - 694.56
+     - 0.8420
+     - 0.8285
 
-The limit is the largest count whose far tail keeps 0.85 mA at every point with the track at the
-worst Metal3, so our margin is the whole spread of the kit's Metal3 resistance and line width. That
-count is 34. At the typical 125 C resistance the same row keeps 0.861 mA, and 40 tails would still
-keep 0.850 mA. Finding 15 of the design review saw 0.843 mA at 44 tails, as the study
-does. The study stops with an error when its limit differs from ``LIMIT_TAILS`` in
-``flow/row_load.py``, which the tail bench and ``flow/vb_check.py`` take it from.
+The limit is the largest count whose far tail keeps 0.851 mA at every point with the track at the
+worst Metal3. So our margin is the whole spread of the kit's Metal3 resistance and line width, and
+1 uA of the far tail on top, because moving the row's collectors onto the pair network alone
+shifted the far tail by 0.2 uA. That count is 33, with 0.853 mA at slow, 3.04 V, 125 C. At the
+typical 125 C resistance the same row keeps 0.861 mA there, and 39 tails would still keep
+0.851 mA. Finding 15 of the design review saw 0.843 mA at 44 tails with the 48 um bias cell of its
+time, and the study gives 0.842 mA with the present one. The study stops with an error when its
+limit differs from ``LIMIT_TAILS`` in ``flow/row_load.py``, which the tail bench and
+``flow/vb_check.py`` take it from. ``BIAS_CELL_UM`` there is the width of cml_bias_1, and a test
+fails when the LEF differs, so a bias cell that grows again brings this study back.
 
 The tail bench places the limit row on the extracted cml_bias_1 with a tail at its far tap and
 holds that tail to the tail-current range at every point (``far_tail_current`` in
@@ -298,7 +303,7 @@ on VB. That gives one in cml_buf_1, cml_bufef_1 and cml_latch_1 and none in the 
 later cell with two current sources counts two. The check measures the track from the bias cell's
 left edge to the right-hand edge of the farthest cell with a tail, so a filler beyond it does not
 count, and it fails a row past either number with the row, the bias cell, the count and the
-length. The register of ``make block`` has at most 2 tails and 126.24 um of track a row.
+length. The register of ``make block`` has at most 2 tails and 139.20 um of track a row.
 
 Pins
 ----
