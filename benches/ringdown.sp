@@ -14,6 +14,10 @@ Vclock_high clock_high 0 {vdd - 0.85}
 Vclock_low clock_low 0 {vdd - 1.15}
 Xbias VB VCC VEE cml_bias_1
 
+* 1 Tohm from every node to ground. Without it the operating point's gmin stepping met a singular
+* matrix at node dz of the compensation (slow, 3.04 V, 125 C, loads 2 and 4).
+.option rshunt=1e12
+
 * kick: 2 fC into the pin, 0.2 mA for 10 ps at 100 ps
 Ikick 0 VB pulse(0 0.2m 100p 1p 1p 9p 10n)
 

@@ -1,6 +1,6 @@
-* Loads of extracted cells on VB for benches/stability.sp, written by flow/stability_loads.py
-* Track: Metal3 0.5 um wide at its 125 C sheet resistance, 3.312 ohm and 0.989 fF per 14.4 um
-* Row limit: 40 tails over 576 um
+* Loads of extracted cells on VB for benches/stability.sp and ringdown.sp, written by flow/stability_loads.py
+* Track: Metal3 0.5 um wide at its 125 C sheet resistance, 3.404 ohm and 0.989 fF per 14.4 um
+* Row limit: 33 tails over 536.16 um, 60.96 um of it across the bias cell
 
 .subckt stability_one VB FAR VCC VEE high low clock_high clock_low
 Xone high low y_one yn_one VB VCC VEE cml_buf_1
@@ -24,86 +24,74 @@ Xfar4 high low y_far4 yn_far4 FAR VCC VEE cml_buf_1
 .ends stability_cluster
 
 .subckt stability_spread VB FAR VCC VEE high low clock_high clock_low
-Rtap1 VB tap1 3.312
+Rtap0 VB tap0 14.409
+Ctap0 tap0 VEE 4.188f
+Rtap1 tap0 tap1 3.404
 Ctap1 tap1 VEE 0.989f
-Rtap2 tap1 tap2 3.312
+Rtap2 tap1 tap2 3.404
 Ctap2 tap2 VEE 0.989f
-Rtap3 tap2 tap3 3.312
+Rtap3 tap2 tap3 3.404
 Ctap3 tap3 VEE 0.989f
-Rtap4 tap3 tap4 3.312
+Rtap4 tap3 tap4 3.404
 Ctap4 tap4 VEE 0.989f
-Rtap5 tap4 tap5 3.312
+Rtap5 tap4 tap5 3.404
 Ctap5 tap5 VEE 0.989f
-Rtap6 tap5 tap6 3.312
+Rtap6 tap5 tap6 3.404
 Ctap6 tap6 VEE 0.989f
-Rtap7 tap6 tap7 3.312
+Rtap7 tap6 tap7 3.404
 Ctap7 tap7 VEE 0.989f
-Rtap8 tap7 tap8 3.312
+Rtap8 tap7 tap8 3.404
 Ctap8 tap8 VEE 0.989f
-Rtap9 tap8 tap9 3.312
+Rtap9 tap8 tap9 3.404
 Ctap9 tap9 VEE 0.989f
-Rtap10 tap9 tap10 3.312
+Rtap10 tap9 tap10 3.404
 Ctap10 tap10 VEE 0.989f
-Rtap11 tap10 tap11 3.312
+Rtap11 tap10 tap11 3.404
 Ctap11 tap11 VEE 0.989f
-Rtap12 tap11 tap12 3.312
+Rtap12 tap11 tap12 3.404
 Ctap12 tap12 VEE 0.989f
-Rtap13 tap12 tap13 3.312
+Rtap13 tap12 tap13 3.404
 Ctap13 tap13 VEE 0.989f
-Rtap14 tap13 tap14 3.312
+Rtap14 tap13 tap14 3.404
 Ctap14 tap14 VEE 0.989f
-Rtap15 tap14 tap15 3.312
+Rtap15 tap14 tap15 3.404
 Ctap15 tap15 VEE 0.989f
-Rtap16 tap15 tap16 3.312
+Rtap16 tap15 tap16 3.404
 Ctap16 tap16 VEE 0.989f
-Rtap17 tap16 tap17 3.312
+Rtap17 tap16 tap17 3.404
 Ctap17 tap17 VEE 0.989f
-Rtap18 tap17 tap18 3.312
+Rtap18 tap17 tap18 3.404
 Ctap18 tap18 VEE 0.989f
-Rtap19 tap18 tap19 3.312
+Rtap19 tap18 tap19 3.404
 Ctap19 tap19 VEE 0.989f
-Rtap20 tap19 tap20 3.312
+Rtap20 tap19 tap20 3.404
 Ctap20 tap20 VEE 0.989f
-Rtap21 tap20 tap21 3.312
+Rtap21 tap20 tap21 3.404
 Ctap21 tap21 VEE 0.989f
-Rtap22 tap21 tap22 3.312
+Rtap22 tap21 tap22 3.404
 Ctap22 tap22 VEE 0.989f
-Rtap23 tap22 tap23 3.312
+Rtap23 tap22 tap23 3.404
 Ctap23 tap23 VEE 0.989f
-Rtap24 tap23 tap24 3.312
+Rtap24 tap23 tap24 3.404
 Ctap24 tap24 VEE 0.989f
-Rtap25 tap24 tap25 3.312
+Rtap25 tap24 tap25 3.404
 Ctap25 tap25 VEE 0.989f
-Rtap26 tap25 tap26 3.312
+Rtap26 tap25 tap26 3.404
 Ctap26 tap26 VEE 0.989f
-Rtap27 tap26 tap27 3.312
+Rtap27 tap26 tap27 3.404
 Ctap27 tap27 VEE 0.989f
-Rtap28 tap27 tap28 3.312
+Rtap28 tap27 tap28 3.404
 Ctap28 tap28 VEE 0.989f
-Rtap29 tap28 tap29 3.312
+Rtap29 tap28 tap29 3.404
 Ctap29 tap29 VEE 0.989f
-Rtap30 tap29 tap30 3.312
+Rtap30 tap29 tap30 3.404
 Ctap30 tap30 VEE 0.989f
-Rtap31 tap30 tap31 3.312
+Rtap31 tap30 tap31 3.404
 Ctap31 tap31 VEE 0.989f
-Rtap32 tap31 tap32 3.312
+Rtap32 tap31 tap32 3.404
 Ctap32 tap32 VEE 0.989f
-Rtap33 tap32 tap33 3.312
+Rtap33 tap32 tap33 3.404
 Ctap33 tap33 VEE 0.989f
-Rtap34 tap33 tap34 3.312
-Ctap34 tap34 VEE 0.989f
-Rtap35 tap34 tap35 3.312
-Ctap35 tap35 VEE 0.989f
-Rtap36 tap35 tap36 3.312
-Ctap36 tap36 VEE 0.989f
-Rtap37 tap36 tap37 3.312
-Ctap37 tap37 VEE 0.989f
-Rtap38 tap37 tap38 3.312
-Ctap38 tap38 VEE 0.989f
-Rtap39 tap38 tap39 3.312
-Ctap39 tap39 VEE 0.989f
-Rtap40 tap39 tap40 3.312
-Ctap40 tap40 VEE 0.989f
 Xrow1 high low y_row1 yn_row1 tap1 VCC VEE cml_buf_1
 Xrow2 high low y_row2 yn_row2 tap2 VCC VEE cml_bufef_1
 Xrow3 high low clock_high clock_low q_row3 qn_row3 tap3 VCC VEE cml_latch_1
@@ -137,97 +125,78 @@ Xrow30 high low clock_high clock_low q_row30 qn_row30 tap30 VCC VEE cml_latch_1
 Xrow31 high low y_row31 yn_row31 tap31 VCC VEE cml_buf_1
 Xrow32 high low y_row32 yn_row32 tap32 VCC VEE cml_bufef_1
 Xrow33 high low clock_high clock_low q_row33 qn_row33 tap33 VCC VEE cml_latch_1
-Xrow34 high low y_row34 yn_row34 tap34 VCC VEE cml_buf_1
-Xrow35 high low y_row35 yn_row35 tap35 VCC VEE cml_bufef_1
-Xrow36 high low clock_high clock_low q_row36 qn_row36 tap36 VCC VEE cml_latch_1
-Xrow37 high low y_row37 yn_row37 tap37 VCC VEE cml_buf_1
-Xrow38 high low y_row38 yn_row38 tap38 VCC VEE cml_bufef_1
-Xrow39 high low clock_high clock_low q_row39 qn_row39 tap39 VCC VEE cml_latch_1
-Xrow40 high low y_row40 yn_row40 tap40 VCC VEE cml_buf_1
-Rfar FAR tap40 1m
+Rfar FAR tap33 1m
 .ends stability_spread
 
 .subckt stability_far VB FAR VCC VEE high low clock_high clock_low
-Rtap1 VB tap1 3.312
+Rtap0 VB tap0 14.409
+Ctap0 tap0 VEE 4.188f
+Rtap1 tap0 tap1 3.404
 Ctap1 tap1 VEE 0.989f
-Rtap2 tap1 tap2 3.312
+Rtap2 tap1 tap2 3.404
 Ctap2 tap2 VEE 0.989f
-Rtap3 tap2 tap3 3.312
+Rtap3 tap2 tap3 3.404
 Ctap3 tap3 VEE 0.989f
-Rtap4 tap3 tap4 3.312
+Rtap4 tap3 tap4 3.404
 Ctap4 tap4 VEE 0.989f
-Rtap5 tap4 tap5 3.312
+Rtap5 tap4 tap5 3.404
 Ctap5 tap5 VEE 0.989f
-Rtap6 tap5 tap6 3.312
+Rtap6 tap5 tap6 3.404
 Ctap6 tap6 VEE 0.989f
-Rtap7 tap6 tap7 3.312
+Rtap7 tap6 tap7 3.404
 Ctap7 tap7 VEE 0.989f
-Rtap8 tap7 tap8 3.312
+Rtap8 tap7 tap8 3.404
 Ctap8 tap8 VEE 0.989f
-Rtap9 tap8 tap9 3.312
+Rtap9 tap8 tap9 3.404
 Ctap9 tap9 VEE 0.989f
-Rtap10 tap9 tap10 3.312
+Rtap10 tap9 tap10 3.404
 Ctap10 tap10 VEE 0.989f
-Rtap11 tap10 tap11 3.312
+Rtap11 tap10 tap11 3.404
 Ctap11 tap11 VEE 0.989f
-Rtap12 tap11 tap12 3.312
+Rtap12 tap11 tap12 3.404
 Ctap12 tap12 VEE 0.989f
-Rtap13 tap12 tap13 3.312
+Rtap13 tap12 tap13 3.404
 Ctap13 tap13 VEE 0.989f
-Rtap14 tap13 tap14 3.312
+Rtap14 tap13 tap14 3.404
 Ctap14 tap14 VEE 0.989f
-Rtap15 tap14 tap15 3.312
+Rtap15 tap14 tap15 3.404
 Ctap15 tap15 VEE 0.989f
-Rtap16 tap15 tap16 3.312
+Rtap16 tap15 tap16 3.404
 Ctap16 tap16 VEE 0.989f
-Rtap17 tap16 tap17 3.312
+Rtap17 tap16 tap17 3.404
 Ctap17 tap17 VEE 0.989f
-Rtap18 tap17 tap18 3.312
+Rtap18 tap17 tap18 3.404
 Ctap18 tap18 VEE 0.989f
-Rtap19 tap18 tap19 3.312
+Rtap19 tap18 tap19 3.404
 Ctap19 tap19 VEE 0.989f
-Rtap20 tap19 tap20 3.312
+Rtap20 tap19 tap20 3.404
 Ctap20 tap20 VEE 0.989f
-Rtap21 tap20 tap21 3.312
+Rtap21 tap20 tap21 3.404
 Ctap21 tap21 VEE 0.989f
-Rtap22 tap21 tap22 3.312
+Rtap22 tap21 tap22 3.404
 Ctap22 tap22 VEE 0.989f
-Rtap23 tap22 tap23 3.312
+Rtap23 tap22 tap23 3.404
 Ctap23 tap23 VEE 0.989f
-Rtap24 tap23 tap24 3.312
+Rtap24 tap23 tap24 3.404
 Ctap24 tap24 VEE 0.989f
-Rtap25 tap24 tap25 3.312
+Rtap25 tap24 tap25 3.404
 Ctap25 tap25 VEE 0.989f
-Rtap26 tap25 tap26 3.312
+Rtap26 tap25 tap26 3.404
 Ctap26 tap26 VEE 0.989f
-Rtap27 tap26 tap27 3.312
+Rtap27 tap26 tap27 3.404
 Ctap27 tap27 VEE 0.989f
-Rtap28 tap27 tap28 3.312
+Rtap28 tap27 tap28 3.404
 Ctap28 tap28 VEE 0.989f
-Rtap29 tap28 tap29 3.312
+Rtap29 tap28 tap29 3.404
 Ctap29 tap29 VEE 0.989f
-Rtap30 tap29 tap30 3.312
+Rtap30 tap29 tap30 3.404
 Ctap30 tap30 VEE 0.989f
-Rtap31 tap30 tap31 3.312
+Rtap31 tap30 tap31 3.404
 Ctap31 tap31 VEE 0.989f
-Rtap32 tap31 tap32 3.312
+Rtap32 tap31 tap32 3.404
 Ctap32 tap32 VEE 0.989f
-Rtap33 tap32 tap33 3.312
+Rtap33 tap32 tap33 3.404
 Ctap33 tap33 VEE 0.989f
-Rtap34 tap33 tap34 3.312
-Ctap34 tap34 VEE 0.989f
-Rtap35 tap34 tap35 3.312
-Ctap35 tap35 VEE 0.989f
-Rtap36 tap35 tap36 3.312
-Ctap36 tap36 VEE 0.989f
-Rtap37 tap36 tap37 3.312
-Ctap37 tap37 VEE 0.989f
-Rtap38 tap37 tap38 3.312
-Ctap38 tap38 VEE 0.989f
-Rtap39 tap38 tap39 3.312
-Ctap39 tap39 VEE 0.989f
-Rtap40 tap39 tap40 3.312
-Ctap40 tap40 VEE 0.989f
-Xend high low clock_high clock_low q_end qn_end tap40 VCC VEE cml_latch_1
-Rfar FAR tap40 1m
+Xend high low clock_high clock_low q_end qn_end tap33 VCC VEE cml_latch_1
+Rfar FAR tap33 1m
 .ends stability_far

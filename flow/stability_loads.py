@@ -5,15 +5,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from row_load import METAL3_AREA_AF_PER_UM2, METAL3_PERIMETER_AF_PER_UM, TRACK_WIDTH_UM
+from row_load import (BIAS_CELL_UM, LIMIT_TAILS, METAL3_AREA_AF_PER_UM2, METAL3_HOT_OHM_PER_SQUARE,
+                      METAL3_PERIMETER_AF_PER_UM, TAIL_PITCH_UM, TRACK_WIDTH_UM)
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "stability_loads.spice"
-
-# the row limit of one bias cell, one tail every 14.40 um (a cml_buf_1)
-LIMIT_TAILS = 40
-TAIL_PITCH_UM = 14.40
-METAL3_OHM_PER_SQUARE_125C = 0.115
 
 # design review finding 16: eight buffers on the pin and four more 60 ohm along the track
 CLUSTER_NEAR = 8
@@ -31,17 +27,18 @@ def instance(cell, name, vb):
     return f"X{name} high low y_{name} yn_{name} {vb} VCC VEE {cell}"
 
 
-def segment():
-    ohm = METAL3_OHM_PER_SQUARE_125C * TAIL_PITCH_UM / TRACK_WIDTH_UM
-    farad = (METAL3_AREA_AF_PER_UM2 * TAIL_PITCH_UM * TRACK_WIDTH_UM
-             + METAL3_PERIMETER_AF_PER_UM * 2 * TAIL_PITCH_UM) * 1e-18
+def segment(length_um):
+    ohm = METAL3_HOT_OHM_PER_SQUARE * length_um / TRACK_WIDTH_UM
+    farad = (METAL3_AREA_AF_PER_UM2 * length_um * TRACK_WIDTH_UM
+             + METAL3_PERIMETER_AF_PER_UM * 2 * length_um) * 1e-18
     return ohm, farad
 
 
 def track(prefix, taps):
-    """Track segments from VB to tap1 .. tapN, and the name of the last tap."""
-    ohm, farad = segment()
-    lines, node = [], "VB"
+    """The track of the limit row, across the bias cell and then to tap1 .. tapN, and the last tap."""
+    ohm, farad = segment(BIAS_CELL_UM)
+    lines, node = [f"R{prefix}0 VB {prefix}0 {ohm:.3f}", f"C{prefix}0 {prefix}0 VEE {farad * 1e15:.3f}f"], f"{prefix}0"
+    ohm, farad = segment(TAIL_PITCH_UM)
     for index in range(1, taps + 1):
         tap = f"{prefix}{index}"
         lines += [f"R{tap} {node} {tap} {ohm:.3f}", f"C{tap} {tap} VEE {farad * 1e15:.3f}f"]
@@ -55,13 +52,13 @@ def subckt(name, body):
 
 
 def deck():
-    ohm, farad = segment()
-    length = LIMIT_TAILS * TAIL_PITCH_UM
+    ohm, farad = segment(TAIL_PITCH_UM)
+    length = BIAS_CELL_UM + LIMIT_TAILS * TAIL_PITCH_UM
     lines = [
-        "* Loads of extracted cells on VB for benches/stability.sp, written by flow/stability_loads.py",
+        "* Loads of extracted cells on VB for benches/stability.sp and ringdown.sp, written by flow/stability_loads.py",
         f"* Track: Metal3 {TRACK_WIDTH_UM:g} um wide at its 125 C sheet resistance, {ohm:.3f} ohm and "
         f"{farad * 1e15:.3f} fF per {TAIL_PITCH_UM:g} um",
-        f"* Row limit: {LIMIT_TAILS} tails over {length:g} um",
+        f"* Row limit: {LIMIT_TAILS} tails over {length:g} um, {BIAS_CELL_UM:g} um of it across the bias cell",
         "",
     ]
 

@@ -36,8 +36,8 @@ class StabilityLoadsTest(unittest.TestCase):
         # the limit row's track: every tap holds a cell, and the far end is the last tap
         spread = subckt(text, "stability_spread")
         ohm = sum(float(value) for value in re.findall(r"(?m)^Rtap\d+ \S+ \S+ (\S+)$", spread))
-        squares = stability_loads.LIMIT_TAILS * stability_loads.TAIL_PITCH_UM / 0.5
-        self.assertAlmostEqual(ohm, squares * stability_loads.METAL3_OHM_PER_SQUARE_125C, delta=0.01 * ohm)
+        # 536.16 um of 0.5 um track at 118.2 mohm a square is 126.7 ohm
+        self.assertAlmostEqual(ohm, 126.7, delta=0.2)
         self.assertIn(f"Rfar FAR tap{stability_loads.LIMIT_TAILS} 1m", spread)
         self.assertEqual(len(re.findall(r"(?m)^X\S+ .* cml_bufef_1$", spread)),
                          len(range(2, stability_loads.LIMIT_TAILS + 1, 3)))
