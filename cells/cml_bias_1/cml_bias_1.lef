@@ -90,7 +90,9 @@ MACRO cml_bias_1
     END VEE
     OBS
         LAYER Metal1 ;
-            RECT 2 5.36 2.4 5.68 ;
+            RECT 0.56 1.52 2.66 1.84 ;
+            RECT 0.56 5.36 2.4 5.68 ;
+            RECT 0.7 2.48 2.66 2.89 ;
             RECT 2.4 5.36 2.48 5.76 ;
             RECT 2.48 5.36 2.675 9.04 ;
             RECT 2.48 9.68 2.675 10.96 ;
@@ -157,13 +159,18 @@ MACRO cml_bias_1
             RECT 26.8 18.24 26.88 18.64 ;
             RECT 26.88 18.32 27.36 18.64 ;
             RECT 26.96 5.36 30.44 6.16 ;
+            RECT 27.1 1.52 29.28 1.84 ;
+            RECT 27.1 2.48 29.06 2.89 ;
             RECT 27.36 18.32 27.44 18.72 ;
             RECT 27.36 22.08 27.84 22.16 ;
             RECT 27.44 18.32 27.76 22.08 ;
             RECT 28.32 10.64 28.4 11.52 ;
             RECT 28.4 10.64 29.2 13.36 ;
             RECT 29.2 12.48 29.28 13.36 ;
+            RECT 29.28 1.52 29.68 1.92 ;
             RECT 29.28 12.56 40.24 13.36 ;
+            RECT 29.36 1.92 29.76 2.32 ;
+            RECT 29.76 2 37.44 2.32 ;
             RECT 29.76 7.76 29.84 8.16 ;
             RECT 29.77 9.68 30.23 10 ;
             RECT 29.77 11.385 30.23 11.92 ;
@@ -177,7 +184,6 @@ MACRO cml_bias_1
             RECT 31.12 4.17 31.76 5.68 ;
             RECT 31.2 10.16 34.68 10.48 ;
             RECT 31.76 4.17 32.64 7.6 ;
-            RECT 32.24 2 37.44 2.32 ;
             RECT 32.64 4.17 33.4 7.68 ;
             RECT 32.64 10.08 32.72 10.16 ;
             RECT 32.72 7.68 34.56 10.16 ;
@@ -207,8 +213,9 @@ MACRO cml_bias_1
             RECT 42.73 20.975 43.19 21.52 ;
             RECT 42.8 21.52 43.12 22.48 ;
         LAYER Metal2 ;
-            RECT 1.52 3.92 2 4.72 ;
-            RECT 2 3.92 2.32 5.68 ;
+            RECT 0.56 1.52 0.88 5.68 ;
+            RECT 1.52 2.48 1.84 4.72 ;
+            RECT 1.84 3.92 2.32 4.72 ;
             RECT 2.96 10.16 3.76 17.2 ;
             RECT 9.68 7.76 10 22.48 ;
             RECT 10.64 7.76 10.96 18.64 ;
@@ -233,9 +240,13 @@ MACRO cml_bias_1
             RECT 26.605 7.76 26.8 8.08 ;
             RECT 26.8 19.28 26.88 19.68 ;
             RECT 26.88 19.28 40.8 19.6 ;
+            RECT 28.4 2.48 29.28 2.8 ;
             RECT 28.4 3.44 28.72 9.04 ;
-            RECT 31.76 3.92 32.24 4.72 ;
-            RECT 32.24 2 32.56 4.72 ;
+            RECT 29.28 2.48 29.36 2.88 ;
+            RECT 29.36 2.48 29.68 4.24 ;
+            RECT 29.68 3.84 29.76 4.24 ;
+            RECT 29.76 3.92 31.76 4.24 ;
+            RECT 31.76 3.92 32.56 4.72 ;
             RECT 32.24 5.36 33.52 9.52 ;
             RECT 33.52 8.16 33.6 9.52 ;
             RECT 33.6 8.24 34.48 9.52 ;

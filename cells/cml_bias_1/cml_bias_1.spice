@@ -27,9 +27,12 @@ XQ4 c4 d VB VEE npn13G2 Nx=1
 XRC4 VCC c4 VEE rppd w=3.4u l=7.605u b=0
 XRB c4 VEE VEE rppd w=1.6u l=18.330u b=0
 
-* MIM capacitors on d and d2: they hold both nodes at high frequency, so the
-* helper's output stays resistive. Top plates on d and d2, bottom plates on VEE
-XC1 d2 VEE cap_cmim w=26.5u l=25u
-XC2 d VEE cap_cmim w=26.5u l=25u
+* MIM capacitors on d and d2 hold both nodes at high frequency, so the helper's
+* output stays resistive. The 100 ohm in series with each puts a zero at about
+* 1.6 GHz into that node's compensation, which keeps the loop's damping up
+XRZ1 d2 dz2 VEE rppd w=2u l=0.5u b=0
+XC1 dz2 VEE cap_cmim w=26.5u l=25u
+XRZ2 d dz VEE rppd w=2u l=0.5u b=0
+XC2 dz VEE cap_cmim w=26.5u l=25u
 
 .ends cml_bias_1
