@@ -124,33 +124,44 @@ XRD       amplifier load, node ``d``              1.0     10.625   2800 ohm
 XRD2      feed of node ``d2``                     1.4     11.675   2200 ohm
 XRC4      helper collector, from VCC              3.4     7.605    600 ohm
 XRB       helper collector, to VEE                1.6     18.330   3000 ohm
-XC1       MIM capacitor from ``d2`` to VEE        26.5    25.0     0.998 pF
-XC2       MIM capacitor from ``d`` to VEE         26.5    25.0     0.998 pF
+XRZ1      zero of ``d2``'s compensation           2.0     0.5      99.6 ohm
+XC1       MIM capacitor from ``dz2`` to VEE       26.5    25.0     0.998 pF
+XRZ2      zero of ``d``'s compensation            2.0     0.5      99.6 ohm
+XC2       MIM capacitor from ``dz`` to VEE        26.5    25.0     0.998 pF
 ========= ======================================= ======= ======== ============
 
 The widths follow the rule above from the worst terminal currents in ``cells/cml_bias_1/recipe.toml``
 (1.903 mA in XRC4, 1.449 mA in XRE, 1.243 mA in XRT). The cell draws at most 2.862 mA from VCC
 (tt, 3.36 V, -40 C), so it is less dense than cml_buf_1. Each capacitor is 0.998 pF by the kit's
 cmim model at the typical corner (1.5 fF/um2 over 662.5 um2 and 40 aF/um over 103 um of edge), and
-10% more at the slow corner's cap_wcs. Neither carries DC current, so the operating point and the
-recipe's net currents are those of the cell without them.
+10% more at the slow corner's cap_wcs. Each reaches its node through a 99.6 ohm rppd (XRZ1, XRZ2),
+which puts a zero at 1.6 GHz into that node's compensation. Neither branch carries DC current, so
+the operating point and the recipe's net currents are those of the cell without them.
 
 The two capacitors set the cell's width. It was 100 sites (48.00 um, 1451.5 um2) and is now 127
 sites (60.96 by 30.24 um, 1843.4 um2). XC1 and XC2 stand side by side over the devices, each
 centred in the cell's height, with its Metal5 bottom plate from 2.02 to 28.22 um and its TopMetal1
 top plate from 3.15 to 27.09 um, 2.15 um clear of the rail twins. The bottom plates are on VEE and
-the top plates on ``d2`` and ``d``, so the VEE plates lie between the two nodes and the VB track. A
+the top plates on ``dz2`` and ``dz``, so the VEE plates lie between the two nodes and the VB track. A
 TopMetal1 strap 1.64 um high takes each top plate to a TopVia1 on a Metal5 landing 0.30 um left of
 its bottom plate. Under the landing a stack of 2 by 2 vias in each of Via4, Via3 and Via2 comes down
 to a Metal2 pad at grid rows 8 and 9, below the bias track and 0.24 um or more from it in Metal3.
 Three columns to the right, a second stack under the bottom plate brings VEE down to its own pad,
 and the router joins both pads to their nets. The landings stand at columns 3 and 66 of the recipe.
 In the LEF the capacitors' metal from Metal3 up is all obstruction, VEE's plates and stacks too, so
-the block's grid meets VEE only at the rails and twins. In the extraction of ``make extract`` on this
-change, ``build/extracted/cml_bias_1.spice`` has both capacitors as cap_cmim with w = 26.5u and
-l = 25u, 1.08 fF between ``d`` and VB and 0.79 fF between ``d2`` and VB, against 0.54 fF and
-0.60 fF before the capacitors. The capacitance of VB to VEE grew from 8.2 fF to 13.8 fF with the
-longer track and the plates above it.
+the block's grid meets VEE only at the rails and twins.
+
+The series resistors XRZ1 and XRZ2 did not change the cell's size. They lie under the capacitors
+at grid row 3, between the tap strip and the lower device row, with the ``dz2`` or ``dz`` head on
+top. XRZ1 stands at column 3, right under its capacitor's landing, and XRZ2 at column 58, eight
+columns left of its landing, so each ``dz`` wire is a few tracks long. The ``d2`` head reaches XQ3 up
+column 1, and the ``d`` head reaches XRL2 along Metal1 over XRE and XRA. The typical value of
+99.6 ohm is the kit's rppd model at res_typ and 27 C (106.1 ohm at res_wcs), from an operating
+point of one rppd. In the extraction of ``make extract`` on the change that added them,
+``build/extracted/cml_bias_1.spice`` has both resistors as rppd with w = 2u and l = 0.5u, from
+``d2`` to ``dz2`` and from ``d`` to ``dz``, and both capacitors as cap_cmim with w = 26.5u and
+l = 25u from ``dz2`` and ``dz`` to VEE. VB couples 0.96 fF to ``d`` and 0.17 fF to ``dz``, 0.69 fF
+to ``d2`` and 0.12 fF to ``dz2``, and 13.7 fF to VEE.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~

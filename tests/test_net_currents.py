@@ -678,7 +678,7 @@ class DeckTest(unittest.TestCase):
         # in the bias cell's own deck the capacitors keep their probes, which then carry nothing
         own = self.deck("cml_bias_1", 0, [("tt", 3.2, 27)])
         self.assertFalse(any("cap_cmim" in line for line in own))
-        self.assertIn("vprobe_xc2_0 d probe_XC2_0 0", own)
+        self.assertIn("vprobe_xc2_0 dz probe_XC2_0 0", own)
         self.assertIn("XQ4 probe_XQ4_0 probe_XQ4_1 probe_XQ4_2 probe_XQ4_3 npn13G2 nx=1", own)
 
         # as the bias of another cell it is written plain, without them
