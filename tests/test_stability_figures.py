@@ -17,9 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import stability  # noqa: E402
 
 # The compensated cell rings for less than a period, which leaves nothing to measure a decrement
-# on. Without its capacitors and with one cml_buf_1 on the pin the port still has a positive
-# damping of about 0.05, and the ring lasts over 30 periods.
+# on. With its capacitors cut to 1 um of width (38 fF) and one cml_buf_1 on the pin the port has a
+# damping of about 0.09 at 8.6 GHz, and the ring lasts about ten periods. Without them it grows.
 LOAD = 1
+CUT_WIDTH = "1u"
 HEADER = """* tt, 3.2 V, 27 C
 .lib {models}/cornerHBT.lib hbt_typ
 .lib {models}/cornerRES.lib res_typ
@@ -36,13 +37,15 @@ FREE_TO_S = 1.5e-9
 LEAST_EXTREMA = 8
 
 
-def uncompensated_cells(folder):
-    """The extracted cells, with the bias cell's cap_cmim instances left out."""
+def lightly_damped_cells(folder):
+    """The extracted cells, with the width of the bias cell's cap_cmim instances cut to CUT_WIDTH."""
     text = "".join((EXTRACTED / f"{cell}.spice").read_text()
                    for cell in ("cml_bias_1", "cml_buf_1", "cml_bufef_1", "cml_latch_1"))
-    kept = [line for line in text.splitlines() if not re.search(r"\bcap_cmim\b", line)]
+    text, count = re.subn(r"(?m)^(X\S+ \S+ \S+ cap_cmim .*\bw=)\S+", rf"\g<1>{CUT_WIDTH}", text)
+    if count != 2:
+        raise AssertionError(f"{count} cap_cmim in the extracted cml_bias_1, where the test expects 2")
     path = folder / "cells.spice"
-    path.write_text("\n".join(kept) + "\n")
+    path.write_text(text)
     return path
 
 
@@ -85,7 +88,7 @@ class RingDownTest(unittest.TestCase):
         self.assertTrue((EXTRACTED / "cml_bias_1.spice").is_file(), "no extracted cells; run make extract")
         with tempfile.TemporaryDirectory() as folder:
             folder = pathlib.Path(folder)
-            cells = uncompensated_cells(folder)
+            cells = lightly_damped_cells(folder)
             run_deck("stability.sp", folder / "ac", cells)
             run_deck("ringdown.sp", folder / "tran", cells)
             by_ac, ac_ghz = stability.damping(folder / "ac")
