@@ -73,7 +73,7 @@ views: cells lib
 	cp build/site/cml_site.lef cells/cml_site.lef
 	mkdir -p lib && cp build/lib/cml_tt.lib build/lib/cml_slow.lib lib/
 
-test: cells extract
+test: cells extract rowload
 	$(call TIMED,cargo test --release --locked && $(PYTHON) -m unittest discover -s tests -p "test_*.py")
 
 check: cells lib block test

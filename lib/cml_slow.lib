@@ -46,7 +46,7 @@ library (cml_slow) {
     index_2 ("0.005, 0.06");
   }
   cell (cml_bias_1) {
-    area : 1451.52;
+    area : 1843.4304;
     pg_pin (VCC) {
       voltage_name : VCC;
       pg_type : primary_power;
@@ -61,14 +61,14 @@ library (cml_slow) {
   }
   cell (cml_buf_1) {
     area : 435.456;
-    cell_leakage_power : 2699261.5;
+    cell_leakage_power : 2699356.3;
     leakage_power () {
       when : "!A & A_N";
-      value : 2699261.5;
+      value : 2699356.3;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 2699261.5;
+      value : 2699356.3;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -80,12 +80,12 @@ library (cml_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 9.42828;
+      capacitance : 9.42806;
       complementary_pin : "A_N";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 9.58016;
+      capacitance : 9.57994;
       complementary_pin : "A";
     }
     pin (Y) {
@@ -120,17 +120,17 @@ library (cml_slow) {
           values ( \
             "0.00371, 0.00482, 0.00631, 0.00909", \
             "0.00424, 0.00561, 0.00716, 0.00986", \
-            "0.00482, 0.0066, 0.00868, 0.01188", \
-            "0.0054, 0.00749, 0.0101, 0.01419" );
+            "0.00482, 0.0066, 0.00868, 0.01187", \
+            "0.0054, 0.0075, 0.0101, 0.0142" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00326, 0.00509, 0.00816, 0.01462", \
-            "0.00512, 0.00654, 0.00902, 0.01436", \
+            "0.00512, 0.00654, 0.00901, 0.01435", \
             "0.01067, 0.01185, 0.01368, 0.01772", \
-            "0.02427, 0.02501, 0.02641, 0.0295" );
+            "0.02428, 0.02503, 0.02642, 0.02953" );
         }
       }
       timing () {
@@ -161,17 +161,17 @@ library (cml_slow) {
           values ( \
             "0.00371, 0.00482, 0.00631, 0.00909", \
             "0.00424, 0.00561, 0.00716, 0.00986", \
-            "0.00482, 0.0066, 0.00868, 0.01188", \
-            "0.0054, 0.00749, 0.0101, 0.01419" );
+            "0.00482, 0.0066, 0.00868, 0.01187", \
+            "0.0054, 0.0075, 0.0101, 0.0142" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00326, 0.00509, 0.00816, 0.01462", \
-            "0.00512, 0.00654, 0.00902, 0.01436", \
+            "0.00512, 0.00654, 0.00901, 0.01435", \
             "0.01067, 0.01185, 0.01368, 0.01772", \
-            "0.02427, 0.02501, 0.02641, 0.0295" );
+            "0.02428, 0.02503, 0.02642, 0.02953" );
         }
       }
       internal_power () {
@@ -180,19 +180,19 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.01892, -0.01004, -0.00436, -0.00034", \
-            "-0.0264, -0.02032, -0.01414, -0.00703", \
-            "-0.07098, -0.06508, -0.06081, -0.05349", \
-            "0.03355, 0.03338, 0.02992, 0.02078" );
+            "-0.022, -0.01426, -0.01009, -0.00837", \
+            "-0.01922, -0.01518, -0.01189, -0.0098", \
+            "-0.01047, -0.00541, -0.00335, -0.00245", \
+            "0.00904, 0.01246, 0.01436, 0.01521" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.15172, -0.14288, -0.13745, -0.13366", \
-            "-0.1598, -0.15361, -0.14743, -0.14037", \
-            "-0.20436, -0.19852, -0.19422, -0.18687", \
-            "-0.0999, -0.10012, -0.10361, -0.11276" );
+            "-0.15483, -0.14712, -0.14319, -0.14169", \
+            "-0.15268, -0.14853, -0.14523, -0.14318", \
+            "-0.14392, -0.13892, -0.13683, -0.13592", \
+            "-0.12436, -0.12098, -0.1191, -0.11827" );
         }
       }
     }
@@ -210,8 +210,8 @@ library (cml_slow) {
           values ( \
             "0.00302, 0.00437, 0.00612, 0.00922", \
             "0.00343, 0.00491, 0.00668, 0.00969", \
-            "0.00419, 0.00593, 0.00803, 0.01133", \
-            "0.00501, 0.00709, 0.00968, 0.01376" );
+            "0.00419, 0.00594, 0.00803, 0.01133", \
+            "0.00501, 0.00709, 0.00967, 0.01375" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -220,7 +220,7 @@ library (cml_slow) {
             "0.00538, 0.00743, 0.01061, 0.01652", \
             "0.00756, 0.00918, 0.01197, 0.01745", \
             "0.01328, 0.01449, 0.01656, 0.02109", \
-            "0.02685, 0.02766, 0.02915, 0.03245" );
+            "0.02684, 0.02765, 0.02915, 0.03244" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -228,8 +228,8 @@ library (cml_slow) {
           values ( \
             "0.00368, 0.00479, 0.00627, 0.00905", \
             "0.00421, 0.00558, 0.00713, 0.00983", \
-            "0.00479, 0.00657, 0.00865, 0.01185", \
-            "0.00536, 0.00746, 0.01006, 0.01416" );
+            "0.00478, 0.00657, 0.00865, 0.01184", \
+            "0.00537, 0.00746, 0.01007, 0.01417" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -237,8 +237,8 @@ library (cml_slow) {
           values ( \
             "0.00323, 0.00505, 0.0081, 0.01456", \
             "0.0051, 0.0065, 0.00897, 0.0143", \
-            "0.01065, 0.01183, 0.01364, 0.01768", \
-            "0.02425, 0.02499, 0.02638, 0.02947" );
+            "0.01065, 0.01182, 0.01364, 0.01768", \
+            "0.02427, 0.02501, 0.0264, 0.02949" );
         }
       }
       timing () {
@@ -251,8 +251,8 @@ library (cml_slow) {
           values ( \
             "0.00302, 0.00437, 0.00612, 0.00922", \
             "0.00343, 0.00491, 0.00668, 0.00969", \
-            "0.00419, 0.00593, 0.00803, 0.01133", \
-            "0.00501, 0.00709, 0.00968, 0.01376" );
+            "0.00419, 0.00594, 0.00803, 0.01133", \
+            "0.00501, 0.00709, 0.00967, 0.01375" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -261,7 +261,7 @@ library (cml_slow) {
             "0.00538, 0.00743, 0.01061, 0.01652", \
             "0.00756, 0.00918, 0.01197, 0.01745", \
             "0.01328, 0.01449, 0.01656, 0.02109", \
-            "0.02685, 0.02766, 0.02915, 0.03245" );
+            "0.02684, 0.02765, 0.02915, 0.03244" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -269,8 +269,8 @@ library (cml_slow) {
           values ( \
             "0.00368, 0.00479, 0.00627, 0.00905", \
             "0.00421, 0.00558, 0.00713, 0.00983", \
-            "0.00479, 0.00657, 0.00865, 0.01185", \
-            "0.00536, 0.00746, 0.01006, 0.01416" );
+            "0.00478, 0.00657, 0.00865, 0.01184", \
+            "0.00537, 0.00746, 0.01007, 0.01417" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -278,8 +278,8 @@ library (cml_slow) {
           values ( \
             "0.00323, 0.00505, 0.0081, 0.01456", \
             "0.0051, 0.0065, 0.00897, 0.0143", \
-            "0.01065, 0.01183, 0.01364, 0.01768", \
-            "0.02425, 0.02499, 0.02638, 0.02947" );
+            "0.01065, 0.01182, 0.01364, 0.01768", \
+            "0.02427, 0.02501, 0.0264, 0.02949" );
         }
       }
       internal_power () {
@@ -288,37 +288,37 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.15172, -0.14288, -0.13745, -0.13366", \
-            "-0.1598, -0.15361, -0.14743, -0.14037", \
-            "-0.20436, -0.19852, -0.19422, -0.18687", \
-            "-0.0999, -0.10012, -0.10361, -0.11276" );
+            "-0.15483, -0.14712, -0.14319, -0.14169", \
+            "-0.15268, -0.14853, -0.14523, -0.14318", \
+            "-0.14392, -0.13892, -0.13683, -0.13592", \
+            "-0.12436, -0.12098, -0.1191, -0.11827" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.01892, -0.01004, -0.00436, -0.00034", \
-            "-0.0264, -0.02032, -0.01414, -0.00703", \
-            "-0.07098, -0.06508, -0.06081, -0.05349", \
-            "0.03355, 0.03338, 0.02992, 0.02078" );
+            "-0.022, -0.01426, -0.01009, -0.00837", \
+            "-0.01922, -0.01518, -0.01189, -0.0098", \
+            "-0.01047, -0.00541, -0.00335, -0.00245", \
+            "0.00904, 0.01246, 0.01436, 0.01521" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 11.96947;
+      capacitance : 11.88378;
     }
   }
   cell (cml_bufef_1) {
     area : 1132.1856;
-    cell_leakage_power : 6388629.9;
+    cell_leakage_power : 6388716.1;
     leakage_power () {
       when : "!A & A_N";
-      value : 6388629.9;
+      value : 6388716.1;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 6388629.9;
+      value : 6388716.1;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -330,12 +330,12 @@ library (cml_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 10.88201;
+      capacitance : 10.88183;
       complementary_pin : "A_N";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 10.90811;
+      capacitance : 10.90793;
       complementary_pin : "A";
     }
     pin (Y) {
@@ -353,7 +353,7 @@ library (cml_slow) {
             "0.00414, 0.00481, 0.00558, 0.00672", \
             "0.00455, 0.00523, 0.006, 0.00713", \
             "0.00529, 0.00595, 0.00676, 0.00803", \
-            "0.0061, 0.00671, 0.00754, 0.00893" );
+            "0.00609, 0.0067, 0.00754, 0.00892" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -362,25 +362,25 @@ library (cml_slow) {
             "0.00559, 0.00577, 0.00611, 0.00696", \
             "0.00767, 0.00767, 0.00799, 0.00862", \
             "0.0133, 0.01322, 0.01329, 0.01362", \
-            "0.02684, 0.02674, 0.02672, 0.02675" );
+            "0.02683, 0.02674, 0.02672, 0.02674" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00495, 0.00598, 0.00745, 0.01026", \
-            "0.00548, 0.00643, 0.00776, 0.01031", \
-            "0.00596, 0.00682, 0.00806, 0.01035", \
-            "0.00644, 0.00713, 0.00819, 0.01022" );
+            "0.00548, 0.00643, 0.00775, 0.01031", \
+            "0.00596, 0.00681, 0.00806, 0.01035", \
+            "0.00644, 0.00713, 0.0082, 0.01022" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00376, 0.00471, 0.0065, 0.01045", \
-            "0.00542, 0.00594, 0.00728, 0.01053", \
-            "0.01073, 0.01081, 0.01137, 0.0132", \
-            "0.02429, 0.02421, 0.02425, 0.02464" );
+            "0.00542, 0.00594, 0.00728, 0.01052", \
+            "0.01073, 0.01081, 0.01137, 0.01319", \
+            "0.0243, 0.02423, 0.02426, 0.02466" );
         }
       }
       timing () {
@@ -394,7 +394,7 @@ library (cml_slow) {
             "0.00414, 0.00481, 0.00558, 0.00672", \
             "0.00455, 0.00523, 0.006, 0.00713", \
             "0.00529, 0.00595, 0.00676, 0.00803", \
-            "0.0061, 0.00671, 0.00754, 0.00893" );
+            "0.00609, 0.0067, 0.00754, 0.00892" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -403,25 +403,25 @@ library (cml_slow) {
             "0.00559, 0.00577, 0.00611, 0.00696", \
             "0.00767, 0.00767, 0.00799, 0.00862", \
             "0.0133, 0.01322, 0.01329, 0.01362", \
-            "0.02684, 0.02674, 0.02672, 0.02675" );
+            "0.02683, 0.02674, 0.02672, 0.02674" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00495, 0.00598, 0.00745, 0.01026", \
-            "0.00548, 0.00643, 0.00776, 0.01031", \
-            "0.00596, 0.00682, 0.00806, 0.01035", \
-            "0.00644, 0.00713, 0.00819, 0.01022" );
+            "0.00548, 0.00643, 0.00775, 0.01031", \
+            "0.00596, 0.00681, 0.00806, 0.01035", \
+            "0.00644, 0.00713, 0.0082, 0.01022" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00376, 0.00471, 0.0065, 0.01045", \
-            "0.00542, 0.00594, 0.00728, 0.01053", \
-            "0.01073, 0.01081, 0.01137, 0.0132", \
-            "0.02429, 0.02421, 0.02425, 0.02464" );
+            "0.00542, 0.00594, 0.00728, 0.01052", \
+            "0.01073, 0.01081, 0.01137, 0.01319", \
+            "0.0243, 0.02423, 0.02426, 0.02466" );
         }
       }
       internal_power () {
@@ -430,19 +430,19 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.06223, 0.0303, 0.144, 0.32931", \
-            "-0.07056, -0.03665, 0.03033, 0.30339", \
-            "-0.12317, -0.10172, -0.04881, 0.11424", \
-            "-0.0345, -0.02803, -0.01416, 0.03128" );
+            "-0.06572, 0.02582, 0.13815, 0.32111", \
+            "-0.0655, -0.03339, 0.03112, 0.29972", \
+            "-0.06954, -0.04858, 0.00336, 0.1638", \
+            "-0.05422, -0.04461, -0.02631, 0.02751" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.05519, 0.03671, 0.14965, 0.33417", \
-            "-0.0635, -0.0296, 0.03728, 0.30939", \
-            "-0.11631, -0.09491, -0.04212, 0.12049", \
-            "-0.02745, -0.02101, -0.00719, 0.03816" );
+            "-0.05866, 0.03226, 0.14385, 0.32601", \
+            "-0.05844, -0.02633, 0.03809, 0.30574", \
+            "-0.06272, -0.04181, 0.01001, 0.17002", \
+            "-0.04719, -0.0376, -0.01935, 0.03438" );
         }
       }
     }
@@ -470,16 +470,16 @@ library (cml_slow) {
             "0.00558, 0.00577, 0.00611, 0.00696", \
             "0.00768, 0.00769, 0.008, 0.00863", \
             "0.01332, 0.01324, 0.0133, 0.01364", \
-            "0.02685, 0.02676, 0.02674, 0.02676" );
+            "0.02685, 0.02675, 0.02673, 0.02676" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00493, 0.00596, 0.00744, 0.01025", \
-            "0.00547, 0.00642, 0.00774, 0.0103", \
-            "0.00594, 0.0068, 0.00805, 0.01034", \
-            "0.00642, 0.00712, 0.00818, 0.0102" );
+            "0.00546, 0.00642, 0.00774, 0.0103", \
+            "0.00594, 0.0068, 0.00805, 0.01033", \
+            "0.00643, 0.00712, 0.00818, 0.0102" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -487,8 +487,8 @@ library (cml_slow) {
           values ( \
             "0.00373, 0.0047, 0.0065, 0.01044", \
             "0.0054, 0.00592, 0.00727, 0.01052", \
-            "0.01072, 0.0108, 0.01136, 0.01319", \
-            "0.02428, 0.02421, 0.02423, 0.02463" );
+            "0.01071, 0.0108, 0.01136, 0.01319", \
+            "0.02429, 0.02422, 0.02425, 0.02465" );
         }
       }
       timing () {
@@ -511,16 +511,16 @@ library (cml_slow) {
             "0.00558, 0.00577, 0.00611, 0.00696", \
             "0.00768, 0.00769, 0.008, 0.00863", \
             "0.01332, 0.01324, 0.0133, 0.01364", \
-            "0.02685, 0.02676, 0.02674, 0.02676" );
+            "0.02685, 0.02675, 0.02673, 0.02676" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00493, 0.00596, 0.00744, 0.01025", \
-            "0.00547, 0.00642, 0.00774, 0.0103", \
-            "0.00594, 0.0068, 0.00805, 0.01034", \
-            "0.00642, 0.00712, 0.00818, 0.0102" );
+            "0.00546, 0.00642, 0.00774, 0.0103", \
+            "0.00594, 0.0068, 0.00805, 0.01033", \
+            "0.00643, 0.00712, 0.00818, 0.0102" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -528,8 +528,8 @@ library (cml_slow) {
           values ( \
             "0.00373, 0.0047, 0.0065, 0.01044", \
             "0.0054, 0.00592, 0.00727, 0.01052", \
-            "0.01072, 0.0108, 0.01136, 0.01319", \
-            "0.02428, 0.02421, 0.02423, 0.02463" );
+            "0.01071, 0.0108, 0.01136, 0.01319", \
+            "0.02429, 0.02422, 0.02425, 0.02465" );
         }
       }
       internal_power () {
@@ -538,45 +538,45 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.05519, 0.03671, 0.14965, 0.33417", \
-            "-0.0635, -0.0296, 0.03728, 0.30939", \
-            "-0.11631, -0.09491, -0.04212, 0.12049", \
-            "-0.02745, -0.02101, -0.00719, 0.03816" );
+            "-0.05866, 0.03226, 0.14385, 0.32601", \
+            "-0.05844, -0.02633, 0.03809, 0.30574", \
+            "-0.06272, -0.04181, 0.01001, 0.17002", \
+            "-0.04719, -0.0376, -0.01935, 0.03438" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.06223, 0.0303, 0.144, 0.32931", \
-            "-0.07056, -0.03665, 0.03033, 0.30339", \
-            "-0.12317, -0.10172, -0.04881, 0.11424", \
-            "-0.0345, -0.02803, -0.01416, 0.03128" );
+            "-0.06572, 0.02582, 0.13815, 0.32111", \
+            "-0.0655, -0.03339, 0.03112, 0.29972", \
+            "-0.06954, -0.04858, 0.00336, 0.1638", \
+            "-0.05422, -0.04461, -0.02631, 0.02751" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 13.5526;
+      capacitance : 13.42554;
     }
   }
   cell (cml_latch_1) {
     area : 841.8816;
-    cell_leakage_power : 2699039.9;
+    cell_leakage_power : 2699145.2;
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 2699413.7;
+      value : 2699527.2;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 2698665.9;
+      value : 2698762.8;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
-      value : 2699414.0;
+      value : 2699527.9;
     }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 2698665.9;
+      value : 2698762.8;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -592,7 +592,7 @@ library (cml_slow) {
     }
     pin (D) {
       direction : input;
-      capacitance : 7.55645;
+      capacitance : 7.55644;
       complementary_pin : "D_N";
       timing () {
         related_pin : "CLK";
@@ -674,12 +674,12 @@ library (cml_slow) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 8.78761;
+      capacitance : 8.78682;
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 9.59626;
+      capacitance : 9.59561;
       complementary_pin : "CLK";
     }
     pin (Q) {
@@ -695,36 +695,36 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00825, 0.00981, 0.01166, 0.01482", \
-            "0.00845, 0.00999, 0.01188, 0.01505", \
+            "0.00845, 0.01, 0.01188, 0.01506", \
             "0.00909, 0.01054, 0.01244, 0.01567", \
-            "0.00807, 0.00988, 0.01221, 0.01608" );
+            "0.00807, 0.00988, 0.01221, 0.01607" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.01489, 0.0169, 0.01994, 0.02571", \
-            "0.01608, 0.0179, 0.02071, 0.02615", \
-            "0.01846, 0.02015, 0.02273, 0.02781", \
-            "0.02237, 0.0244, 0.02727, 0.03246" );
+            "0.01488, 0.0169, 0.01994, 0.02571", \
+            "0.01607, 0.0179, 0.02071, 0.02615", \
+            "0.01846, 0.02014, 0.02272, 0.0278", \
+            "0.02237, 0.0244, 0.02727, 0.03247" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.01059, 0.01201, 0.014, 0.01733", \
-            "0.01103, 0.01236, 0.01417, 0.01735", \
-            "0.01199, 0.01344, 0.01526, 0.01832", \
-            "0.01036, 0.01243, 0.01498, 0.01901" );
+            "0.01103, 0.01236, 0.01418, 0.01735", \
+            "0.01199, 0.01344, 0.01526, 0.01833", \
+            "0.01037, 0.01244, 0.01499, 0.01902" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00933, 0.01247, 0.01645, 0.02327", \
-            "0.00836, 0.0113, 0.0152, 0.02224", \
-            "0.00982, 0.01206, 0.01522, 0.02135", \
-            "0.01462, 0.01705, 0.02025, 0.02568" );
+            "0.00934, 0.01249, 0.01646, 0.02329", \
+            "0.00837, 0.01132, 0.01522, 0.02227", \
+            "0.00982, 0.01208, 0.01524, 0.02139", \
+            "0.01463, 0.01706, 0.02027, 0.02571" );
         }
       }
       timing () {
@@ -736,36 +736,36 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00825, 0.00981, 0.01166, 0.01482", \
-            "0.00845, 0.00999, 0.01188, 0.01505", \
+            "0.00845, 0.01, 0.01188, 0.01506", \
             "0.00909, 0.01054, 0.01244, 0.01567", \
-            "0.00807, 0.00988, 0.01221, 0.01608" );
+            "0.00807, 0.00988, 0.01221, 0.01607" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.01489, 0.0169, 0.01994, 0.02571", \
-            "0.01608, 0.0179, 0.02071, 0.02615", \
-            "0.01846, 0.02015, 0.02273, 0.02781", \
-            "0.02237, 0.0244, 0.02727, 0.03246" );
+            "0.01488, 0.0169, 0.01994, 0.02571", \
+            "0.01607, 0.0179, 0.02071, 0.02615", \
+            "0.01846, 0.02014, 0.02272, 0.0278", \
+            "0.02237, 0.0244, 0.02727, 0.03247" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.01059, 0.01201, 0.014, 0.01733", \
-            "0.01103, 0.01236, 0.01417, 0.01735", \
-            "0.01199, 0.01344, 0.01526, 0.01832", \
-            "0.01036, 0.01243, 0.01498, 0.01901" );
+            "0.01103, 0.01236, 0.01418, 0.01735", \
+            "0.01199, 0.01344, 0.01526, 0.01833", \
+            "0.01037, 0.01244, 0.01499, 0.01902" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00933, 0.01247, 0.01645, 0.02327", \
-            "0.00836, 0.0113, 0.0152, 0.02224", \
-            "0.00982, 0.01206, 0.01522, 0.02135", \
-            "0.01462, 0.01705, 0.02025, 0.02568" );
+            "0.00934, 0.01249, 0.01646, 0.02329", \
+            "0.00837, 0.01132, 0.01522, 0.02227", \
+            "0.00982, 0.01208, 0.01524, 0.02139", \
+            "0.01463, 0.01706, 0.02027, 0.02571" );
         }
       }
       timing () {
@@ -804,9 +804,9 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.0094, 0.0127, 0.01673, 0.02354", \
-            "0.00984, 0.01242, 0.01602, 0.02278", \
+            "0.00984, 0.01242, 0.01602, 0.02279", \
             "0.01447, 0.01628, 0.01897, 0.02439", \
-            "0.02741, 0.0287, 0.03062, 0.03434" );
+            "0.02741, 0.0287, 0.03063, 0.03434" );
         }
       }
       timing () {
@@ -845,9 +845,9 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.0094, 0.0127, 0.01673, 0.02354", \
-            "0.00984, 0.01242, 0.01602, 0.02278", \
+            "0.00984, 0.01242, 0.01602, 0.02279", \
             "0.01447, 0.01628, 0.01897, 0.02439", \
-            "0.02741, 0.0287, 0.03062, 0.03434" );
+            "0.02741, 0.0287, 0.03063, 0.03434" );
         }
       }
       internal_power () {
@@ -856,19 +856,19 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-4.27078, -4.27688, -4.29625, -4.34659", \
-            "-4.26647, -4.27654, -4.29477, -4.33852", \
-            "-4.34641, -4.34796, -4.3531, -4.37292", \
-            "-4.23266, -4.23198, -4.23495, -4.24679" );
+            "-4.25227, -4.25936, -4.28026, -4.33358", \
+            "-4.23481, -4.24623, -4.2667, -4.31514", \
+            "-4.28178, -4.28209, -4.28665, -4.30835", \
+            "-4.27469, -4.27209, -4.27155, -4.27541" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-3.81147, -3.81687, -3.83609, -3.8888", \
-            "-3.80596, -3.81598, -3.83428, -3.87932", \
-            "-3.88494, -3.88689, -3.89226, -3.91244", \
-            "-3.77158, -3.77097, -3.77413, -3.78623" );
+            "-3.79287, -3.79925, -3.82, -3.87569", \
+            "-3.77418, -3.78552, -3.80605, -3.85578", \
+            "-3.82038, -3.82102, -3.82575, -3.8477", \
+            "-3.81378, -3.81128, -3.81096, -3.81508" );
         }
       }
       internal_power () {
@@ -877,19 +877,19 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.2095, -0.20605, -0.20475, -0.20507", \
-            "-0.20745, -0.20543, -0.205, -0.20589", \
-            "-0.19841, -0.19713, -0.19754, -0.20002", \
-            "-0.18516, -0.18411, -0.18439, -0.18675" );
+            "-0.20944, -0.20601, -0.20471, -0.20506", \
+            "-0.20726, -0.20525, -0.20483, -0.20576", \
+            "-0.19806, -0.19676, -0.19714, -0.19961", \
+            "-0.18556, -0.18451, -0.18478, -0.1871" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.07575, 0.08011, 0.08206, 0.08098", \
-            "0.07821, 0.08047, 0.08127, 0.08016", \
-            "0.08789, 0.08915, 0.08885, 0.08655", \
-            "0.10028, 0.10149, 0.1014, 0.09937" );
+            "0.07583, 0.08018, 0.08212, 0.08103", \
+            "0.07842, 0.08067, 0.08146, 0.08032", \
+            "0.08824, 0.08953, 0.08925, 0.08696", \
+            "0.0999, 0.10112, 0.10103, 0.09904" );
         }
       }
     }
@@ -906,36 +906,36 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00862, 0.01008, 0.01187, 0.01501", \
-            "0.00877, 0.01025, 0.0121, 0.01525", \
-            "0.00933, 0.01076, 0.01264, 0.01585", \
-            "0.00827, 0.01007, 0.0124, 0.01626" );
+            "0.00877, 0.01026, 0.0121, 0.01525", \
+            "0.00934, 0.01076, 0.01264, 0.01585", \
+            "0.00826, 0.01007, 0.01239, 0.01625" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0151, 0.01714, 0.02019, 0.02597", \
-            "0.01624, 0.01811, 0.02092, 0.02639", \
-            "0.01859, 0.0203, 0.02292, 0.028", \
+            "0.0151, 0.01713, 0.02019, 0.02597", \
+            "0.01623, 0.0181, 0.02092, 0.02639", \
+            "0.01859, 0.02029, 0.02291, 0.02799", \
             "0.02241, 0.0245, 0.02738, 0.03264" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0107, 0.01213, 0.01412, 0.01743", \
-            "0.01115, 0.01246, 0.01427, 0.01745", \
+            "0.01069, 0.01213, 0.01412, 0.01744", \
+            "0.01115, 0.01246, 0.01428, 0.01746", \
             "0.01211, 0.01356, 0.01536, 0.01843", \
-            "0.01051, 0.01256, 0.0151, 0.01912" );
+            "0.01052, 0.01257, 0.01511, 0.01913" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00954, 0.01267, 0.01667, 0.02348", \
-            "0.00858, 0.01153, 0.01541, 0.02246", \
-            "0.00994, 0.01223, 0.0154, 0.02156", \
-            "0.01473, 0.01717, 0.02037, 0.02581" );
+            "0.00955, 0.01269, 0.01668, 0.0235", \
+            "0.00859, 0.01154, 0.01543, 0.02249", \
+            "0.00995, 0.01224, 0.01542, 0.02159", \
+            "0.01474, 0.01718, 0.02039, 0.02584" );
         }
       }
       timing () {
@@ -947,36 +947,36 @@ library (cml_slow) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00862, 0.01008, 0.01187, 0.01501", \
-            "0.00877, 0.01025, 0.0121, 0.01525", \
-            "0.00933, 0.01076, 0.01264, 0.01585", \
-            "0.00827, 0.01007, 0.0124, 0.01626" );
+            "0.00877, 0.01026, 0.0121, 0.01525", \
+            "0.00934, 0.01076, 0.01264, 0.01585", \
+            "0.00826, 0.01007, 0.01239, 0.01625" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0151, 0.01714, 0.02019, 0.02597", \
-            "0.01624, 0.01811, 0.02092, 0.02639", \
-            "0.01859, 0.0203, 0.02292, 0.028", \
+            "0.0151, 0.01713, 0.02019, 0.02597", \
+            "0.01623, 0.0181, 0.02092, 0.02639", \
+            "0.01859, 0.02029, 0.02291, 0.02799", \
             "0.02241, 0.0245, 0.02738, 0.03264" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0107, 0.01213, 0.01412, 0.01743", \
-            "0.01115, 0.01246, 0.01427, 0.01745", \
+            "0.01069, 0.01213, 0.01412, 0.01744", \
+            "0.01115, 0.01246, 0.01428, 0.01746", \
             "0.01211, 0.01356, 0.01536, 0.01843", \
-            "0.01051, 0.01256, 0.0151, 0.01912" );
+            "0.01052, 0.01257, 0.01511, 0.01913" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00954, 0.01267, 0.01667, 0.02348", \
-            "0.00858, 0.01153, 0.01541, 0.02246", \
-            "0.00994, 0.01223, 0.0154, 0.02156", \
-            "0.01473, 0.01717, 0.02037, 0.02581" );
+            "0.00955, 0.01269, 0.01668, 0.0235", \
+            "0.00859, 0.01154, 0.01543, 0.02249", \
+            "0.00995, 0.01224, 0.01542, 0.02159", \
+            "0.01474, 0.01718, 0.02039, 0.02584" );
         }
       }
       timing () {
@@ -1017,7 +1017,7 @@ library (cml_slow) {
             "0.00967, 0.01295, 0.01696, 0.02377", \
             "0.01007, 0.01264, 0.01625, 0.02301", \
             "0.0146, 0.01643, 0.01913, 0.02459", \
-            "0.02748, 0.02878, 0.03074, 0.03449" );
+            "0.02748, 0.02879, 0.03074, 0.03449" );
         }
       }
       timing () {
@@ -1058,7 +1058,7 @@ library (cml_slow) {
             "0.00967, 0.01295, 0.01696, 0.02377", \
             "0.01007, 0.01264, 0.01625, 0.02301", \
             "0.0146, 0.01643, 0.01913, 0.02459", \
-            "0.02748, 0.02878, 0.03074, 0.03449" );
+            "0.02748, 0.02879, 0.03074, 0.03449" );
         }
       }
       internal_power () {
@@ -1067,19 +1067,19 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-3.81147, -3.81687, -3.83609, -3.8888", \
-            "-3.80596, -3.81598, -3.83428, -3.87932", \
-            "-3.88494, -3.88689, -3.89226, -3.91244", \
-            "-3.77158, -3.77097, -3.77413, -3.78623" );
+            "-3.79287, -3.79925, -3.82, -3.87569", \
+            "-3.77418, -3.78552, -3.80605, -3.85578", \
+            "-3.82038, -3.82102, -3.82575, -3.8477", \
+            "-3.81378, -3.81128, -3.81096, -3.81508" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-4.27078, -4.27688, -4.29625, -4.34659", \
-            "-4.26647, -4.27654, -4.29477, -4.33852", \
-            "-4.34641, -4.34796, -4.3531, -4.37292", \
-            "-4.23266, -4.23198, -4.23495, -4.24679" );
+            "-4.25227, -4.25936, -4.28026, -4.33358", \
+            "-4.23481, -4.24623, -4.2667, -4.31514", \
+            "-4.28178, -4.28209, -4.28665, -4.30835", \
+            "-4.27469, -4.27209, -4.27155, -4.27541" );
         }
       }
       internal_power () {
@@ -1088,25 +1088,25 @@ library (cml_slow) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.07575, 0.08011, 0.08206, 0.08098", \
-            "0.07821, 0.08047, 0.08127, 0.08016", \
-            "0.08789, 0.08915, 0.08885, 0.08655", \
-            "0.10028, 0.10149, 0.1014, 0.09937" );
+            "0.07583, 0.08018, 0.08212, 0.08103", \
+            "0.07842, 0.08067, 0.08146, 0.08032", \
+            "0.08824, 0.08953, 0.08925, 0.08696", \
+            "0.0999, 0.10112, 0.10103, 0.09904" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.2095, -0.20605, -0.20475, -0.20507", \
-            "-0.20745, -0.20543, -0.205, -0.20589", \
-            "-0.19841, -0.19713, -0.19754, -0.20002", \
-            "-0.18516, -0.18411, -0.18439, -0.18675" );
+            "-0.20944, -0.20601, -0.20471, -0.20506", \
+            "-0.20726, -0.20525, -0.20483, -0.20576", \
+            "-0.19806, -0.19676, -0.19714, -0.19961", \
+            "-0.18556, -0.18451, -0.18478, -0.1871" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 6.98855;
+      capacitance : 7.0146;
     }
   }
   cell (cml_fill_4) {

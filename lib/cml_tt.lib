@@ -46,7 +46,7 @@ library (cml_tt) {
     index_2 ("0.005, 0.06");
   }
   cell (cml_bias_1) {
-    area : 1451.52;
+    area : 1843.4304;
     pg_pin (VCC) {
       voltage_name : VCC;
       pg_type : primary_power;
@@ -61,14 +61,14 @@ library (cml_tt) {
   }
   cell (cml_buf_1) {
     area : 435.456;
-    cell_leakage_power : 3229096.4;
+    cell_leakage_power : 3229092.1;
     leakage_power () {
       when : "!A & A_N";
-      value : 3229096.4;
+      value : 3229092.1;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 3229096.4;
+      value : 3229092.1;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -80,12 +80,12 @@ library (cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 8.17536;
+      capacitance : 8.17306;
       complementary_pin : "A_N";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 8.32715;
+      capacitance : 8.32486;
       complementary_pin : "A";
     }
     pin (Y) {
@@ -103,7 +103,7 @@ library (cml_tt) {
             "0.00242, 0.00362, 0.00518, 0.00802", \
             "0.00283, 0.00416, 0.00575, 0.00846", \
             "0.00361, 0.00516, 0.00701, 0.00994", \
-            "0.0045, 0.00639, 0.0087, 0.01234" );
+            "0.0045, 0.00638, 0.0087, 0.01233" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -121,16 +121,16 @@ library (cml_tt) {
             "0.00302, 0.00401, 0.00534, 0.00794", \
             "0.00347, 0.00472, 0.00617, 0.00863", \
             "0.00404, 0.00564, 0.00751, 0.01038", \
-            "0.0047, 0.00661, 0.00896, 0.01263" );
+            "0.00471, 0.00662, 0.00896, 0.01264" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00277, 0.00441, 0.00723, 0.01308", \
+            "0.00277, 0.00441, 0.00722, 0.01308", \
             "0.00443, 0.00577, 0.00795, 0.01286", \
-            "0.00889, 0.01002, 0.01182, 0.01551", \
-            "0.02006, 0.02073, 0.02203, 0.02501" );
+            "0.00889, 0.01003, 0.01182, 0.01552", \
+            "0.02007, 0.02075, 0.02205, 0.02504" );
         }
       }
       timing () {
@@ -144,7 +144,7 @@ library (cml_tt) {
             "0.00242, 0.00362, 0.00518, 0.00802", \
             "0.00283, 0.00416, 0.00575, 0.00846", \
             "0.00361, 0.00516, 0.00701, 0.00994", \
-            "0.0045, 0.00639, 0.0087, 0.01234" );
+            "0.0045, 0.00638, 0.0087, 0.01233" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -162,16 +162,16 @@ library (cml_tt) {
             "0.00302, 0.00401, 0.00534, 0.00794", \
             "0.00347, 0.00472, 0.00617, 0.00863", \
             "0.00404, 0.00564, 0.00751, 0.01038", \
-            "0.0047, 0.00661, 0.00896, 0.01263" );
+            "0.00471, 0.00662, 0.00896, 0.01264" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00277, 0.00441, 0.00723, 0.01308", \
+            "0.00277, 0.00441, 0.00722, 0.01308", \
             "0.00443, 0.00577, 0.00795, 0.01286", \
-            "0.00889, 0.01002, 0.01182, 0.01551", \
-            "0.02006, 0.02073, 0.02203, 0.02501" );
+            "0.00889, 0.01003, 0.01182, 0.01552", \
+            "0.02007, 0.02075, 0.02205, 0.02504" );
         }
       }
       internal_power () {
@@ -180,19 +180,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.05337, -0.04636, -0.0431, -0.04437", \
-            "-0.0163, -0.01401, -0.01605, -0.02446", \
-            "-0.00393, 0.01482, 0.02826, 0.03753", \
-            "-0.0102, -0.00894, -0.01237, -0.02189" );
+            "-0.05796, -0.04759, -0.04005, -0.03557", \
+            "-0.05514, -0.04806, -0.0427, -0.03824", \
+            "-0.05293, -0.04281, -0.03793, -0.03453", \
+            "-0.03889, -0.03306, -0.02952, -0.02694" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.19694, -0.18976, -0.1867, -0.18821", \
-            "-0.16056, -0.15804, -0.16004, -0.16847", \
-            "-0.14781, -0.12921, -0.11577, -0.10653", \
-            "-0.15417, -0.15299, -0.15647, -0.166" );
+            "-0.20145, -0.19093, -0.18361, -0.1794", \
+            "-0.19927, -0.19195, -0.18656, -0.18214", \
+            "-0.19693, -0.18694, -0.182, -0.17856", \
+            "-0.1828, -0.17704, -0.17354, -0.17098" );
         }
       }
     }
@@ -209,9 +209,9 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00239, 0.00358, 0.00515, 0.00799", \
-            "0.0028, 0.00412, 0.00572, 0.00843", \
+            "0.0028, 0.00413, 0.00572, 0.00843", \
             "0.00358, 0.00513, 0.00698, 0.00991", \
-            "0.00447, 0.00635, 0.00867, 0.01231" );
+            "0.00446, 0.00635, 0.00866, 0.0123" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -219,8 +219,8 @@ library (cml_tt) {
           values ( \
             "0.00476, 0.00666, 0.0095, 0.01492", \
             "0.00663, 0.00805, 0.01055, 0.01562", \
-            "0.01082, 0.01201, 0.01403, 0.01827", \
-            "0.02168, 0.0225, 0.02396, 0.0271" );
+            "0.01081, 0.01201, 0.01403, 0.01827", \
+            "0.02168, 0.0225, 0.02395, 0.02709" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -228,8 +228,8 @@ library (cml_tt) {
           values ( \
             "0.003, 0.00399, 0.00531, 0.00791", \
             "0.00344, 0.0047, 0.00614, 0.0086", \
-            "0.00401, 0.00561, 0.00748, 0.01036", \
-            "0.00467, 0.00658, 0.00893, 0.0126" );
+            "0.00401, 0.00561, 0.00749, 0.01036", \
+            "0.00468, 0.00659, 0.00893, 0.01261" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -237,8 +237,8 @@ library (cml_tt) {
           values ( \
             "0.00275, 0.00437, 0.00717, 0.01303", \
             "0.00441, 0.00573, 0.00791, 0.0128", \
-            "0.00888, 0.01, 0.01179, 0.01546", \
-            "0.02004, 0.02072, 0.02201, 0.02499" );
+            "0.00888, 0.01001, 0.01179, 0.01548", \
+            "0.02006, 0.02073, 0.02203, 0.02501" );
         }
       }
       timing () {
@@ -250,9 +250,9 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00239, 0.00358, 0.00515, 0.00799", \
-            "0.0028, 0.00412, 0.00572, 0.00843", \
+            "0.0028, 0.00413, 0.00572, 0.00843", \
             "0.00358, 0.00513, 0.00698, 0.00991", \
-            "0.00447, 0.00635, 0.00867, 0.01231" );
+            "0.00446, 0.00635, 0.00866, 0.0123" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -260,8 +260,8 @@ library (cml_tt) {
           values ( \
             "0.00476, 0.00666, 0.0095, 0.01492", \
             "0.00663, 0.00805, 0.01055, 0.01562", \
-            "0.01082, 0.01201, 0.01403, 0.01827", \
-            "0.02168, 0.0225, 0.02396, 0.0271" );
+            "0.01081, 0.01201, 0.01403, 0.01827", \
+            "0.02168, 0.0225, 0.02395, 0.02709" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -269,8 +269,8 @@ library (cml_tt) {
           values ( \
             "0.003, 0.00399, 0.00531, 0.00791", \
             "0.00344, 0.0047, 0.00614, 0.0086", \
-            "0.00401, 0.00561, 0.00748, 0.01036", \
-            "0.00467, 0.00658, 0.00893, 0.0126" );
+            "0.00401, 0.00561, 0.00749, 0.01036", \
+            "0.00468, 0.00659, 0.00893, 0.01261" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -278,8 +278,8 @@ library (cml_tt) {
           values ( \
             "0.00275, 0.00437, 0.00717, 0.01303", \
             "0.00441, 0.00573, 0.00791, 0.0128", \
-            "0.00888, 0.01, 0.01179, 0.01546", \
-            "0.02004, 0.02072, 0.02201, 0.02499" );
+            "0.00888, 0.01001, 0.01179, 0.01548", \
+            "0.02006, 0.02073, 0.02203, 0.02501" );
         }
       }
       internal_power () {
@@ -288,37 +288,37 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.19694, -0.18976, -0.1867, -0.18821", \
-            "-0.16056, -0.15804, -0.16004, -0.16847", \
-            "-0.14781, -0.12921, -0.11577, -0.10653", \
-            "-0.15417, -0.15299, -0.15647, -0.166" );
+            "-0.20145, -0.19093, -0.18361, -0.1794", \
+            "-0.19927, -0.19195, -0.18656, -0.18214", \
+            "-0.19693, -0.18694, -0.182, -0.17856", \
+            "-0.1828, -0.17704, -0.17354, -0.17098" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.05337, -0.04636, -0.0431, -0.04437", \
-            "-0.0163, -0.01401, -0.01605, -0.02446", \
-            "-0.00393, 0.01482, 0.02826, 0.03753", \
-            "-0.0102, -0.00894, -0.01237, -0.02189" );
+            "-0.05796, -0.04759, -0.04005, -0.03557", \
+            "-0.05514, -0.04806, -0.0427, -0.03824", \
+            "-0.05293, -0.04281, -0.03793, -0.03453", \
+            "-0.03889, -0.03306, -0.02952, -0.02694" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 11.17045;
+      capacitance : 10.76806;
     }
   }
   cell (cml_bufef_1) {
     area : 1132.1856;
-    cell_leakage_power : 7738844.4;
+    cell_leakage_power : 7738840.5;
     leakage_power () {
       when : "!A & A_N";
-      value : 7738844.4;
+      value : 7738840.5;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 7738844.4;
+      value : 7738840.5;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -330,12 +330,12 @@ library (cml_tt) {
     }
     pin (A) {
       direction : input;
-      capacitance : 9.64222;
+      capacitance : 9.63977;
       complementary_pin : "A_N";
     }
     pin (A_N) {
       direction : input;
-      capacitance : 9.66683;
+      capacitance : 9.66441;
       complementary_pin : "A";
     }
     pin (Y) {
@@ -351,9 +351,9 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.0032, 0.00368, 0.00424, 0.00509", \
-            "0.00361, 0.00409, 0.00468, 0.00555", \
+            "0.00361, 0.0041, 0.00468, 0.00555", \
             "0.00435, 0.00483, 0.00545, 0.00639", \
-            "0.00519, 0.00564, 0.00623, 0.00724" );
+            "0.00518, 0.00563, 0.00623, 0.00723" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -361,8 +361,8 @@ library (cml_tt) {
           values ( \
             "0.0048, 0.00496, 0.00515, 0.00576", \
             "0.00658, 0.00659, 0.0068, 0.00719", \
-            "0.01079, 0.01077, 0.01076, 0.01108", \
-            "0.02168, 0.02162, 0.02154, 0.02154" );
+            "0.01079, 0.01076, 0.01076, 0.01107", \
+            "0.02168, 0.02162, 0.02153, 0.02153" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -371,7 +371,7 @@ library (cml_tt) {
             "0.00391, 0.00474, 0.006, 0.00856", \
             "0.00435, 0.00513, 0.00623, 0.0085", \
             "0.00481, 0.00545, 0.0064, 0.00825", \
-            "0.00541, 0.00591, 0.00666, 0.00818" );
+            "0.00541, 0.00592, 0.00667, 0.00819" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -379,8 +379,8 @@ library (cml_tt) {
           values ( \
             "0.00307, 0.00376, 0.00537, 0.00891", \
             "0.00458, 0.00496, 0.00599, 0.00901", \
-            "0.00892, 0.00896, 0.00931, 0.01082", \
-            "0.01999, 0.01995, 0.01996, 0.02012" );
+            "0.00892, 0.00897, 0.00932, 0.01082", \
+            "0.02001, 0.01997, 0.01998, 0.02014" );
         }
       }
       timing () {
@@ -392,9 +392,9 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.0032, 0.00368, 0.00424, 0.00509", \
-            "0.00361, 0.00409, 0.00468, 0.00555", \
+            "0.00361, 0.0041, 0.00468, 0.00555", \
             "0.00435, 0.00483, 0.00545, 0.00639", \
-            "0.00519, 0.00564, 0.00623, 0.00724" );
+            "0.00518, 0.00563, 0.00623, 0.00723" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -402,8 +402,8 @@ library (cml_tt) {
           values ( \
             "0.0048, 0.00496, 0.00515, 0.00576", \
             "0.00658, 0.00659, 0.0068, 0.00719", \
-            "0.01079, 0.01077, 0.01076, 0.01108", \
-            "0.02168, 0.02162, 0.02154, 0.02154" );
+            "0.01079, 0.01076, 0.01076, 0.01107", \
+            "0.02168, 0.02162, 0.02153, 0.02153" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -412,7 +412,7 @@ library (cml_tt) {
             "0.00391, 0.00474, 0.006, 0.00856", \
             "0.00435, 0.00513, 0.00623, 0.0085", \
             "0.00481, 0.00545, 0.0064, 0.00825", \
-            "0.00541, 0.00591, 0.00666, 0.00818" );
+            "0.00541, 0.00592, 0.00667, 0.00819" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -420,8 +420,8 @@ library (cml_tt) {
           values ( \
             "0.00307, 0.00376, 0.00537, 0.00891", \
             "0.00458, 0.00496, 0.00599, 0.00901", \
-            "0.00892, 0.00896, 0.00931, 0.01082", \
-            "0.01999, 0.01995, 0.01996, 0.02012" );
+            "0.00892, 0.00897, 0.00932, 0.01082", \
+            "0.02001, 0.01997, 0.01998, 0.02014" );
         }
       }
       internal_power () {
@@ -430,19 +430,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.10065, -0.03885, 0.20136, 0.39588", \
-            "-0.0768, -0.01772, 0.02312, 0.25065", \
-            "-0.05481, -0.01993, 0.04905, 0.26089", \
-            "-0.07596, -0.0671, -0.05341, -0.01282" );
+            "-0.10246, -0.03753, 0.20696, 0.40895", \
+            "-0.10863, -0.04548, 0.0012, 0.24013", \
+            "-0.10573, -0.07983, -0.02248, 0.17025", \
+            "-0.0993, -0.08649, -0.06713, -0.01557" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.09061, -0.02888, 0.20969, 0.40391", \
-            "-0.06693, -0.00824, 0.03266, 0.25919", \
-            "-0.04574, -0.01102, 0.05781, 0.26917", \
-            "-0.06648, -0.05763, -0.04399, -0.0035" );
+            "-0.09243, -0.02758, 0.21526, 0.41693", \
+            "-0.09873, -0.03598, 0.01075, 0.24868", \
+            "-0.09655, -0.0708, -0.0136, 0.17868", \
+            "-0.08984, -0.07705, -0.05772, -0.00626" );
         }
       }
     }
@@ -459,16 +459,16 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00317, 0.00366, 0.00422, 0.00507", \
-            "0.00359, 0.00408, 0.00465, 0.00553", \
+            "0.0036, 0.00408, 0.00465, 0.00553", \
             "0.00434, 0.00482, 0.00543, 0.00637", \
-            "0.00517, 0.00562, 0.00622, 0.00723" );
+            "0.00517, 0.00562, 0.00621, 0.00722" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00481, 0.00496, 0.00515, 0.00576", \
-            "0.0066, 0.00661, 0.00682, 0.0072", \
+            "0.00659, 0.00661, 0.00682, 0.0072", \
             "0.0108, 0.01078, 0.01078, 0.01109", \
             "0.02169, 0.02163, 0.02154, 0.02154" );
         }
@@ -476,19 +476,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0039, 0.00473, 0.00599, 0.00856", \
-            "0.00434, 0.00512, 0.00622, 0.0085", \
+            "0.0039, 0.00472, 0.00599, 0.00856", \
+            "0.00434, 0.00512, 0.00622, 0.00849", \
             "0.0048, 0.00544, 0.00639, 0.00824", \
-            "0.00539, 0.0059, 0.00665, 0.00817" );
+            "0.0054, 0.00591, 0.00666, 0.00817" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00306, 0.00376, 0.00537, 0.00891", \
-            "0.00457, 0.00495, 0.00599, 0.00901", \
-            "0.00891, 0.00895, 0.0093, 0.01081", \
-            "0.01999, 0.01994, 0.01995, 0.02011" );
+            "0.00457, 0.00495, 0.00598, 0.00901", \
+            "0.00891, 0.00896, 0.00931, 0.01082", \
+            "0.02, 0.01996, 0.01997, 0.02013" );
         }
       }
       timing () {
@@ -500,16 +500,16 @@ library (cml_tt) {
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00317, 0.00366, 0.00422, 0.00507", \
-            "0.00359, 0.00408, 0.00465, 0.00553", \
+            "0.0036, 0.00408, 0.00465, 0.00553", \
             "0.00434, 0.00482, 0.00543, 0.00637", \
-            "0.00517, 0.00562, 0.00622, 0.00723" );
+            "0.00517, 0.00562, 0.00621, 0.00722" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00481, 0.00496, 0.00515, 0.00576", \
-            "0.0066, 0.00661, 0.00682, 0.0072", \
+            "0.00659, 0.00661, 0.00682, 0.0072", \
             "0.0108, 0.01078, 0.01078, 0.01109", \
             "0.02169, 0.02163, 0.02154, 0.02154" );
         }
@@ -517,19 +517,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0039, 0.00473, 0.00599, 0.00856", \
-            "0.00434, 0.00512, 0.00622, 0.0085", \
+            "0.0039, 0.00472, 0.00599, 0.00856", \
+            "0.00434, 0.00512, 0.00622, 0.00849", \
             "0.0048, 0.00544, 0.00639, 0.00824", \
-            "0.00539, 0.0059, 0.00665, 0.00817" );
+            "0.0054, 0.00591, 0.00666, 0.00817" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
             "0.00306, 0.00376, 0.00537, 0.00891", \
-            "0.00457, 0.00495, 0.00599, 0.00901", \
-            "0.00891, 0.00895, 0.0093, 0.01081", \
-            "0.01999, 0.01994, 0.01995, 0.02011" );
+            "0.00457, 0.00495, 0.00598, 0.00901", \
+            "0.00891, 0.00896, 0.00931, 0.01082", \
+            "0.02, 0.01996, 0.01997, 0.02013" );
         }
       }
       internal_power () {
@@ -538,45 +538,45 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.09061, -0.02888, 0.20969, 0.40391", \
-            "-0.06693, -0.00824, 0.03266, 0.25919", \
-            "-0.04574, -0.01102, 0.05781, 0.26917", \
-            "-0.06648, -0.05763, -0.04399, -0.0035" );
+            "-0.09243, -0.02758, 0.21526, 0.41693", \
+            "-0.09873, -0.03598, 0.01075, 0.24868", \
+            "-0.09655, -0.0708, -0.0136, 0.17868", \
+            "-0.08984, -0.07705, -0.05772, -0.00626" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.10065, -0.03885, 0.20136, 0.39588", \
-            "-0.0768, -0.01772, 0.02312, 0.25065", \
-            "-0.05481, -0.01993, 0.04905, 0.26089", \
-            "-0.07596, -0.0671, -0.05341, -0.01282" );
+            "-0.10246, -0.03753, 0.20696, 0.40895", \
+            "-0.10863, -0.04548, 0.0012, 0.24013", \
+            "-0.10573, -0.07983, -0.02248, 0.17025", \
+            "-0.0993, -0.08649, -0.06713, -0.01557" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 12.83818;
+      capacitance : 12.3059;
     }
   }
   cell (cml_latch_1) {
     area : 841.8816;
-    cell_leakage_power : 3233780.9;
+    cell_leakage_power : 3233821.8;
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 3234102.2;
+      value : 3234188.5;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 3233459.4;
+      value : 3233455.0;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
-      value : 3234102.5;
+      value : 3234188.8;
     }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 3233459.4;
+      value : 3233455.0;
     }
     pg_pin (VCC) {
       voltage_name : VCC;
@@ -592,7 +592,7 @@ library (cml_tt) {
     }
     pin (D) {
       direction : input;
-      capacitance : 6.66298;
+      capacitance : 6.66343;
       complementary_pin : "D_N";
       timing () {
         related_pin : "CLK";
@@ -633,7 +633,7 @@ library (cml_tt) {
     }
     pin (D_N) {
       direction : input;
-      capacitance : 8.71793;
+      capacitance : 8.71839;
       complementary_pin : "D";
       timing () {
         related_pin : "CLK";
@@ -674,12 +674,12 @@ library (cml_tt) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 7.62616;
+      capacitance : 7.62466;
       complementary_pin : "CLK_N";
     }
     pin (CLK_N) {
       direction : input;
-      capacitance : 8.54412;
+      capacitance : 8.54357;
       complementary_pin : "CLK";
     }
     pin (Q) {
@@ -696,35 +696,35 @@ library (cml_tt) {
           values ( \
             "0.00665, 0.00787, 0.00947, 0.01232", \
             "0.00668, 0.008, 0.00965, 0.0125", \
-            "0.00701, 0.00831, 0.01001, 0.01291", \
-            "0.00596, 0.00765, 0.0098, 0.0133" );
+            "0.007, 0.0083, 0.01, 0.0129", \
+            "0.00595, 0.00765, 0.00979, 0.01329" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.01221, 0.01412, 0.01691, 0.0223", \
-            "0.01306, 0.01484, 0.01752, 0.02262", \
+            "0.0122, 0.01412, 0.01691, 0.0223", \
+            "0.01306, 0.01483, 0.01751, 0.02262", \
             "0.01467, 0.01636, 0.01887, 0.02372", \
-            "0.01763, 0.01956, 0.02226, 0.02723" );
+            "0.01764, 0.01957, 0.02227, 0.02724" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00789, 0.00918, 0.01091, 0.01392", \
-            "0.00845, 0.00958, 0.01121, 0.01407", \
-            "0.0091, 0.01046, 0.01214, 0.0149", \
-            "0.00774, 0.00965, 0.01196, 0.01559" );
+            "0.00788, 0.00918, 0.01092, 0.01392", \
+            "0.00845, 0.00959, 0.01121, 0.01408", \
+            "0.0091, 0.01047, 0.01215, 0.01491", \
+            "0.00775, 0.00966, 0.01197, 0.0156" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00767, 0.01056, 0.0143, 0.02046", \
-            "0.00706, 0.00964, 0.01309, 0.0194", \
-            "0.00844, 0.01038, 0.01329, 0.01871", \
-            "0.01204, 0.01433, 0.0173, 0.02237" );
+            "0.00768, 0.01058, 0.01432, 0.02049", \
+            "0.00707, 0.00966, 0.01312, 0.01944", \
+            "0.00845, 0.0104, 0.01333, 0.01876", \
+            "0.01205, 0.01434, 0.01732, 0.02239" );
         }
       }
       timing () {
@@ -737,35 +737,35 @@ library (cml_tt) {
           values ( \
             "0.00665, 0.00787, 0.00947, 0.01232", \
             "0.00668, 0.008, 0.00965, 0.0125", \
-            "0.00701, 0.00831, 0.01001, 0.01291", \
-            "0.00596, 0.00765, 0.0098, 0.0133" );
+            "0.007, 0.0083, 0.01, 0.0129", \
+            "0.00595, 0.00765, 0.00979, 0.01329" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.01221, 0.01412, 0.01691, 0.0223", \
-            "0.01306, 0.01484, 0.01752, 0.02262", \
+            "0.0122, 0.01412, 0.01691, 0.0223", \
+            "0.01306, 0.01483, 0.01751, 0.02262", \
             "0.01467, 0.01636, 0.01887, 0.02372", \
-            "0.01763, 0.01956, 0.02226, 0.02723" );
+            "0.01764, 0.01957, 0.02227, 0.02724" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00789, 0.00918, 0.01091, 0.01392", \
-            "0.00845, 0.00958, 0.01121, 0.01407", \
-            "0.0091, 0.01046, 0.01214, 0.0149", \
-            "0.00774, 0.00965, 0.01196, 0.01559" );
+            "0.00788, 0.00918, 0.01092, 0.01392", \
+            "0.00845, 0.00959, 0.01121, 0.01408", \
+            "0.0091, 0.01047, 0.01215, 0.01491", \
+            "0.00775, 0.00966, 0.01197, 0.0156" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00767, 0.01056, 0.0143, 0.02046", \
-            "0.00706, 0.00964, 0.01309, 0.0194", \
-            "0.00844, 0.01038, 0.01329, 0.01871", \
-            "0.01204, 0.01433, 0.0173, 0.02237" );
+            "0.00768, 0.01058, 0.01432, 0.02049", \
+            "0.00707, 0.00966, 0.01312, 0.01944", \
+            "0.00845, 0.0104, 0.01333, 0.01876", \
+            "0.01205, 0.01434, 0.01732, 0.02239" );
         }
       }
       timing () {
@@ -856,19 +856,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-3.23302, -3.25082, -3.27877, -3.33805", \
-            "-3.27795, -3.26914, -3.27886, -3.32137", \
-            "-3.30241, -3.30077, -3.29839, -3.30713", \
-            "-3.22863, -3.2308, -3.2407, -3.2647" );
+            "-3.25632, -3.27199, -3.29648, -3.3494", \
+            "-3.32887, -3.31921, -3.32592, -3.36022", \
+            "-3.28099, -3.29076, -3.30214, -3.32812", \
+            "-3.27004, -3.26955, -3.27441, -3.28797" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-2.72305, -2.74013, -2.7676, -2.82759", \
-            "-2.76832, -2.75858, -2.76776, -2.81037", \
-            "-2.79007, -2.78923, -2.78727, -2.79609", \
-            "-2.71767, -2.71955, -2.72947, -2.75371" );
+            "-2.74656, -2.76153, -2.78555, -2.83913", \
+            "-2.81941, -2.80891, -2.81517, -2.84957", \
+            "-2.76784, -2.7785, -2.79046, -2.81682", \
+            "-2.75915, -2.75846, -2.76341, -2.77725" );
         }
       }
       internal_power () {
@@ -877,19 +877,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.25586, -0.24913, -0.24423, -0.24059", \
-            "-0.25338, -0.24839, -0.24473, -0.24164", \
-            "-0.2511, -0.24547, -0.24202, -0.23949", \
-            "-0.23857, -0.23516, -0.23296, -0.23155" );
+            "-0.25613, -0.24939, -0.24445, -0.24076", \
+            "-0.25388, -0.24889, -0.24522, -0.24208", \
+            "-0.2506, -0.24507, -0.24175, -0.2394", \
+            "-0.23895, -0.23555, -0.23334, -0.23188" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.06711, 0.07471, 0.08037, 0.08393", \
-            "0.07079, 0.0757, 0.0795, 0.08256", \
-            "0.07443, 0.0797, 0.0829, 0.08525", \
-            "0.08593, 0.08948, 0.09174, 0.09318" );
+            "0.06687, 0.07448, 0.08016, 0.08377", \
+            "0.07032, 0.07523, 0.07904, 0.08216", \
+            "0.07493, 0.08011, 0.08318, 0.08536", \
+            "0.08556, 0.0891, 0.09137, 0.09286" );
         }
       }
     }
@@ -908,34 +908,34 @@ library (cml_tt) {
             "0.00693, 0.00808, 0.00965, 0.01249", \
             "0.00695, 0.00821, 0.00983, 0.01267", \
             "0.00721, 0.00848, 0.01017, 0.01306", \
-            "0.00613, 0.00782, 0.00996, 0.01346" );
+            "0.00612, 0.00781, 0.00996, 0.01345" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0124, 0.01434, 0.01715, 0.02252", \
-            "0.01325, 0.01503, 0.01773, 0.02284", \
-            "0.0148, 0.0165, 0.01904, 0.02391", \
-            "0.01767, 0.01967, 0.02239, 0.0274" );
+            "0.0124, 0.01433, 0.01715, 0.02252", \
+            "0.01324, 0.01502, 0.01773, 0.02284", \
+            "0.0148, 0.0165, 0.01903, 0.02391", \
+            "0.01768, 0.01968, 0.0224, 0.02741" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00798, 0.0093, 0.01103, 0.01402", \
+            "0.00798, 0.0093, 0.01103, 0.01403", \
             "0.00854, 0.00969, 0.01132, 0.01417", \
-            "0.00923, 0.01057, 0.01225, 0.01499", \
-            "0.00788, 0.00977, 0.01208, 0.0157" );
+            "0.00923, 0.01058, 0.01226, 0.015", \
+            "0.00789, 0.00978, 0.01209, 0.01571" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00787, 0.01078, 0.01451, 0.02066", \
-            "0.00726, 0.00982, 0.01331, 0.01963", \
-            "0.00856, 0.01054, 0.01348, 0.0189", \
-            "0.01214, 0.01441, 0.0174, 0.02249" );
+            "0.00788, 0.0108, 0.01453, 0.02069", \
+            "0.00728, 0.00984, 0.01334, 0.01967", \
+            "0.00858, 0.01056, 0.01351, 0.01896", \
+            "0.01215, 0.01442, 0.01741, 0.02252" );
         }
       }
       timing () {
@@ -949,34 +949,34 @@ library (cml_tt) {
             "0.00693, 0.00808, 0.00965, 0.01249", \
             "0.00695, 0.00821, 0.00983, 0.01267", \
             "0.00721, 0.00848, 0.01017, 0.01306", \
-            "0.00613, 0.00782, 0.00996, 0.01346" );
+            "0.00612, 0.00781, 0.00996, 0.01345" );
         }
         rise_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.0124, 0.01434, 0.01715, 0.02252", \
-            "0.01325, 0.01503, 0.01773, 0.02284", \
-            "0.0148, 0.0165, 0.01904, 0.02391", \
-            "0.01767, 0.01967, 0.02239, 0.0274" );
+            "0.0124, 0.01433, 0.01715, 0.02252", \
+            "0.01324, 0.01502, 0.01773, 0.02284", \
+            "0.0148, 0.0165, 0.01903, 0.02391", \
+            "0.01768, 0.01968, 0.0224, 0.02741" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00798, 0.0093, 0.01103, 0.01402", \
+            "0.00798, 0.0093, 0.01103, 0.01403", \
             "0.00854, 0.00969, 0.01132, 0.01417", \
-            "0.00923, 0.01057, 0.01225, 0.01499", \
-            "0.00788, 0.00977, 0.01208, 0.0157" );
+            "0.00923, 0.01058, 0.01226, 0.015", \
+            "0.00789, 0.00978, 0.01209, 0.01571" );
         }
         fall_transition (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.00787, 0.01078, 0.01451, 0.02066", \
-            "0.00726, 0.00982, 0.01331, 0.01963", \
-            "0.00856, 0.01054, 0.01348, 0.0189", \
-            "0.01214, 0.01441, 0.0174, 0.02249" );
+            "0.00788, 0.0108, 0.01453, 0.02069", \
+            "0.00728, 0.00984, 0.01334, 0.01967", \
+            "0.00858, 0.01056, 0.01351, 0.01896", \
+            "0.01215, 0.01442, 0.01741, 0.02252" );
         }
       }
       timing () {
@@ -999,7 +999,7 @@ library (cml_tt) {
             "0.01127, 0.01329, 0.0163, 0.02187", \
             "0.01209, 0.01413, 0.01701, 0.02237", \
             "0.01487, 0.01673, 0.01928, 0.02419", \
-            "0.02419, 0.02556, 0.0276, 0.03148" );
+            "0.02419, 0.02556, 0.02761, 0.03148" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -1040,7 +1040,7 @@ library (cml_tt) {
             "0.01127, 0.01329, 0.0163, 0.02187", \
             "0.01209, 0.01413, 0.01701, 0.02237", \
             "0.01487, 0.01673, 0.01928, 0.02419", \
-            "0.02419, 0.02556, 0.0276, 0.03148" );
+            "0.02419, 0.02556, 0.02761, 0.03148" );
         }
         cell_fall (delay_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
@@ -1067,19 +1067,19 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-2.72305, -2.74013, -2.7676, -2.82759", \
-            "-2.76832, -2.75858, -2.76776, -2.81037", \
-            "-2.79007, -2.78923, -2.78727, -2.79609", \
-            "-2.71767, -2.71955, -2.72947, -2.75371" );
+            "-2.74656, -2.76153, -2.78555, -2.83913", \
+            "-2.81941, -2.80891, -2.81517, -2.84957", \
+            "-2.76784, -2.7785, -2.79046, -2.81682", \
+            "-2.75915, -2.75846, -2.76341, -2.77725" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-3.23302, -3.25082, -3.27877, -3.33805", \
-            "-3.27795, -3.26914, -3.27886, -3.32137", \
-            "-3.30241, -3.30077, -3.29839, -3.30713", \
-            "-3.22863, -3.2308, -3.2407, -3.2647" );
+            "-3.25632, -3.27199, -3.29648, -3.3494", \
+            "-3.32887, -3.31921, -3.32592, -3.36022", \
+            "-3.28099, -3.29076, -3.30214, -3.32812", \
+            "-3.27004, -3.26955, -3.27441, -3.28797" );
         }
       }
       internal_power () {
@@ -1088,25 +1088,25 @@ library (cml_tt) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "0.06711, 0.07471, 0.08037, 0.08393", \
-            "0.07079, 0.0757, 0.0795, 0.08256", \
-            "0.07443, 0.0797, 0.0829, 0.08525", \
-            "0.08593, 0.08948, 0.09174, 0.09318" );
+            "0.06687, 0.07448, 0.08016, 0.08377", \
+            "0.07032, 0.07523, 0.07904, 0.08216", \
+            "0.07493, 0.08011, 0.08318, 0.08536", \
+            "0.08556, 0.0891, 0.09137, 0.09286" );
         }
         fall_power (energy_template) {
           index_1 ("0.005, 0.01, 0.025, 0.06");
           index_2 ("2, 8, 16, 30");
           values ( \
-            "-0.25586, -0.24913, -0.24423, -0.24059", \
-            "-0.25338, -0.24839, -0.24473, -0.24164", \
-            "-0.2511, -0.24547, -0.24202, -0.23949", \
-            "-0.23857, -0.23516, -0.23296, -0.23155" );
+            "-0.25613, -0.24939, -0.24445, -0.24076", \
+            "-0.25388, -0.24889, -0.24522, -0.24208", \
+            "-0.2506, -0.24507, -0.24175, -0.2394", \
+            "-0.23895, -0.23555, -0.23334, -0.23188" );
         }
       }
     }
     pin (VB) {
       direction : input;
-      capacitance : 6.68473;
+      capacitance : 6.20247;
     }
   }
   cell (cml_fill_4) {

@@ -18,8 +18,8 @@ module cml_latch_1 (
         end
 
     specify
-        (posedge CLK => (Q +: D)) = (0.00800, 0.00958);
-        (negedge CLK_N => (Q +: D)) = (0.00800, 0.00958);
+        (posedge CLK => (Q +: D)) = (0.00800, 0.00959);
+        (negedge CLK_N => (Q +: D)) = (0.00800, 0.00959);
         (D => Q) = (0.00770, 0.00706);
         (D_N => Q) = (0.00770, 0.00706);
         (posedge CLK => (Q_N +: D)) = (0.00821, 0.00969);
