@@ -14,9 +14,10 @@ Vclock_high clock_high 0 {vdd - 0.85}
 Vclock_low clock_low 0 {vdd - 1.15}
 Xbias VB VCC VEE cml_bias_1
 
-* 1 Tohm from every node to ground. Without it the operating point's gmin stepping met a singular
-* matrix at node dz of the compensation (slow, 3.04 V, 125 C, loads 2 and 4).
-.option rshunt=1e12
+* 1 Tohm from every node to ground, and pivots down to 1e-6 of their column. The operating point's
+* gmin stepping met a singular matrix without them (slow, 3.04 V, 125 C: loads 2 and 4 at node dz
+* without the shunt, load 1 in its cml_buf_1 without the pivot limit), and ngspice_log.py voids such a run.
+.option rshunt=1e12 pivrel=1e-6
 
 * kick: 2 fC into the pin, 0.2 mA for 10 ps at 100 ps
 Ikick 0 VB pulse(0 0.2m 100p 1p 1p 9p 10n)

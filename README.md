@@ -57,12 +57,15 @@ and devices as JSON, and the Python scripts in flow/ take their devices from it.
 prints the template's numbers and the shapes it draws for a cell frame or a device, which the pitch
 study draws from.
 
-The benches in benches/ (tail, steering, swing, soa and toggle) are plain ngspice decks that
-sign-off runs on the extracted cells at both corners, the first four also at -40, 27 and 125 C by
-3.04, 3.2 and 3.36 V. Two of
-their files are written by scripts: `python3 flow/soa_bench.py` writes benches/soa.sp from the
-schematics, and `python3 flow/row_load.py` writes the row load benches/row_load.spice. After a
-change to a schematic, run the first, and the tests fail until its output is committed.
+The benches in benches/ (tail, steering, swing, soa, stability, ringdown and toggle) are plain
+ngspice decks that sign-off runs on the extracted cells at both corners, all but toggle also at -40,
+27 and 125 C by 3.04, 3.2 and 3.36 V. The stability and ringdown decks also run over four loads of
+extracted cells on VB. Some of their files are written by scripts: `python3 flow/soa_bench.py`
+writes benches/soa.sp from the schematics, `python3 flow/row_load.py` writes the row load
+benches/row_load.spice and the longest row benches/row_limit.spice, and `python3
+flow/stability_loads.py` writes benches/stability_loads.spice. After a change to a schematic, run
+the first, and the tests fail until its output is committed. `make rowload`, which `make test` runs,
+compares the VB impedance of the row load with a row of extracted cells.
 
 The build also needs KLayout, ngspice, Magic, netgen, OpenROAD, Rust with cargo, Python 3.11 or later and the
 IHP SG13G2 kit under `$PDK_ROOT`, and the tests read every LEF in OpenROAD. The block flow reads the
