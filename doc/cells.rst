@@ -225,6 +225,78 @@ At 3.04 V and -40 C the cell has the least headroom. ``d`` sits at VB plus XQ4's
 0.21 V above its collector (ngspice 0.211 V, 0.245 V slow) against the 0.40 V limit. In the latch,
 the current source keeps 1.013 V from collector to emitter with 0.087 V of reverse VBC.
 
+Stability of the bias loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The helper XQ4 is an emitter follower with its base on ``d``, and ``d`` has XRD's 2.80 kohm behind
+it. Above its beta corner a follower passes its base resistance to the emitter divided by a current
+gain that falls as fT / f, so its output looks like 1/gm in series with an inductance L = R / (2 pi
+fT). At XQ4's 1.26 mA, gm is 48.7 mS and fT is 330 GHz. We took fT from an AC run of one npn13G2 at
+1.2 V collector-emitter and 1.46 mA, tt models, 27 C, where the current gain times the frequency was
+3.30e11 Hz from 10 to 30 GHz. That gives 20.5 ohm and 1.35 nH. The failing case of design review
+finding 16, eight cml_buf_1 on the pin and four more 60 ohm along the track, puts 12 x 10.8 fF of VB
+pin capacitance (``lib/cml_tt.lib``) and 22.1 fF of the bias cell's own track on VB, 151 fF in all.
+Follower and load then resonate at 1 / (2 pi sqrt(1.35 nH x 151 fF)) = 11.1 GHz. The 20.5 ohm would
+damp that, but the loop behind the follower adds phase there. In a scratch run of
+``benches/stability.sp`` with the capacitors taken out of the extracted cell (tt, 3.2 V, 27 C, the
+same load) the pole pair lies at 10.2 GHz with a damping of -0.16, so VB rings up until the tails
+limit it.
+
+The compensation gives ``d`` and ``d2`` each 1 pF to VEE through 100 ohm (XRZ2 and XC2, XRZ1 and
+XC1). Above 1 / (2 pi x 2.80 kohm x 1 pF) = 57 MHz the capacitor and not XRD sets the follower's
+base impedance, and the inductance becomes a resistance of 1 / (2 pi fT C) = 0.48 ohm in series with
+1/gm. Above 1 / (2 pi x 100 ohm x 1 pF) = 1.6 GHz the base sees the 100 ohm instead, and the
+follower shows 100 ohm / (2 pi fT) = 48 pH. With 151 fF that resonates at 59 GHz with a damping of
+(20.5 ohm / 2) x sqrt(151 fF / 48 pH) = 0.58, far above the loop's band. ``d2`` needs the same,
+because the diode-connected XQ3 is a second follower from ``d2`` onto VB. The resistor matters. With
+the capacitors alone, ``signoff sim signoff/cml.toml stability`` gave a least damping of 0.353 (tt,
+3.36 V, 27 C, on a limit row of 40 tails, as the bench then had). We then added an ideal resistor in
+series with each capacitor of that extracted cell and ran the deck at the six weakest points in a
+scratch folder. The least damping was 0.59 with 50 ohm, 0.96 with 100 ohm and 0.55 with 200 ohm,
+where the follower's own peak comes back at 10 to 16 GHz. A 1.5 pF capacitor without a resistor gave
+0.51 at four of them. A capacitor on VB itself makes things worse, because it resonates with the
+follower's inductance. In our first scratch runs, 1 pF from VB to VEE on the uncompensated cell
+moved the damping of finding 16's case from -0.05 to -0.20 (by the phase slope at the peak, which
+the bench used before the pole fit).
+
+One bias cell serves at most 33 tails on 536.16 um of track (doc/slice_template.rst, Row limit), and
+the stability bench's limit row is that row. What is left is the loop's own resonance near 1 GHz.
+The figures below come from ``signoff sim
+signoff/cml.toml stability`` and ``signoff sim signoff/cml.toml ringdown`` on the tree of this
+change (72 and 54 runs, every one measured). The four loads are those of the stability bench
+(Benches, below). The least damping of each load was 0.740 (one cml_buf_1 on the pin, 1.08 GHz),
+0.758 (the case of finding 16, 13.1 GHz), 1.178 (the limit row, 1.21 GHz) and 0.761 (the bare limit
+track, 19.4 GHz).
+
+=========================================== ================= ===================================
+Figure                                      Row               Worst
+=========================================== ================= ===================================
+least damping of a fitted pole pair         at least 0.4      0.740 at 1.08 GHz, slow, 3.36 V,
+                                                              125 C, one cml_buf_1 on the pin
+ring at the pin or far end, 2.0 ns to       at most 1 mV      0.77 uV, slow, 3.04 V, 125 C, the
+2.5 ns after a 2 fC kick                                      case of finding 16
+=========================================== ================= ===================================
+
+The kick moves VB by 7.7 mV to 15.9 mV, and 2 ns later every load is within a microvolt. What
+remains at slow, 3.04 V and 125 C is about the same for all three loads, so it is the slow drift of
+the operating point after the kick and not a ring. Without the compensation the case of finding 16
+rings with 182 mV peak to peak in the same window (``signoff sim signoff/cml.toml ringdown`` at tt,
+3.2 V, 27 C, on the cell before it had the capacitors), and the fault ``bias_no_compensation`` holds
+that.
+
+The damping from the AC fit was compared once with a ring-down in a transient run
+(``tests/test_stability_figures.py``). The compensated cell rings for less than a period, so the
+test cuts both capacitors to 1 um of width, where one cml_buf_1 on the pin gives a damping of 0.0909
+at 8.64 GHz by AC. The decay of the extrema of VB after the kick gives 0.0932 at 8.55 GHz. The test
+fails past a factor of 1.25 in damping or 5% in frequency.
+
+The compensation costs area and settling. The cell grew from 100 to 127 sites (1451.5 um2 to 1843.4
+um2). In the tail bench's 1 ns supply ramp at tt, 3.2 V and 27 C, VB and the tail came within 1% of
+their final values 0.52 ns after the ramp with the cell before the change and 4.02 ns after it with
+the compensated cell,
+which is about R C of ``d``. Within 0.1% both take 27 ns, which is self-heating. The supply at which
+the cell switches on during the 10 us ramp rose by 5 to 9 mV.
+
 cml_buf_1
 ---------
 
@@ -552,12 +624,13 @@ flow/net_currents.py --report cml_bias_1`` VB is 1.1281 V at tt, 3.2 V and 27 C,
 Benches
 -------
 
-Five plain ngspice decks in ``benches/`` judge the tail, the levels and the toggle rate. Sign-off
-runs each of them on the extracted cells at both corners, the first four also at -40, 27 and 125 C
-by 3.04, 3.2 and 3.36 V, with VB from the extracted cml_bias_1 and a full row load on it, and judges
+Seven plain ngspice decks in ``benches/`` judge the tail, the levels, the bias loop and the toggle
+rate. Sign-off runs each of them on the extracted cells at both corners, all but toggle also at -40,
+27 and 125 C by 3.04, 3.2 and 3.36 V, with VB from the extracted cml_bias_1 and a full row load on
+it (the stability and ringdown decks put rows of extracted cells there instead), and judges
 their figures against the rows of ``signoff/cml.toml`` and ``signoff/cml.limits.toml``. Each deck
 writes its raw values to a file in its run folder, and a small script (``benches/tail.py``,
-``benches/worst.py`` or ``benches/toggle.py``) picks the figure and fails on a missing, garbled or
+``benches/worst.py``, ``benches/stability.py`` or ``benches/toggle.py``) picks the figure and fails on a missing, garbled or
 unexpected value or on an ngspice error.
 
 ============ ======================================================================================
@@ -577,16 +650,22 @@ soa          Every HBT of every cell in the deck, drivers and loads included, wr
              schematics by ``flow/soa_bench.py``. A transient holds each legal state of the latch
              (transparent with D high and low, holding either value while D changes) for 50 ns
              and reads it at the end, and a 3.3 ns transient toggles D and CLK at 1 GHz.
+stability    cml_bias_1 with one of four loads of extracted cells on VB: a cml_buf_1 on the pin,
+             eight cml_buf_1 on the pin and four more 60 ohm along (design review finding 16), the
+             limit row of 33 cells of each kind in turn, and the bare limit track with a cml_latch_1
+             at its far end. An AC current into the pin gives the port impedance, and a pole pair
+             fitted within a factor of 1.5 around each peak of it gives the damping.
+ringdown     The same loads but the limit row, with a 2 fC kick into the pin at 100 ps. VB is
+             judged at the pin and at the far end from 2.0 ns to 2.5 ns after the kick.
 toggle       Highest input frequency at which each output of cml_buf_1, cml_bufef_1 and the
              transparent cml_latch_1 still swings 250 mV, at the two corners only (Toggle rate).
 ============ ======================================================================================
 
 The figures come from ``signoff run signoff/cml.toml`` on the tree of the change that added the
-toggle bench, whose table is ``build/signoff/cml/spec/table.md`` (1 min 16 s on 8 cores). The
-tail bench's rows are those of ``signoff run signoff/cml.toml --only spec -j 2`` on the tree of
-the change that put it on the longest row (13 min 46 s on 2 cores with the stability bench). That
-run added the far tail and moved the switch-on supply from 2.865 V. Every binding row holds at
-every point.
+stability bench, whose table is ``build/signoff/cml/spec/table.md`` (spec took 21 min on 8 cores
+shared with other runs). That change also put the tail bench on the longest row, which added the
+far tail, and rebuilt the row load, which moved the switch-on supply from 2.865 V and the worst
+collector-emitter and forward VBC figures by 1 mV and 2 mV. Every binding row holds at every point.
 
 =================== ============ ======================== ====================== ================
 Figure              Worst        Where                    Limit                  Device
@@ -601,8 +680,8 @@ switch-on supply    2.877 V      slow, 3.04 V, -40 C      2.74 V, stretch       
 steered share       99.74%       slow, 3.36 V, 125 C      at least 99%
 least swing         279.6 mV     slow, 3.04 V, 125 C      at least 250 mV
 greatest swing      314.8 mV     tt, 3.36 V, 125 C        at most 400 mV
-collector-emitter   1.518 V      tt, 3.36 V, 125 C        1.6 V; 1.4 V stretch   load latch XQ7
-forward VBC         0.354 V      tt, 3.36 V, -40 C        at most 0.40 V         clock driver XQ1
+collector-emitter   1.517 V      tt, 3.36 V, 125 C        1.6 V; 1.4 V stretch   load latch XQ7
+forward VBC         0.352 V      tt, 3.36 V, -40 C        at most 0.40 V         clock driver XQ1
 reverse VBE         -0.177 V     tt, 3.36 V, 125 C        at most 1.0 V          latch XQ4
 collector current   1.41 mA      tt, 3.36 V, -40 C        at most 3.5 mA         load latch XQ5
 =================== ============ ======================== ====================== ================

@@ -254,6 +254,11 @@ until they land each stays in ``signoff/pending``.
      - VB oscillates at 6.8 GHz with extracted cells on its track, which the row load in the
        benches does not show.
      - High
-     - Compensation of the bias loop, and a stability bench with real cells along the track.
-     - Pending: ``library:bench:stability``. The Liberty of this change was taken with the row
-       load on VB, which is stable.
+     - 1 pF of kit MIM capacitor through 100 ohm from each of ``d`` and ``d2`` to VEE in
+       cml_bias_1, which grew from 100 to 127 sites (doc/cells.rst, Stability of the bias loop).
+       The row load was rebuilt to match the VB impedance of 32 real cells within a factor of 1.2
+       and 15 degrees up to 20 GHz (``make rowload``).
+     - The ``vb_damping`` and ``vb_ring`` rows of the stability and ringdown benches over four
+       loads of extracted cells at every point, the case above among them, and the fault
+       ``bias_no_compensation``, which takes the compensation out and must fail ``vb_ring``.
+       RUN_FIGURES
