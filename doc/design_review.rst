@@ -261,4 +261,6 @@ until they land each stays in ``signoff/pending``.
      - The ``vb_damping`` and ``vb_ring`` rows of the stability and ringdown benches over four
        loads of extracted cells at every point, the case above among them, and the fault
        ``bias_no_compensation``, which takes the compensation out and must fail ``vb_ring``.
-       RUN_FIGURES
+       In ``signoff sim`` of both benches on this change the least damping is 0.740 (slow,
+       3.36 V, 125 C, one cml_buf_1) against at least 0.4, and the largest ring 0.77 uV against
+       1 mV. Without the compensation the case above rings 182 mV peak to peak.
