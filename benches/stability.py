@@ -6,8 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, check_log, run_folder
-from tail import read_table
+from ngspice_log import BenchError, check_log, read_table, run_folder
 
 # Peaks of the port impedance at least this share of the highest are judged, so that a lesser
 # resonance of the track can't hide behind the loop's.

@@ -3,11 +3,10 @@
 
 import argparse
 import collections
-import math
 import sys
 from pathlib import Path
 
-from ngspice_log import BenchError, check_log, run_folder
+from ngspice_log import BenchError, check_log, read_table, run_folder
 
 # ramps of tail.sp, by file name
 RAMPS = {"1ns": 1e-9, "10us": 10e-6}
@@ -32,38 +31,6 @@ LEAST_TAIL_A = 0.1e-3
 VOLTAGE_SLACK = 1e-6
 
 OperatingPoint = collections.namedtuple("OperatingPoint", "vb tail far_vb far_tail")
-
-
-def read_table(path, columns):
-    """Rows of a wrdata file, each as its first column followed by the named ones."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    header = [name.lower() for name in lines[0][1]]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise BenchError(f"{path} has no column {missing[0]} (header: {' '.join(header)})")
-    picked = [0] + [header.index(name) for name in columns]
-
-    rows = []
-    for number, words in lines[1:]:
-        where = f"{path}, line {number}"
-        if len(words) != len(header):
-            raise BenchError(f"{where}: {len(words)} fields where the header has {len(header)}")
-        try:
-            values = [float(words[index]) for index in picked]
-        except ValueError:
-            raise BenchError(f"{where}: '{' '.join(words)}' is not all numbers")
-        if not all(map(math.isfinite, values)):
-            raise BenchError(f"{where}: '{' '.join(words)}' is not all finite")
-        rows.append(values)
-    if not rows:
-        raise BenchError(f"{path} has a header and no data")
-    return rows
 
 
 def operating_point(folder):

@@ -12,6 +12,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import ngspice_log  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 ROW_LOAD = ROOT / "benches" / "row_load.spice"
 ROW_LOAD_CELL = "cml_row_load"
@@ -80,9 +83,6 @@ MAX_JOBS = 2
 
 DATA_FILE = "impedance.txt"
 OPERATING_FILE = "operating_point.txt"
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|singular matrix|simulation\(s\) aborted|"
-                           r"no such vector|unable to open|could not find|iteration limit|"
-                           r"undefined parameter|unknown subckt|is not a valid .* line", re.I)
 
 
 class MatchError(Exception):
@@ -236,27 +236,9 @@ def deck(condition, row_load_text, extracted, order=ROW_ORDER):
 def read_rows(path):
     """Header and rows of numbers of a wrdata file."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MatchError(f"cannot read {path}: {error.strerror}")
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MatchError(f"{path} is empty")
-    header = [name.lower() for name in lines[0][1]]
-    rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(header):
-            raise MatchError(f"{path}, line {number}: {len(words)} fields where the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MatchError(f"{path}, line {number}: '{' '.join(words)}' is not all numbers")
-        if not all(map(math.isfinite, values)):
-            raise MatchError(f"{path}, line {number}: '{' '.join(words)}' is not all finite")
-        rows.append(values)
-    if not rows:
-        raise MatchError(f"{path} has a header and no data")
-    return header, rows
+        return ngspice_log.read_wrdata(path)
+    except ngspice_log.BenchError as error:
+        raise MatchError(str(error))
 
 
 def read_impedances(path):
@@ -340,12 +322,10 @@ def read_operating_point(path, order=ROW_ORDER):
 def check_log(path, temp):
     """Fails on an ngspice error in the log at PATH or an analysis at another temperature than TEMP."""
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MatchError(f"cannot read the ngspice log {path}: {error.strerror}")
-    for line in text.splitlines():
-        if NGSPICE_ERROR.search(line):
-            raise MatchError(f"ngspice reported '{line.strip()}' in {path}")
+        ngspice_log.check_log(path)
+    except ngspice_log.BenchError as error:
+        raise MatchError(str(error))
+    text = Path(path).read_text(errors="replace")
     temps = re.findall(r"^Doing analysis at TEMP = (\S+)", text, re.M)
     if len(temps) != 2:
         raise MatchError(f"{path} names {len(temps)} analyses, not the operating point and the AC run")
