@@ -23,6 +23,22 @@ Xfar3 high low y_far3 yn_far3 FAR VCC VEE cml_buf_1
 Xfar4 high low y_far4 yn_far4 FAR VCC VEE cml_buf_1
 .ends stability_cluster
 
+.subckt stability_latches VB FAR VCC VEE high low clock_high clock_low
+Xnear1 high low clock_high clock_low q_near1 qn_near1 VB VCC VEE cml_latch_1
+Xnear2 high low clock_high clock_low q_near2 qn_near2 VB VCC VEE cml_latch_1
+Xnear3 high low clock_high clock_low q_near3 qn_near3 VB VCC VEE cml_latch_1
+Xnear4 high low clock_high clock_low q_near4 qn_near4 VB VCC VEE cml_latch_1
+Xnear5 high low clock_high clock_low q_near5 qn_near5 VB VCC VEE cml_latch_1
+Xnear6 high low clock_high clock_low q_near6 qn_near6 VB VCC VEE cml_latch_1
+Xnear7 high low clock_high clock_low q_near7 qn_near7 VB VCC VEE cml_latch_1
+Xnear8 high low clock_high clock_low q_near8 qn_near8 VB VCC VEE cml_latch_1
+Rcluster VB FAR 60
+Xfar1 high low clock_high clock_low q_far1 qn_far1 FAR VCC VEE cml_latch_1
+Xfar2 high low clock_high clock_low q_far2 qn_far2 FAR VCC VEE cml_latch_1
+Xfar3 high low clock_high clock_low q_far3 qn_far3 FAR VCC VEE cml_latch_1
+Xfar4 high low clock_high clock_low q_far4 qn_far4 FAR VCC VEE cml_latch_1
+.ends stability_latches
+
 .subckt stability_spread VB FAR VCC VEE high low clock_high clock_low
 Rtap0 VB tap0 14.409
 Ctap0 tap0 VEE 4.188f

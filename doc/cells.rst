@@ -260,25 +260,26 @@ moved the damping of finding 16's case from -0.05 to -0.20 (by the phase slope a
 the bench used before the pole fit).
 
 One bias cell serves at most 33 tails on 536.16 um of track (doc/slice_template.rst, Row limit), and
-the stability bench's limit row is that row. What is left is the loop's own resonance near 1 GHz.
-The figures below come from ``signoff sim
+the stability bench's limit row is that row. What is left is the loop's own resonance near 1 GHz
+and the follower's peak, now well damped, at 13 to 20 GHz. The figures below come from ``signoff sim
 signoff/cml.toml stability`` and ``signoff sim signoff/cml.toml ringdown`` on the tree of this
-change (72 and 54 runs, every one measured). The four loads are those of the stability bench
-(Benches, below). The least damping of each load was 0.740 (one cml_buf_1 on the pin, 1.08 GHz),
-0.758 (the case of finding 16, 13.1 GHz), 1.178 (the limit row, 1.21 GHz) and 0.761 (the bare limit
-track, 19.4 GHz).
+change, 90 and 72 runs with every one measured, the fifth load in a second run of each. The least
+damping of each load was 0.740 (one cml_buf_1 on the pin, 1.08 GHz), 0.758 (the case of finding 16,
+13.1 GHz), 1.178 (the limit row, 1.21 GHz), 0.761 (the bare limit track, 19.4 GHz) and 0.639 (the
+cluster of latches, 17.3 GHz). These loads do not bound every row: the reviewer of this change
+found 0.675 with sixteen cml_buf_1 on the pin (design review, finding 17).
 
 =========================================== ================= ===================================
 Figure                                      Row               Worst
 =========================================== ================= ===================================
-least damping of a fitted pole pair         at least 0.4      0.740 at 1.08 GHz, slow, 3.36 V,
-                                                              125 C, one cml_buf_1 on the pin
-ring at the pin or far end, 2.0 ns to       at most 1 mV      0.77 uV, slow, 3.04 V, 125 C, the
-2.5 ns after a 2 fC kick                                      case of finding 16
+least damping of a fitted pole pair         at least 0.4      0.639 at 17.3 GHz, tt, 3.04 V,
+                                                              -40 C, cluster of cml_latch_1
+ring at the pin or far end, 2.0 ns to       at most 1 mV      0.80 uV, slow, 3.04 V, 125 C,
+2.5 ns after a 2 fC kick                                      cluster of cml_latch_1
 =========================================== ================= ===================================
 
 The kick moves VB by 7.7 mV to 15.9 mV, and 2 ns later every load is within a microvolt. What
-remains at slow, 3.04 V and 125 C is about the same for all three loads, so it is the slow drift of
+remains at slow, 3.04 V and 125 C is about the same for all four loads, so it is the slow drift of
 the operating point after the kick and not a ring. Without the compensation the case of finding 16
 rings with 182 mV peak to peak in the same window (``signoff sim signoff/cml.toml ringdown`` at tt,
 3.2 V, 27 C, on the cell before it had the capacitors), and the fault ``bias_no_compensation`` holds
@@ -650,11 +651,12 @@ soa          Every HBT of every cell in the deck, drivers and loads included, wr
              schematics by ``flow/soa_bench.py``. A transient holds each legal state of the latch
              (transparent with D high and low, holding either value while D changes) for 50 ns
              and reads it at the end, and a 3.3 ns transient toggles D and CLK at 1 GHz.
-stability    cml_bias_1 with one of four loads of extracted cells on VB: a cml_buf_1 on the pin,
+stability    cml_bias_1 with one of five loads of extracted cells on VB: a cml_buf_1 on the pin,
              eight cml_buf_1 on the pin and four more 60 ohm along (design review finding 16), the
-             limit row of 33 cells of each kind in turn, and the bare limit track with a cml_latch_1
-             at its far end. An AC current into the pin gives the port impedance, and a pole pair
-             fitted within a factor of 1.5 around each peak of it gives the damping.
+             limit row of 33 cells with the three kinds in turn, the bare limit track with a
+             cml_latch_1 at its far end, and the cluster of finding 16 built of cml_latch_1. An AC
+             current into the pin gives the port impedance, and a pole pair fitted within a factor
+             of 1.5 around each peak of it gives the damping.
 ringdown     The same loads but the limit row, with a 2 fC kick into the pin at 100 ps. VB is
              judged at the pin and at the far end from 2.0 ns to 2.5 ns after the kick.
 toggle       Highest input frequency at which each output of cml_buf_1, cml_bufef_1 and the

@@ -261,6 +261,63 @@ until they land each stays in ``signoff/pending``.
      - The ``vb_damping`` and ``vb_ring`` rows of the stability and ringdown benches over four
        loads of extracted cells at every point, the case above among them, and the fault
        ``bias_no_compensation``, which takes the compensation out and must fail ``vb_ring``.
-       In ``signoff sim`` of both benches on this change the least damping is 0.740 (slow,
-       3.36 V, 125 C, one cml_buf_1) against at least 0.4, and the largest ring 0.77 uV against
-       1 mV. Without the compensation the case above rings 182 mV peak to peak.
+       In ``signoff sim`` of both benches on this change the least damping is 0.639 (tt,
+       3.04 V, -40 C, the cluster of latches of finding 17) against at least 0.4, and the largest
+       ring 0.80 uV against 1 mV. Without the compensation the case above rings 182 mV peak to peak.
+
+Review of the bias compensation
+-------------------------------
+
+The compensation of cml_bias_1, the stability and ringdown benches, the row limit and the rebuilt
+row load change the bias scheme, so one reviewer who had no part in them worked cases through the
+change. The reviewer read the change and ran about 600 short ngspice runs of its own on the
+extracted cells (AC sweeps, supply steps and ramps, kicks of 2 fC and 200 fC, and a transient
+pole fit for every AC figure it quoted). It found no fault of high or medium severity. The 1 pF
+capacitors have about seven times the capacitance that 0.4 of damping needs on the cluster of
+finding 16. The least damping over 192 AC runs of fourteen loads, at both corners, -40, 27 and
+125 C and 3.04 and 3.36 V, was 0.671, and 84 runs with the capacitors 10% low and the resistors at
+both corners gave at least 0.666. VB followed a 50 mV step of VCC by at most 3.8 mV with 0.15 mV of
+overshoot, where the uncompensated cell peaked at a gain of 1.02 from VCC to VB near 6 to 11 GHz.
+The far tail at the limit matched the tail bench to 0.1 uA.
+
+.. list-table:: Findings on the bias compensation
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The bench's loads did not hold the worst legal load. Eight cml_latch_1 on the pin at tt,
+       -40 C, 3.04 V gave a damping of 0.671 at 20.3 GHz, and sixteen cml_buf_1 0.675, where the
+       bench's least at that point was 0.758.
+     - Low
+     - A fifth load, the cluster of finding 16 built of cml_latch_1, in
+       ``flow/stability_loads.py``. The docs no longer claim that the loads bound every row.
+     - The ``vb_damping`` and ``vb_ring`` rows at load 5 over the locked grid (least damping
+       0.639 at tt, 3.04 V, -40 C, and a ring of 0.80 uV at slow, 3.04 V, 125 C).
+   * - 18
+     - The ring row catches only a loop that keeps ringing. With the capacitors cut to 2 um of
+       width (75 fF) and the cluster at tt, 3.2 V, 27 C, the damping is 0.092 at 6.26 GHz, and the
+       ring 2 ns after the kick is 0.0044 mV, 220 times under the row.
+     - Low
+     - None to the ring row, which stays as the issue gives it. The damping row fails that loop.
+     - ``tests/test_stability_figures.py`` runs the same weakness with the capacitors cut to
+       1 um (damping 0.0909) and checks that ``vb_damping`` fails and ``vb_ring`` passes it.
+   * - 19
+     - At the commit the reviewer read, ``signoff/pending`` still listed the stability bench as
+       not built, finding 16 stood as pending here, and ``doc/cells.rst`` had no hand calculation
+       of the fix, its figures or its cost in settling.
+     - Low
+     - Done in the same change (doc/cells.rst, Stability of the bias loop). The reviewer measured
+       VB within 1% 3.6 ns to 7.7 ns after a 1 ns ramp with real cells, against 1.35 ns for the
+       uncompensated cell, which agrees with the 4.02 ns and 0.52 ns of the tail bench at tt.
+     - The sign-off run of the change.
+
+The reviewer did not run the 10 us supply ramps with real cells, the ring-down on the limit row at
+the slow corner, the layout checks of the 127-site cell, the capacitor's voltage rating, the
+``vb_check.py`` cases, ``row_load_match.py`` or the ``net_currents`` input checks, the fault patch,
+a sign-off run or CI. Sign-off's drc, lvs, pex, lef, abutment and routed checks cover the layout, and
+the rest is run by ``make check``.

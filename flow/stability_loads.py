@@ -65,11 +65,12 @@ def deck():
     # one buffer on the pin
     lines += subckt("stability_one", [instance("cml_buf_1", "one", "VB"), "Rfar FAR VB 1m"])
 
-    # design review finding 16
-    body = [instance("cml_buf_1", f"near{index}", "VB") for index in range(1, CLUSTER_NEAR + 1)]
-    body.append(f"Rcluster VB FAR {CLUSTER_OHM}")
-    body += [instance("cml_buf_1", f"far{index}", "FAR") for index in range(1, CLUSTER_FAR + 1)]
-    lines += subckt("stability_cluster", body)
+    # design review finding 16, and the same cluster of latches, whose tails load VB least
+    for name, cell in (("stability_cluster", "cml_buf_1"), ("stability_latches", "cml_latch_1")):
+        body = [instance(cell, f"near{index}", "VB") for index in range(1, CLUSTER_NEAR + 1)]
+        body.append(f"Rcluster VB FAR {CLUSTER_OHM}")
+        body += [instance(cell, f"far{index}", "FAR") for index in range(1, CLUSTER_FAR + 1)]
+        lines += subckt(name, body)
 
     # the limit row, a cell at every tap
     body, last = track("tap", LIMIT_TAILS)

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -94,10 +95,17 @@ class RingDownTest(unittest.TestCase):
             by_ac, ac_ghz = stability.damping(folder / "ac")
             rows = stability.read_table(folder / "tran" / "ringdown.txt", ["v(vb)", "v(far)"])
             by_ring, ring_ghz = ring_down(rows)
+            ring_mv, _ = stability.ring(folder / "tran")
         print(f"\nAC {by_ac:.4f} at {ac_ghz:.3f} GHz, ring-down {by_ring:.4f} at {ring_ghz:.3f} GHz")
         self.assertGreater(by_ac, 0)
         self.assertLess(abs(math.log(by_ring / by_ac)), math.log(1.25))
         self.assertLess(abs(ring_ghz / ac_ghz - 1), 0.05)
+
+        # The ring row alone passes this weak loop, because 2 ns of decay at 8.6 GHz takes a
+        # damping of 0.09 far under 1 mV; the damping row is what fails it.
+        rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "cml.toml").read_text())["spec"]}
+        self.assertLess(by_ac, rows["vb_damping"]["min"])
+        self.assertLess(ring_mv, rows["vb_ring"]["max"])
 
 
 if __name__ == "__main__":

@@ -29,9 +29,11 @@ class StabilityLoadsTest(unittest.TestCase):
     def test_cells_and_track_of_each_load(self):
         text = stability_loads.deck()
         counts = {name: len(re.findall(r"(?m)^X\S+ .* cml_\w+_1$", subckt(text, name)))
-                  for name in ("stability_one", "stability_cluster", "stability_spread", "stability_far")}
+                  for name in ("stability_one", "stability_cluster", "stability_spread", "stability_far",
+                               "stability_latches")}
         self.assertEqual(counts, {"stability_one": 1, "stability_cluster": 12,
-                                  "stability_spread": stability_loads.LIMIT_TAILS, "stability_far": 1})
+                                  "stability_spread": stability_loads.LIMIT_TAILS, "stability_far": 1,
+                                  "stability_latches": 12})
 
         # the limit row's track: every tap holds a cell, and the far end is the last tap
         spread = subckt(text, "stability_spread")
@@ -47,6 +49,9 @@ class StabilityLoadsTest(unittest.TestCase):
         self.assertEqual(len(re.findall(r"(?m)^X\S+ .* VB VCC VEE cml_buf_1$", cluster)), 8)
         self.assertEqual(len(re.findall(r"(?m)^X\S+ .* FAR VCC VEE cml_buf_1$", cluster)), 4)
         self.assertIn("Rcluster VB FAR 60", cluster)
+        latches = subckt(text, "stability_latches")
+        self.assertEqual(len(re.findall(r"(?m)^X\S+ .* VB VCC VEE cml_latch_1$", latches)), 8)
+        self.assertEqual(len(re.findall(r"(?m)^X\S+ .* FAR VCC VEE cml_latch_1$", latches)), 4)
 
     def test_a_changed_or_missing_file_fails_the_check(self):
         with tempfile.TemporaryDirectory() as folder:
