@@ -610,10 +610,10 @@ and with ``--order cml_buf_1`` 1.07 times. A bench that must hold for such rows 
 real cells instead.
 
 The tail bench does not use the row load. It takes the longest row that one bias cell serves,
-``cml_row_limit`` in ``benches/row_limit.spice`` from the same generator. It holds 32 current sources and a far tap
-for a 33rd along 536.16 um of Metal3 at its 125 C resistance, 60.96 um across the bias cell and
-then 14.40 um a tail, as dense as cml_buf_1 (doc/slice_template.rst, Row limit). Its collectors
-share the network of the row load.
+``cml_row_limit`` in ``benches/row_limit.spice`` from the same generator. It holds 32 current
+sources and a far tap for a 33rd along 536.16 um of Metal3 at its 125 C resistance, 60.96 um across
+the bias cell and then 14.40 um a tail, as dense as cml_buf_1 (doc/slice_template.rst, Row limit).
+Its collectors share the network of the row load.
 
 A self-biased reference also has a state in which no current flows, so every run of
 ``flow/net_currents.py`` must see VB at 0.9 V or more. Over its 18 conditions and every state of
@@ -628,11 +628,11 @@ Benches
 Seven plain ngspice decks in ``benches/`` judge the tail, the levels, the bias loop and the toggle
 rate. Sign-off runs each of them on the extracted cells at both corners, all but toggle also at -40,
 27 and 125 C by 3.04, 3.2 and 3.36 V, with VB from the extracted cml_bias_1 and a full row load on
-it (the stability and ringdown decks put rows of extracted cells there instead), and judges
-their figures against the rows of ``signoff/cml.toml`` and ``signoff/cml.limits.toml``. Each deck
-writes its raw values to a file in its run folder, and a small script (``benches/tail.py``,
-``benches/worst.py``, ``benches/stability.py`` or ``benches/toggle.py``) picks the figure and fails on a missing, garbled or
-unexpected value or on an ngspice error.
+it (the stability and ringdown decks put rows of extracted cells there instead), and judges their
+figures against the rows of ``signoff/cml.toml`` and ``signoff/cml.limits.toml``. Each deck writes
+its raw values to a file in its run folder, and a small script (``benches/tail.py``,
+``benches/worst.py``, ``benches/stability.py`` or ``benches/toggle.py``) picks the figure and fails
+on a missing, garbled or unexpected value or on an ngspice error.
 
 ============ ======================================================================================
 Bench        What it does
