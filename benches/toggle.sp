@@ -44,9 +44,10 @@ Xload_buf out_buf out_n_buf load_y_buf load_y_n_buf VB VCC VEE cml_buf_1
 Xload_bufef level_high level_low out_bufef out_n_bufef load_q_bufef load_q_n_bufef VB VCC VEE cml_latch_1
 Xload_latch out_latch out_n_latch load_y_latch load_y_n_latch VB VCC VEE cml_buf_1
 
-* Pivots down to 1e-6 of their column. With the default, the first transient's operating point met
-* a singular matrix in gmin stepping at slow and failed, after the row load got its pair network.
-.option pivrel=1e-6
+* 1 Tohm from every node to ground, and pivots down to 1e-6 of their column. Without them the
+* operating points of the search met singular matrices in gmin stepping at slow, after the row
+* load got its pair network, and one of them failed outright.
+.option rshunt=1e12 pivrel=1e-6
 
 .control
 set num_threads=1
