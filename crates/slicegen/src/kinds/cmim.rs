@@ -1,12 +1,12 @@
 //! cap_cmim: the kit's MIM capacitor over the devices, each plate taken down to the router by a via stack
 
-use super::{micron_text, Context, DeviceKind, Drawn, Footprint, PcellValue, Variant};
+use super::{length_nm, micron_text, Context, DeviceKind, Drawn, Footprint, PcellValue, Variant};
 use crate::cell::{Pad, PlacedDevice, Shape};
 use crate::devices::{DeviceCell, Label};
 use crate::geom::{too_close, Orient, Placement, Rect};
 use crate::layers::{self, Layer};
 use crate::recipe::{DevicePlacement, Row};
-use crate::schematic::{number, Instance};
+use crate::schematic::Instance;
 use crate::template as t;
 use anyhow::{bail, Context as _, Result};
 
@@ -175,16 +175,6 @@ fn row_ranges(rows: &[usize]) -> String {
     }
 }
 
-fn nanometres(instance: &Instance, key: &str) -> Result<i64> {
-    let text = instance.params.get(key).with_context(|| format!("device {}: a cap_cmim needs {key}", instance.name))?;
-    let metres = number(text).with_context(|| format!("device {}: {key} = {text} is not a number", instance.name))?;
-    let value = metres * 1e9;
-    if !(value > 0.0) || !value.is_finite() || (value - value.round()).abs() > 1e-3 || value.round() as i64 % GRID != 0 {
-        bail!("device {}: {key} = {text}; a cap_cmim takes a positive {key} on the {GRID} nm grid", instance.name);
-    }
-    Ok(value.round() as i64)
-}
-
 impl DeviceKind for Cmim {
     fn model(&self) -> &'static str {
         "cap_cmim"
@@ -199,8 +189,8 @@ impl DeviceKind for Cmim {
     }
 
     fn variant(&self, instance: &Instance) -> Result<Variant> {
-        let width = nanometres(instance, "w")?;
-        let length = nanometres(instance, "l")?;
+        let width = length_nm(instance, "w", "a cap_cmim", GRID)?;
+        let length = length_nm(instance, "l", "a cap_cmim", GRID)?;
         for (key, value) in [("w", width), ("l", length)] {
             if value < LEAST_SIDE {
                 bail!(

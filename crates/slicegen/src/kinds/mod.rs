@@ -9,9 +9,9 @@ use crate::devices::{DeviceCell, Label};
 use crate::geom::{Placement, Rect};
 use crate::layers::{self, Layer};
 use crate::recipe::{DevicePlacement, Row};
-use crate::schematic::Instance;
+use crate::schematic::{number, Instance};
 use crate::template as t;
-use anyhow::Result;
+use anyhow::{bail, Context as _, Result};
 use std::collections::BTreeMap;
 
 pub use cmim::Cmim;
@@ -134,4 +134,16 @@ pub fn micron_text(nanometres: i64) -> String {
     let text = format!("{:.3}", nanometres as f64 / 1000.0);
     let text = text.trim_end_matches('0').trim_end_matches('.');
     format!("{text}u")
+}
+
+/// A length parameter in nanometres, positive and on the PCell's grid; `device` names the kind with
+/// its article, for messages
+pub fn length_nm(instance: &Instance, key: &str, device: &str, grid: i64) -> Result<i64> {
+    let text = instance.params.get(key).with_context(|| format!("device {}: {device} needs {key}", instance.name))?;
+    let metres = number(text).with_context(|| format!("device {}: {key} = {text} is not a number", instance.name))?;
+    let value = metres * 1e9;
+    if !(value > 0.0) || !value.is_finite() || (value - value.round()).abs() > 1e-3 || value.round() as i64 % grid != 0 {
+        bail!("device {}: {key} = {text}; {device} takes a positive {key} on the {grid} nm grid", instance.name);
+    }
+    Ok(value.round() as i64)
 }

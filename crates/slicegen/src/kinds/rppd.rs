@@ -1,6 +1,6 @@
 //! rppd: the kit's p+ poly resistor, standing straight with one head on each end
 
-use super::{micron_text, Context, DeviceKind, Drawn, Footprint, PcellValue, Variant};
+use super::{length_nm, micron_text, Context, DeviceKind, Drawn, Footprint, PcellValue, Variant};
 use crate::cell::{Pad, PlacedDevice, Shape};
 use crate::devices::{DeviceCell, Label};
 use crate::geom::{Orient, Placement, Rect};
@@ -23,16 +23,6 @@ const KEEPOUT: i64 = 200;
 /// The tap strip's pSD keeps 0.31 um from a resistor's EXTBlock
 const TAP_STRIP_SPACING: i64 = 330;
 
-fn nanometres(instance: &Instance, key: &str) -> Result<i64> {
-    let text = instance.params.get(key).with_context(|| format!("device {}: an rppd needs {key}", instance.name))?;
-    let metres = number(text).with_context(|| format!("device {}: {key} = {text} is not a number", instance.name))?;
-    let value = metres * 1e9;
-    if !(value > 0.0) || !value.is_finite() || (value - value.round()).abs() > 1e-3 || value.round() as i64 % GRID != 0 {
-        bail!("device {}: {key} = {text}; an rppd takes a positive {key} on the {GRID} nm grid", instance.name);
-    }
-    Ok(value.round() as i64)
-}
-
 impl DeviceKind for Rppd {
     fn model(&self) -> &'static str {
         "rppd"
@@ -47,8 +37,8 @@ impl DeviceKind for Rppd {
     }
 
     fn variant(&self, instance: &Instance) -> Result<Variant> {
-        let width = nanometres(instance, "w")?;
-        let length = nanometres(instance, "l")?;
+        let width = length_nm(instance, "w", "an rppd", GRID)?;
+        let length = length_nm(instance, "l", "an rppd", GRID)?;
         if let Some(bends) = instance.params.get("b") {
             if number(bends) != Some(0.0) {
                 bail!("device {}: b = {bends}; slicegen places straight resistors only (b = 0)", instance.name);
