@@ -483,7 +483,10 @@ which ``make block`` prints. The ``make block`` run of the change that added cha
 
    block: timing at cml_tt: register paths close at 0.0187 ns with time borrowing, 0.0231 ns without, hold slack 0.0027 ns (build/block/cml_register.timing.rpt)
 
-so the register works up to 53 GHz, or 43 GHz when the slave may not borrow. Both figures hold
+so the register works up to 53 GHz, or 43 GHz when the slave may not borrow. The ``make block`` run
+of the change that compensated cml_bias_1 and rebuilt the row load, with the Liberty charlib took
+again on it, gives 0.0183 ns, 0.0232 ns and 0.0026 ns. The arcs below are those of the first run.
+Both figures hold
 only for this small block at tt, with no clock uncertainty and no skew between CLK and CLK_N.
 ``build/block/cml_register.timing.rpt`` holds the setup paths at both periods with their time
 borrowing, the hold paths, the unconstrained input and output paths, the clock and its skew,
