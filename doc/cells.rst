@@ -278,6 +278,11 @@ ring at the pin or far end, 2.0 ns to       at most 1 mV      0.80 uV, slow, 3.0
 2.5 ns after a 2 fC kick                                      cluster of cml_latch_1
 =========================================== ================= ===================================
 
+The two benches took 12.3 core-minutes in those runs and the full sign-off run, on 8 cores shared
+with other runs (from the start and end times of each run's files): 6.2 for the 90 AC runs and 6.1
+for the 72 transients. The tail bench on the longest row took 33.1 core-minutes in the same
+sign-off run.
+
 The kick moves VB by 7.7 mV to 15.9 mV, and 2 ns later every load is within a microvolt. What
 remains at slow, 3.04 V and 125 C is about the same for all four loads, so it is the slow drift of
 the operating point after the kick and not a ring. Without the compensation the case of finding 16
