@@ -988,7 +988,8 @@ of cml_buf_1 at slow, 1.5 uA at tt), and the self-heating of the transistor move
 nanoseconds, so that count is short by the base current over the time before the edge. On
 sign-off's own deck of cml_buf_1 at slow, our integral over the edge gives 9.7 fF where sign-off
 reports 6.23 fF. At tt the gap stays inside sign-off's factor of 1.35, and at slow it does not for
-the inputs of the buffers and the latch's clock pair.
+the inputs of the buffers. The latch's clock pair fell outside it too until the row load was
+rebuilt, and in the sign-off run of that change it passes.
 
 In place of these items, ``tests/test_liberty_figures.py`` runs a second simulation of cml_buf_1 at
 tt with a straight 33 ps ramp and ngspice's own integrals, not charlib's edge and code. It holds the
