@@ -32,6 +32,9 @@ HEADER = """* tt, 3.2 V, 27 C
 .include {cells}
 """
 
+# the failing case of design review finding 16: eight cml_buf_1 on the pin and four 60 ohm along
+CLUSTER = 2
+
 # the kick's end, and the ring that is measured after it
 FREE_FROM_S = 150e-12
 FREE_TO_S = 1.5e-9
@@ -50,12 +53,20 @@ def lightly_damped_cells(folder):
     return path
 
 
-def run_deck(deck, folder, cells):
+def extracted_cells(folder):
+    """The extracted cells as they stand."""
+    path = folder / "cells.spice"
+    path.write_text("".join((EXTRACTED / f"{cell}.spice").read_text()
+                            for cell in ("cml_bias_1", "cml_buf_1", "cml_bufef_1", "cml_latch_1")))
+    return path
+
+
+def run_deck(deck, folder, cells, load=LOAD):
     """The bench deck with a header as sign-off writes one, run in its own folder."""
     body = (ROOT / "benches" / deck).read_text().splitlines()[1:]
     body = [re.sub(r"^\.include (\S+)$", lambda found: f".include {ROOT / 'benches' / found[1]}", line) for line in body]
     folder.mkdir()
-    header = HEADER.format(models=KIT / "libs.tech" / "ngspice" / "models", load=LOAD, cells=cells)
+    header = HEADER.format(models=KIT / "libs.tech" / "ngspice" / "models", load=load, cells=cells)
     (folder / "run.sp").write_text(f"{deck} at tt\n" + header + "\n".join(body) + "\n")
     osdi = sorted((KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
@@ -106,6 +117,22 @@ class RingDownTest(unittest.TestCase):
         rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "cml.toml").read_text())["spec"]}
         self.assertLess(by_ac, rows["vb_damping"]["min"])
         self.assertLess(ring_mv, rows["vb_ring"]["max"])
+
+
+
+class FindingSixteenTest(unittest.TestCase):
+    """The fault bias_no_compensation of signoff/cml.toml runs this on a copy without the compensation."""
+
+    def test_cluster_settles_at_tt(self):
+        self.assertTrue((EXTRACTED / "cml_bias_1.spice").is_file(), "no extracted cells; run make extract")
+        most = tomllib.loads((ROOT / "signoff" / "cml.toml").read_text())
+        most = next(row for row in most["spec"] if row["name"] == "vb_ring")["max"]
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            run_deck("ringdown.sp", folder / "tran", extracted_cells(folder), load=CLUSTER)
+            ring_mv, node = stability.ring(folder / "tran")
+        self.assertLessEqual(ring_mv, most, f"the case of finding 16 rings {ring_mv:.4g} mV at {node}, past "
+                                            f"the vb_ring row's {most:g} mV")
 
 
 if __name__ == "__main__":
