@@ -288,7 +288,11 @@ remains at slow, 3.04 V and 125 C is about the same for all four loads, so it is
 the operating point after the kick and not a ring. Without the compensation the case of finding 16
 rings with 182 mV peak to peak in the same window (``signoff sim signoff/cml.toml ringdown`` at tt,
 3.2 V, 27 C, on the cell before it had the capacitors), and the fault ``bias_no_compensation`` holds
-that.
+that. It removes the capacitors and resistors with a patch, rebuilds the cell and runs this case
+alone in ``tests/test_stability_figures.py``, which gave 183.4 mV on the patched copy of this change. The
+whole vb_ring row cannot stand in there, because the uncompensated cell's operating point at tt,
+3.2 V and -40 C meets a singular matrix in gmin stepping, and a run with that warning gives no
+value.
 
 The damping from the AC fit was compared once with a ring-down in a transient run
 (``tests/test_stability_figures.py``). The compensated cell rings for less than a period, so the

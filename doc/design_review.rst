@@ -260,7 +260,9 @@ until they land each stays in ``signoff/pending``.
        and 15 degrees up to 20 GHz (``make rowload``).
      - The ``vb_damping`` and ``vb_ring`` rows of the stability and ringdown benches over four
        loads of extracted cells at every point, the case above among them, and the fault
-       ``bias_no_compensation``, which takes the compensation out and must fail ``vb_ring``.
+       ``bias_no_compensation``, which takes the compensation out. Its own test
+       (``tests/test_stability_figures.py``, FindingSixteenTest) must then find the case above
+       past the 1 mV of ``vb_ring``.
        In ``signoff sim`` of both benches on this change the least damping is 0.639 (tt,
        3.04 V, -40 C, the cluster of latches of finding 17) against at least 0.4, and the largest
        ring 0.80 uV against 1 mV. Without the compensation the case above rings 182 mV peak to peak.
