@@ -272,14 +272,14 @@ Review of the bias compensation
 
 The compensation of cml_bias_1, the stability and ringdown benches, the row limit and the rebuilt
 row load change the bias scheme, so one reviewer who had no part in them worked cases through the
-change. The reviewer read the change and ran about 600 short ngspice runs of its own on the
-extracted cells (AC sweeps, supply steps and ramps, kicks of 2 fC and 200 fC, and a transient
-pole fit for every AC figure it quoted). It found no fault of high or medium severity. The 1 pF
-capacitors have about seven times the capacitance that 0.4 of damping needs on the cluster of
-finding 16. The least damping over 192 AC runs of fourteen loads, at both corners, -40, 27 and
-125 C and 3.04 and 3.36 V, was 0.671, and 84 runs with the capacitors 10% low and the resistors at
-both corners gave at least 0.666. VB followed a 50 mV step of VCC by at most 3.8 mV with 0.15 mV of
-overshoot, where the uncompensated cell peaked at a gain of 1.02 from VCC to VB near 6 to 11 GHz.
+change. The reviewer read the change and wrote 361 short ngspice decks of its own on the extracted
+cells (AC sweeps, supply steps and ramps, kicks of 2 fC and 200 fC, and a transient pole fit for
+every AC figure it quoted). It found no fault of high or medium severity. On the cluster of finding
+16 the damping stays at 0.68 to 0.81 with the capacitors cut to 8 um of width (about 0.3 pF) and
+falls to 0.30 at 4 um. The least damping over 192 AC runs of sixteen loads, at both corners, -40, 27
+and 125 C and 3.04 and 3.36 V, was 0.671, and 84 runs with the capacitors 10% low and the resistors
+at both corners gave at least 0.666. VB followed a 50 mV step of VCC by at most 3.8 mV with 0.15 mV
+of overshoot, where the uncompensated cell peaked at a gain of 1.02 from VCC to VB near 6 to 11 GHz.
 The far tail at the limit matched the tail bench to 0.1 uA.
 
 .. list-table:: Findings on the bias compensation
@@ -315,7 +315,7 @@ The far tail at the limit matched the tail bench to 0.1 uA.
      - Low
      - Done in the same change (doc/cells.rst, Stability of the bias loop). The reviewer measured
        VB within 1% 3.6 ns to 7.7 ns after a 1 ns ramp with real cells, against 1.35 ns for the
-       uncompensated cell, which agrees with the 4.02 ns and 0.52 ns of the tail bench at tt.
+       uncompensated cell, of the same order as the 4.02 ns and 0.52 ns of the tail bench at tt.
      - The sign-off run of the change.
 
 The reviewer did not run the 10 us supply ramps with real cells, the ring-down on the limit row at
