@@ -385,23 +385,23 @@ class RunFailureTest(unittest.TestCase):
         self.assertIn("no extracted netlist", result.stderr)
         self.assertIn("cml_latch_1.spice; run make extract", result.stderr)
 
-    def test_ngspice_that_writes_nothing(self):
+    def fake_ngspice(self, status):
+        """A folder holding an ngspice that writes nothing and exits with STATUS."""
         fake = self.tree / "bin" / "ngspice"
         fake.parent.mkdir()
-        fake.write_text("#!/bin/sh\nexit 0\n")
+        fake.write_text(f"#!/bin/sh\nexit {status}\n")
         fake.chmod(0o755)
-        result = self.run_script(f"{fake.parent}:{os.environ['PATH']}")
+        return fake.parent
+
+    def test_ngspice_that_writes_nothing(self):
+        result = self.run_script(f"{self.fake_ngspice(0)}:{os.environ['PATH']}")
         self.assertEqual(result.returncode, 1)
         for condition in script.CONDITIONS:
             self.assertIn(f"row_load_match: {script.condition_label(condition)}: cannot read the ngspice log",
                           result.stderr)
 
     def test_ngspice_that_fails_or_is_missing(self):
-        fake = self.tree / "bin" / "ngspice"
-        fake.parent.mkdir()
-        fake.write_text("#!/bin/sh\nexit 1\n")
-        fake.chmod(0o755)
-        result = self.run_script(f"{fake.parent}:{os.environ['PATH']}")
+        result = self.run_script(f"{self.fake_ngspice(1)}:{os.environ['PATH']}")
         self.assertEqual(result.returncode, 1)
         self.assertIn("ngspice failed at tt 3.2 V 27 C with exit status 1", result.stderr)
         result = self.run_script(str(self.tree / "nothing"))

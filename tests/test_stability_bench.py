@@ -63,17 +63,43 @@ def ring_lines(vb_mv, far_mv, end_ns=2.6, step_ps=1.0, kick_mv=8.0, period_ps=97
     return lines
 
 
-class DampingTest(PostScriptCase):
-    def run_damping(self, lines, log=GOOD_LOG):
+class StabilityPostCase(PostScriptCase):
+    """One figure of stability.py: the script's argument, the file its deck writes and its printed line."""
+
+    FIGURE = FILE = LINE = None
+
+    def run_figure(self, lines, log=GOOD_LOG):
         if lines is not None:
-            (self.run_dir / "stability.txt").write_text("\n".join(lines) + "\n")
-        return self.run_post(SCRIPT, pathlib.Path("damping"), None, log)
+            (self.run_dir / self.FILE).write_text("\n".join(lines) + "\n")
+        # run_post passes its deck argument on, and stability.py takes the figure there
+        return self.run_post(SCRIPT, pathlib.Path(self.FIGURE), None, log)
 
     def figure(self, result):
         self.assertEqual(result.returncode, 0, result.stderr)
-        found = re.fullmatch(r"damping = (\S+) at (\S+) GHz\n", result.stdout)
+        found = re.fullmatch(self.LINE, result.stdout)
         self.assertIsNotNone(found, result.stdout)
-        return float(found[1]), float(found[2])
+        return found[1], found[2]
+
+    def assertEachFails(self, cases):
+        """Each case {name: (lines of the data file or None for none, message)} must fail with its message."""
+        for name, (lines, message) in cases.items():
+            with self.subTest(case=name):
+                path = self.run_dir / self.FILE
+                path.unlink(missing_ok=True)
+                if lines is not None:
+                    path.write_text("\n".join(lines) + ("\n" if lines else ""))
+                self.assertFails(self.run_post(SCRIPT, pathlib.Path(self.FIGURE), None, GOOD_LOG), message)
+
+
+class DampingTest(StabilityPostCase):
+    FIGURE, FILE, LINE = "damping", "stability.txt", r"damping = (\S+) at (\S+) GHz\n"
+
+    def run_damping(self, lines, log=GOOD_LOG):
+        return self.run_figure(lines, log)
+
+    def figure(self, result):
+        value, ghz = super().figure(result)
+        return float(value), float(ghz)
 
     def test_damping_of_one_resonance(self):
         for zeta in (0.1, 0.4, 0.7):
@@ -123,13 +149,7 @@ class DampingTest(PostScriptCase):
             "no imaginary part": ([line.rsplit(" ", 1)[0] for line in good], "no column imag(v(vb))"),
             "falling frequencies": (good[:1] + good[:0:-1], "do not rise"),
         }
-        for name, (lines, message) in cases.items():
-            with self.subTest(case=name):
-                path = self.run_dir / "stability.txt"
-                path.unlink(missing_ok=True)
-                if lines is not None:
-                    path.write_text("\n".join(lines) + ("\n" if lines else ""))
-                self.assertFails(self.run_post(SCRIPT, pathlib.Path("damping"), None, GOOD_LOG), message)
+        self.assertEachFails(cases)
 
     def test_empty_missing_or_cut_log_fails(self):
         lines = ac_lines(resonance(1.3, 0.5))
@@ -141,17 +161,15 @@ class DampingTest(PostScriptCase):
                 self.assertFails(self.run_damping(lines, log=log), message)
 
 
-class RingTest(PostScriptCase):
+class RingTest(StabilityPostCase):
+    FIGURE, FILE, LINE = "ring", "ringdown.txt", r"ring_mv = (\S+) at (vb|far)\n"
+
     def run_ring(self, lines, log=GOOD_LOG):
-        if lines is not None:
-            (self.run_dir / "ringdown.txt").write_text("\n".join(lines) + "\n")
-        return self.run_post(SCRIPT, pathlib.Path("ring"), None, log)
+        return self.run_figure(lines, log)
 
     def figure(self, result):
-        self.assertEqual(result.returncode, 0, result.stderr)
-        found = re.fullmatch(r"ring_mv = (\S+) at (vb|far)\n", result.stdout)
-        self.assertIsNotNone(found, result.stdout)
-        return float(found[1]), found[2]
+        value, node = super().figure(result)
+        return float(value), node
 
     def test_just_past_and_inside_the_row(self):
         most = spec_row("vb_ring")["max"]
@@ -185,13 +203,7 @@ class RingTest(PostScriptCase):
             "not finite": (good[:2000] + ["2.0e-9 inf 1.1"] + good[2001:], "not all finite"),
             "no far node": ([line.rsplit(" ", 1)[0] for line in good], "no column v(far)"),
         }
-        for name, (lines, message) in cases.items():
-            with self.subTest(case=name):
-                path = self.run_dir / "ringdown.txt"
-                path.unlink(missing_ok=True)
-                if lines is not None:
-                    path.write_text("\n".join(lines) + ("\n" if lines else ""))
-                self.assertFails(self.run_post(SCRIPT, pathlib.Path("ring"), None, GOOD_LOG), message)
+        self.assertEachFails(cases)
 
     def test_empty_missing_or_cut_log_fails(self):
         for log, message in (("", "cut short"), (None, "ngspice log"),
