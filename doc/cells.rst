@@ -904,11 +904,13 @@ latch D to Q   With CLK high, the latch is a buffer from D to Q.
 latch CLK to Q The latch closes on the old value, D changes, and the table's edge opens it. CLK
                gives a rising_edge arc and CLK_N a falling_edge arc.
 setup          The least time from D's 50% point to the closing edge of CLK at which Q still takes
-               the new value with its delay from D at most 10% over that of the open latch.
+               the new value with its delay from D at most 10% over that of the open latch at the
+               same load. The larger of two runs: 30 fF, the max_capacitance, on Q and Q_N, and one
+               cml_buf_1 input on them (Setup and hold against the load, below).
 hold           The least time from the closing edge to D's 50% point at which Q strays at most 10% of
                its swing toward the new value, compared with a run in which D never moves. That run
                carries the same feedthrough of the closing edge (about 55 mV on Q), which is not a
-               disturbance by the data.
+               disturbance by the data. Taken with 2 fF on Q and Q_N.
 capacitance    Charge into the pin during its own edge and 20 ps after, less a base current that
                moves in a straight line from its value before to its value after, over the swing.
                The mean of both edges in every legal side state, at 10 ps and 2 fF.
@@ -928,7 +930,8 @@ last point carry the slow tails of the edge that a straight ramp would lack.
 
 Setup and hold are found by halving a bracket from -60 ps to +140 ps nine times, to 0.4 ps, at 5 ps
 and 60 ps of clock and data slew. The low end must fail and the high end must work, or charlib
-stops. The constraint grid is 2 by 2 because each point takes twelve transients.
+stops. The constraint grid is 2 by 2 because each point takes twelve transients, and setup takes
+each point twice (Setup and hold against the load, below).
 
 The Verilog model of each logic cell gets a ``timescale`` and a specify block from
 ``lib/cml_tt.lib`` (``charlib verilog``). A path delay is the table entry at the second slew and
@@ -958,24 +961,75 @@ Cell          Input, tt  Input,     VB, tt        Leakage, tt   Setup, tt       
 ============= ========== ========== ============= ============= ================ ================
 cml_buf_1     8.18 fF    9.43 fF    11.17 fF      3.229 mW
 cml_bufef_1   9.64 fF    10.88 fF   12.84 fF      7.739 mW
-cml_latch_1   D 6.66 fF, D 7.56 fF, 6.68 fF       3.234 mW      3.67, 6.80 ps    2.89, 3.28 ps
+cml_latch_1   D 6.66 fF, D 7.56 fF, 6.68 fF       3.234 mW      9.14, 11.88 ps   2.89, 3.28 ps
               CLK 7.63   CLK 8.79
 ============= ========== ========== ============= ============= ================ ================
 
-D_N takes 2 fF more than D (8.72 fF at tt) because its wire is longer. Setup and hold grow with
-the clock's slew: at 60 ps of CLK and 5 ps of D, setup is 2.1 ps and 11.1 ps and hold 16.2 ps and
-19.7 ps at tt. The slow corner adds about 20% to every delay.
+D_N takes 2 fF more than D (8.72 fF at tt) because its wire is longer. Hold grows with the clock's
+slew: at 60 ps of CLK and 5 ps of D it is 16.2 ps and 19.7 ps at tt, where setup is 8.75 ps and
+19.7 ps. At slow, setup at 5 ps is 10.31 ps and 13.05 ps, and hold 2.89 ps and 4.06 ps. The slow
+corner adds about 20% to every delay.
 
-The two ``make lib`` runs of this change took 8.7 core-minutes at tt and 12.9 at slow (14 sessions
-each, the sum of the sessions' times on an 8-core machine that also ran other work). The latch's
-four constraint tables take almost 60% of that.
+The two ``make lib`` runs of the change that added the fanout run took 12.6 core-minutes at tt and
+17.1 at slow (16 sessions each, the sum of the sessions' times in
+``build/charlib/CORNER/sessions.txt``, on an 8-core machine that also ran other work). The latch's
+six constraint tables take 70% of that, and the two fanout runs of setup 3.1 and 4.1 of the
+core-minutes.
+
+Setup and hold against the load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A constraint table has no load axis, so the latch's setup and hold must hold at every load that the
+Liberty allows on Q and Q_N, from one input to the max_capacitance of 30 fF. Q and Q_N are the
+nodes that the hold pair regenerates: the more load they carry, the longer the latch needs to take
+new data, so setup grows with the load and hold shrinks. charlib takes setup twice, with 30 fF on Q
+and Q_N and with one cml_buf_1 input on them and no capacitor (``fanout`` in ``cells/charlib.toml``;
+the buffer's own outputs carry 8 fF), and writes the larger of the two at each entry. It takes hold
+with 2 fF, lighter than any real net (one input alone is 6.7 fF or more).
+
+The second setup run is there because a real input does not load Q as a capacitor does. At 60 ps of
+clock and data slew with D falling, one cml_buf_1 input needs 26.88 ps of setup at tt, where 16 fF
+needs 21.41 ps and 30 fF 23.12 ps (32.50, 27.97 and 28.59 ps at slow). In a scratch run of the
+deck of ``flow/latch_setup.py`` at that entry, the open latch was 1.2 ps faster with the buffer than
+with 10 fF (10.28 ps against 11.49 ps),
+while Q's delay with the clock closing 22 ps to 27 ps after D was 11.55 ps to 11.30 ps, falling by
+only 0.05 ps for each ps of setup. The 10% push-out (11.31 ps) is therefore met only at 27 ps, where
+10 fF meets its own (12.64 ps) before 22 ps.
+
+``flow/latch_setup.py`` takes both figures again with its own deck, edge and code, and fails when
+the Liberty is short of a figure by more than 2 ps or 5% of it, whichever is larger.
+``tests/test_latch_setup.py`` runs it at both corners on the 5 ps entry with one input and with
+30 fF, and on the 60 ps entry of D falling with one input. At 30 fF and on that entry the Liberty's
+figure is charlib's own, and the two agree within 0.25 ps. A run of the script over all four
+entries with one input, 16 fF and 30 fF on the committed Liberty files (``--slews all --load cell
+--load 16 --load max``) found no figure of the Liberty more than 0.07 ps short of the simulated one
+(the hold of D falling at 60 ps with one input at tt, 13.05 ps against 13.12 ps). The 5 ps entry
+gave, in ps:
+
+====== ============== ============= ============= ============ ============
+Corner Load           Setup, D rise Setup, D fall Hold, D rise Hold, D fall
+====== ============== ============= ============= ============ ============
+tt     one input      5.04          6.80          2.50         3.09
+tt     16 fF          6.21          9.14          1.33         1.52
+tt     30 fF          9.14          11.88         0.55         0.55
+tt     Liberty        9.14          11.88         2.89         3.28
+slow   one input      6.60          7.97          2.70         3.87
+slow   16 fF          7.38          10.12         1.72         2.50
+slow   30 fF          10.31         13.05         0.94         1.33
+slow   Liberty        10.31         13.05         2.89         4.06
+====== ============== ============= ============= ============ ============
+
+The price is pessimism at light loads: with one input, the 5 ps setup of the Liberty is 4.1 ps and
+5.1 ps longer than the latch needs at tt, and 3.7 ps and 5.1 ps at slow.
 
 Sign-off
 ~~~~~~~~
 
 ``signoff run`` reads both Liberty files (check ``liberty``) and simulates one point of every
 table again (check ``arcs``). Every delay, transition, setup, hold and leakage item passes at both
-corners. Two kinds of item stay open, each with a row in ``signoff/pending`` whose reason starts with
+corners. For the latch's setup at 5 ps, ``signoff run signoff/cml.toml --only arcs`` on the change
+that added the fanout run found the cell working at the table's figure plus 2 ps and disturbed at
+70% of it (at tt, 11.14 ps and 6.40 ps for D rising, 13.88 ps and 8.32 ps for D falling). Two kinds of item stay open, each with a row in ``signoff/pending`` whose reason starts with
 'tool:'.
 
 Energy. Sign-off takes the load of a rising output as charged from VCC and subtracts C VCC squared,

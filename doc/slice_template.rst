@@ -477,17 +477,15 @@ closes at that period and fails 0.1 ps below it. The search runs twice, once as 
 latches by default, where the slave may borrow time up to its closing edge, and once with
 ``set_max_time_borrow 0``, where data must reach the slave before it opens. A negative hold slack
 stops the flow, because no period mends it. The three figures go on a ``block:`` line of the log,
-which ``make block`` prints. The ``make block`` run of the change that added charlib gave
+which ``make block`` prints. The ``make block`` run of the change that took the latch's setup at
+its heaviest load and with a real input gave
 
 .. code-block:: text
 
-   block: timing at cml_tt: register paths close at 0.0187 ns with time borrowing, 0.0231 ns without, hold slack 0.0027 ns (build/block/cml_register.timing.rpt)
+   block: timing at cml_tt: register paths close at 0.0235 ns with time borrowing, 0.0235 ns without, hold slack 0.0026 ns (build/block/cml_register.timing.rpt)
 
-so the register works up to 53 GHz, or 43 GHz when the slave may not borrow. The ``make block`` run
-of the change that compensated cml_bias_1 and rebuilt the row load, with the Liberty charlib took
-again on it, gives 0.0183 ns, 0.0232 ns and 0.0026 ns. The arcs below are those of the first run.
-Both figures hold
-only for this small block at tt, with no clock uncertainty and no skew between CLK and CLK_N.
+so the register works up to 42.6 GHz at tt, with or without borrowing. This holds only for this
+small block at tt, with no clock uncertainty and no skew between CLK and CLK_N.
 ``build/block/cml_register.timing.rpt`` holds the setup paths at both periods with their time
 borrowing, the hold paths, the unconstrained input and output paths, the clock and its skew,
 OpenSTA's constraint check, the table lookups of the clock tree and of the latches' clock arcs and
@@ -495,8 +493,8 @@ checks, the load of every signal net and the parasitic annotation.
 
 The master's Q and Q_N both reach the slave. OpenSTA treats D, the latch's data pin, as a latch
 input that may borrow, and D_N, whose setup_falling constraint charlib writes too, as a plain setup
-against the closing edge. With borrowing, the D_N path is the one that binds. The table gives the
-arcs of the three paths as the report gives them, each with the wire after it.
+against the closing edge. The D_N path binds in both searches. The table gives the arcs of the
+three paths as the report of the same run gives them, each with the wire after it.
 
 .. list-table:: Register path arcs at tt (ps, from build/block/cml_register.timing.rpt)
    :header-rows: 1
@@ -508,47 +506,50 @@ arcs of the three paths as the report gives them, each with the wire after it.
    * - CLK port to the clock buffer's A
      - 0.4
      - every path
-   * - cml_bufef_1 A fall to Y fall, 21.0 fF
-     - 6.6
+   * - cml_bufef_1 A fall to Y fall, 22.0 fF
+     - 6.7
      - master opens (on CLK_N), slave closes
-   * - cml_bufef_1 A rise to Y rise, 21.0 fF
-     - 4.9
+   * - cml_bufef_1 A rise to Y rise, 22.0 fF
+     - 5.0
      - slave opens
-   * - cml_bufef_1 A fall to Y_N rise, 25.2 fF
+   * - cml_bufef_1 A fall to Y_N rise, 25.8 fF
      - 5.1
      - master opens (on CLK), hold
    * - clk_buf to the master's CLK_N and to the slave's CLK, clk_buf_n to the master's CLK
-     - 1.2, 1.0 and 1.0
+     - 1.2, 1.1 and 1.0
      -
-   * - cml_latch_1 CLK_N fall to Q fall, 8.8 fF, and the wire m
-     - 9.5 and 0.1
-     - without borrowing
-   * - cml_latch_1 CLK_N fall to Q_N rise, 12.2 fF, and the wire m_n
-     - 8.9 and 1.4
-     - with borrowing
-   * - cml_latch_1 CLK rise to Q rise, 8.8 fF
+   * - cml_latch_1 CLK_N fall to Q fall, 8.7 fF, and the wire m
+     - 9.5 and 0.2
+     - D, with borrowing
+   * - cml_latch_1 CLK_N fall to Q_N rise, 13.4 fF, and the wire m_n
+     - 9.1 and 0.8
+     - D_N, binding
+   * - cml_latch_1 CLK rise to Q rise, 8.7 fF
      - 8.1
      - hold
    * - setup of D_N and hold of D against the slave's closing edge
-     - 8.1 and 4.0
+     - 13.4 and 4.1
      -
 
-With borrowing, data leaves at T/2 + 0.4 + 6.6 + 1.2 + 8.9 + 1.4 = T/2 + 18.5 ps and must arrive by
-3T/2 + 0.4 + 6.6 + 1.0 - 8.1 = 3T/2 - 0.1 ps, so the sum puts T at 18.6 ps or more against
-18.7 ps reported. Without borrowing, the master's Q leaves at
-T/2 + 0.4 + 6.6 + 1.2 + 9.5 + 0.1 = T/2 + 17.8 ps and must arrive by the slave's opening at
-T + 0.4 + 4.9 + 1.0 = T + 6.3 ps, so T is at least 2 x 11.5 = 23.0 ps against 23.1 ps. For hold,
-the master opens through Y_N and its Q reaches the slave 0.4 + 5.1 + 1.0 + 8.1 + 0.1 = 14.7 ps after
-the falling edge, against 0.4 + 6.6 + 1.0 + 4.0 = 12.0 ps for the slave's closing and its hold, 2.7 ps
-of slack as reported. The sums differ from the report only by the rounding of the 0.1 ps figures.
-A swapped clock pin would show, because the opening and the closing arcs differ by 1.7 ps, and a lost
-factor of two in the second figure would give 11.5 ps.
+On the D_N path, data leaves at T/2 + 0.4 + 6.7 + 1.2 + 9.1 + 0.8 = T/2 + 18.2 ps and must arrive by
+3T/2 + 0.4 + 6.7 + 1.1 - 13.4 = 3T/2 - 5.2 ps, so the sum puts T at 23.4 ps or more against 23.5 ps
+reported. On the D path, the master's Q leaves at T/2 + 0.4 + 6.7 + 1.2 + 9.5 + 0.2 = T/2 + 18.0 ps
+and must arrive by the slave's opening at T + 0.4 + 5.0 + 1.1 = T + 6.5 ps, which needs only
+T = 2 x 11.5 = 23.0 ps, so borrowing gains nothing here. For hold, the master opens through Y_N and
+its Q reaches the slave 0.4 + 5.1 + 1.0 + 8.1 + 0.2 = 14.8 ps after the falling edge, against
+0.4 + 6.7 + 1.1 + 4.1 = 12.3 ps for the slave's closing and its hold, 2.5 ps of slack against
+2.6 ps reported. The sums differ from the report only by the rounding of the 0.1 ps figures. A
+swapped clock pin would show, because the opening and the closing arcs differ by 1.7 ps, and a setup
+of half or twice 13.4 ps would give 16.7 ps or 36.8 ps.
 
-One arc was also worked out from the Liberty's tables. The master's CLK_N to Q fall at 7.4 ps of clock
-slew and 8.8 fF lies between the entries at 5 ps and 10 ps and at 8 fF and 16 fF of
-``lib/cml_tt.lib`` (9.18, 9.58, 10.91 and 11.21 ps), which gives 9.5 ps, as reported. OpenSTA
-reduces the clock buffer's loads to an effective capacitance because of the wires' resistance,
-so its A to Y fall of 6.6 ps lies under the 7.0 ps that the table gives for the whole 21.0 fF.
+Two lookups were also worked out from the Liberty's tables. The setup of D_N (rising, so the
+latch's D falls) at 7.4 ps of clock slew and 16.5 ps of D_N slew lies between the entries at 5 ps and
+60 ps of ``lib/cml_tt.lib`` (11.88 and 17.34 ps at 5 ps of clock, 19.69 and 27.11 ps at 60 ps),
+which gives 13.38 ps, as reported. The master's CLK_N to Q fall at 7.5 ps of clock slew and 8.7 fF
+lies between the entries at 5 ps and 10 ps and at 8 fF and 16 fF (9.18, 9.59, 10.92 and 11.21 ps),
+which gives 9.5 ps, as reported. OpenSTA reduces the clock buffer's loads to an effective
+capacitance because of the wires' resistance, so its A to Y fall of 6.7 ps lies under the 7.2 ps
+that the table gives at 10.8 ps of slew for the whole 22.0 fF.
 
 Open points
 -----------

@@ -14,16 +14,18 @@ timing) with its own deck, edge and code:
   swing of a run in which D never moves, and strays from that run at most 10% of its swing toward
   the new value.
 
-Both pairs are driven with the edge of [models] waveform in signoff/cml.toml at 5 ps (20% to 80%),
-the Liberty's 5 ps by 5 ps entry, between the levels that signoff/cml.toml gives, with VB from the
-extracted cml_bias_1 and the row load of its fixture. A figure is found by halving a bracket from
--10 ps to +40 ps eight times, to 0.2 ps. The Liberty is optimistic where its figure is short of the
-simulated one by more than 2 ps or 5% of it, whichever is larger.
+Both pairs are driven with the edge of [models] waveform in signoff/cml.toml, scaled so that 20% to
+80% takes the table's slew, between the levels that signoff/cml.toml gives, with VB from the
+extracted cml_bias_1 and the row load of its fixture. By default the entry is the Liberty's 5 ps by
+5 ps one. A figure is found by halving a bracket from -10 ps to 40 ps (wider by twice the slowest
+slew over 5 ps) until it is at most 0.2 ps wide. The Liberty is optimistic where its figure is short
+of the simulated one by more than 2 ps or 5% of it, whichever is larger.
 
-    python3 flow/latch_setup.py --liberty lib/cml_tt.lib --corner tt [--jobs N] [--dir FOLDER]
+    python3 flow/latch_setup.py --liberty lib/cml_tt.lib --corner tt [--load cell|max|FF ...]
+        [--slews CLOCK_PS,DATA_PS ... | --slews all] [--jobs N] [--dir FOLDER]
 
-prints a row for each load and sense of D, and exits 1 when any figure of the Liberty is
-optimistic, 2 when a run or an input fails.
+prints a row for each entry, load, check and sense of D, and exits 1 when any figure of the Liberty
+is optimistic, 2 when a run or an input fails.
 """
 
 import argparse
@@ -46,19 +48,19 @@ FF = 1e-15
 CELL = "cml_latch_1"
 LOAD_CELL = "cml_buf_1"
 
-# the load cell's own outputs: about one input, the load of charlib's Verilog delays
+# the load cell's own outputs: the second table load of cells/charlib.toml, as charlib's fanout has
 LOAD_CELL_OUTPUT_FF = 8.0
 
-# the pin and constraint entry that are compared: 5 ps of clock and of data slew
+# the constraint entry compared by default: 5 ps of clock and of data slew
 SLEW = 5 * PS
 DATA_EDGE = 250 * PS
-STOP = 650 * PS
+SETTLE = 300 * PS
 MAX_STEP = 2 * PS
 
 # the search, and the limits of charlib's criterion
 SEARCH_LOW = -10 * PS
-SEARCH_HIGH = 40 * PS
-SEARCH_STEPS = 8
+SEARCH_SPAN = 50 * PS
+SEARCH_RESOLUTION = 0.2 * PS
 CROSSING_FROM = 50 * PS
 PUSH_OUT_LIMIT = 0.10
 STRAY_LIMIT = 0.10
@@ -152,8 +154,8 @@ def numbers(words, what):
 
 
 def liberty_figures(text):
-    """{(check, data_rises): seconds} at 5 ps by 5 ps, and {output: farads} of max_capacitance, from
-    pin D of cml_latch_1 against CLK."""
+    """{(check, data_rises): table} and {output: farads} of max_capacitance, from pin D of
+    cml_latch_1 against CLK. A table is (clock slews, data slews, rows of values), all in seconds."""
     library = child(liberty_groups(text), "library")
     if library[2].get("time_unit") != "1ns":
         raise SetupError(f"Liberty: time_unit is {library[2].get('time_unit')}, not 1ns")
@@ -170,12 +172,15 @@ def liberty_figures(text):
         for table, rises in (("rise_constraint", True), ("fall_constraint", False)):
             group = child(timings[0], table)
             what = f"{check} {table} of D"
-            for index in ("index_1", "index_2"):
-                if index not in group[2] or not math.isclose(numbers(group[2][index], f"{what} {index}")[0] * 1e-9, SLEW, rel_tol=1e-6):
-                    raise SetupError(f"Liberty: {what} has no {index} or its first entry is not {SLEW / PS:g} ps")
-            if "values" not in group[2]:
-                raise SetupError(f"Liberty: {what} has no values")
-            constraints[(check, rises)] = numbers(group[2]["values"], what)[0] * 1e-9
+            for key in ("index_1", "index_2", "values"):
+                if key not in group[2]:
+                    raise SetupError(f"Liberty: {what} has no {key}")
+            clock = [value * 1e-9 for value in numbers(group[2]["index_1"], f"{what} index_1")]
+            data = [value * 1e-9 for value in numbers(group[2]["index_2"], f"{what} index_2")]
+            rows = [[value * 1e-9 for value in numbers([row], what)] for row in group[2]["values"]]
+            if len(rows) != len(clock) or any(len(row) != len(data) for row in rows):
+                raise SetupError(f"Liberty: {what} is not {len(clock)} by {len(data)} values")
+            constraints[(check, rises)] = (clock, data, rows)
     capacitance = {}
     for output in ("Q", "Q_N"):
         value = child(cell, "pin", output)[2].get("max_capacitance")
@@ -185,6 +190,17 @@ def liberty_figures(text):
         if capacitance[output] <= 0:
             raise SetupError(f"Liberty: max_capacitance of {output} is not positive")
     return constraints, capacitance
+
+
+def entry(table, clock_slew, data_slew):
+    """The value of a constraint table at a clock and a data slew that are among its indices."""
+    clock, data, rows = table
+    for slews, slew, name in ((clock, clock_slew, "clock"), (data, data_slew, "data")):
+        if not any(math.isclose(value, slew, rel_tol=1e-6) for value in slews):
+            raise SetupError(f"Liberty: no table index at {slew / PS:g} ps of {name} slew")
+    row = next(index for index, value in enumerate(clock) if math.isclose(value, clock_slew, rel_tol=1e-6))
+    column = next(index for index, value in enumerate(data) if math.isclose(value, data_slew, rel_tol=1e-6))
+    return rows[row][column]
 
 
 # ---------------------------------------------------------------- the corner, the levels and the edge
@@ -260,13 +276,13 @@ def edge(shape, start_level, end_level, middle, slew=SLEW):
     return [(start + (time - points[0][0]) * unit * slew, start_level + (end_level - start_level) * share) for time, share in points]
 
 
-def source(name, node, low_high, value, middle=None, new=None, shape=None):
+def source(name, node, low_high, value, middle=None, new=None, shape=None, slew=SLEW):
     """A PWL source that holds VALUE (True: high) and moves to NEW with its 50% point at MIDDLE."""
     low, high = low_high
     first = high if value else low
     points = [(0.0, first)]
     if middle is not None and new != value:
-        points += edge(shape, first, high if new else low, middle)
+        points += edge(shape, first, high if new else low, middle, slew)
     points.append((1e-6, points[-1][1]))
     text = " ".join(f"{time:.6e} {volts:.6f}" for time, volts in points)
     return f"V{name} {node} 0 pwl({text})"
@@ -286,8 +302,8 @@ def ports(netlist, cell):
     return found[1].split()
 
 
-def deck(corner, load, extracted, drives):
-    """The deck of one run. LOAD is 'cell' or farads; DRIVES maps D and CLK to (value, middle, new)."""
+def deck(corner, load, extracted, drives, stop):
+    """The deck of one run. LOAD is 'cell' or farads; DRIVES maps D and CLK to (value, middle, new, slew)."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f"{CELL} setup and hold at {corner['name']}, {corner['vdd']} V, {corner['temp']} C, load {load}"]
     lines += [f".lib {kit}/corner{kind.upper()}.lib {kind}_{section}" for kind, section in corner["sections"].items()]
@@ -297,10 +313,10 @@ def deck(corner, load, extracted, drives):
     lines += [f'.include "{extracted / (cell + ".spice")}"' for cell in cells]
     lines += ["Vvcc VCC 0 {vdd}", "Vvee VEE 0 0"]
     lines += [line for line in corner["fixture"].splitlines() if line.strip()]
-    for pin, (value, middle, new) in drives.items():
+    for pin, (value, middle, new, slew) in drives.items():
         for node, complement in ((pin, False), (pin + "_N", True)):
             moved = None if new is None else new ^ complement
-            lines.append(source(node, node, corner["levels"][node], value ^ complement, middle, moved, corner["waveform"]))
+            lines.append(source(node, node, corner["levels"][node], value ^ complement, middle, moved, corner["waveform"], slew))
     lines.append(f"Xdut {' '.join(ports(extracted / f'{CELL}.spice', CELL))} {CELL}")
     if load == "cell":
         names = {"A": "Q", "A_N": "Q_N", "Y": "load_y", "Y_N": "load_y_n"}
@@ -309,7 +325,7 @@ def deck(corner, load, extracted, drives):
     else:
         lines += [f"Cload_q Q 0 {load:.6e}", f"Cload_q_n Q_N 0 {load:.6e}"]
     lines += [".option method=gear reltol=1e-4",
-              ".control", f"tran {MAX_STEP:.3e} {STOP:.3e} 0 {MAX_STEP:.3e}", "wrdata run.txt v(q) v(q_n)", ".endc", ".end"]
+              ".control", f"tran {MAX_STEP:.3e} {stop:.3e} 0 {MAX_STEP:.3e}", "wrdata run.txt v(q) v(q_n)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -321,7 +337,7 @@ def spiceinit():
     return "set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\n" + "".join(f"osdi {path}\n" for path in libraries)
 
 
-def simulate(folder, text):
+def simulate(folder, text, stop):
     """Runs one deck in FOLDER and gives (time, Q) of it."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -334,8 +350,8 @@ def simulate(folder, text):
         raise SetupError(f"ngspice exited with {status} in {folder}")
     check_log(folder / "run.log")
     rows = read_table(folder / "run.txt", ["v(q)"])
-    if rows[-1][0] < STOP * 0.999:
-        raise SetupError(f"the run in {folder} stopped at {rows[-1][0]:.3e} s of {STOP:.3e}")
+    if rows[-1][0] < stop * 0.999:
+        raise SetupError(f"the run in {folder} stopped at {rows[-1][0]:.3e} s of {stop:.3e}")
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
@@ -394,7 +410,13 @@ def hold_works(time, q, still_time, still_q, held, new):
     return stray <= STRAY_LIMIT * swing
 
 
-def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS):
+def bracket(clock_slew, data_slew):
+    """(low, high, halvings) of the search: wider by twice the slowest slew over 5 ps, to 0.2 ps."""
+    span = SEARCH_SPAN + 2 * max(0.0, max(clock_slew, data_slew) - SLEW)
+    return SEARCH_LOW, SEARCH_LOW + span, math.ceil(math.log2(span / SEARCH_RESOLUTION) - 1e-9)
+
+
+def bisect(works, low=SEARCH_LOW, high=SEARCH_LOW + SEARCH_SPAN, steps=8):
     """Least offset that works, halving a bracket whose low end must fail and whose high end must work."""
     if not works(high):
         raise SetupError(f"the latch does not work even at {high / PS:+.1f} ps")
@@ -409,24 +431,29 @@ def bisect(works, low=SEARCH_LOW, high=SEARCH_HIGH, steps=SEARCH_STEPS):
     return high
 
 
-def measure(corner, load, data_rises, extracted, folder):
-    """{'setup': seconds, 'hold': seconds} for one load and one sense of D."""
+def measure(corner, load, data_rises, slews, extracted, folder):
+    """{'setup': seconds, 'hold': seconds} for one load, one sense of D and one (clock, data) slew."""
+    clock_slew, data_slew = slews
+    low, high, steps = bracket(clock_slew, data_slew)
+    _, unit, to_middle = corner["waveform"]
+    tail = (corner["waveform"][0][-1][0] - corner["waveform"][0][0][0]) * unit * max(slews) - to_middle * max(slews)
+    stop = DATA_EDGE + high + tail + SETTLE
     old, new = not data_rises, data_rises
-    run = lambda drives: simulate(folder, deck(corner, load, extracted, drives))  # noqa: E731
-    time, q = run({"D": (old, DATA_EDGE, new), "CLK": (True, None, None)})
+    run = lambda drives: simulate(folder, deck(corner, load, extracted, drives, stop), stop)  # noqa: E731
+    time, q = run({"D": (old, DATA_EDGE, new, data_slew), "CLK": (True, None, None, clock_slew)})
     held, settled, delay = reference(time, q, DATA_EDGE)
 
     def setup_try(offset):
-        time, q = run({"D": (old, DATA_EDGE, new), "CLK": (True, DATA_EDGE + offset, False)})
+        time, q = run({"D": (old, DATA_EDGE, new, data_slew), "CLK": (True, DATA_EDGE + offset, False, clock_slew)})
         return setup_works(time, q, DATA_EDGE, delay, held, settled)
 
-    still_time, still_q = run({"D": (old, None, None), "CLK": (True, DATA_EDGE, False)})
+    still_time, still_q = run({"D": (old, None, None, data_slew), "CLK": (True, DATA_EDGE, False, clock_slew)})
 
     def hold_try(offset):
-        time, q = run({"D": (old, DATA_EDGE + offset, new), "CLK": (True, DATA_EDGE, False)})
+        time, q = run({"D": (old, DATA_EDGE + offset, new, data_slew), "CLK": (True, DATA_EDGE, False, clock_slew)})
         return hold_works(time, q, still_time, still_q, held, settled)
 
-    return {"setup": bisect(setup_try), "hold": bisect(hold_try)}
+    return {"setup": bisect(setup_try, low, high, steps), "hold": bisect(hold_try, low, high, steps)}
 
 
 # ---------------------------------------------------------------- the comparison
@@ -448,8 +475,11 @@ def load_label(load):
     return f"one {LOAD_CELL} input" if load == "cell" else f"{load / FF:g} fF"
 
 
-def study(liberty_path, corner_name, jobs, folder, extracted=ROOT / "build" / "extracted"):
-    """Rows of (load, check, sense, Liberty, simulated) at one corner, each load and sense a job."""
+def study(liberty_path, corner_name, jobs, folder, extracted=ROOT / "build" / "extracted", loads=("cell", "max"),
+          slews=((SLEW, SLEW),), senses=(True, False)):
+    """Rows of (slews, load, check, sense, Liberty, simulated) at one corner, each entry, load and
+    sense of D (True: rising) a job. A load is 'cell', 'max' or farads; SLEWS are (clock, data)
+    pairs or 'all'."""
     try:
         text = pathlib.Path(liberty_path).read_text()
     except OSError as error:
@@ -458,27 +488,54 @@ def study(liberty_path, corner_name, jobs, folder, extracted=ROOT / "build" / "e
     if capacitance["Q"] != capacitance["Q_N"]:
         raise SetupError(f"max_capacitance of Q and Q_N differ: {capacitance}")
     corner = setting(corner_name)
-    cases = [(load, rises) for load in ("cell", capacitance["Q"]) for rises in (True, False)]
-    work = lambda case: measure(corner, case[0], case[1], extracted,  # noqa: E731
-                                pathlib.Path(folder) / f"{'cell' if case[0] == 'cell' else 'max'}_{'rise' if case[1] else 'fall'}")
+    if slews == "all":
+        clock, data, _ = constraints[("setup", True)]
+        slews = [(clock_slew, data_slew) for clock_slew in clock for data_slew in data]
+    loads = [capacitance["Q"] if load == "max" else load for load in loads]
+    for load in loads:
+        if load != "cell" and not (isinstance(load, float) and 0 < load <= 1e-12):
+            raise SetupError(f"load {load!r} is neither 'cell', 'max' nor a capacitance up to 1 pF")
+    if not senses or any(rises not in (True, False) for rises in senses):
+        raise SetupError(f"senses of D must be True (rising) or False, not {senses!r}")
+    cases = [(pair, load, rises) for pair in slews for load in loads for rises in senses]
+    for pair, _, rises in cases:
+        for check in CHECKS:
+            entry(constraints[(check, rises)], *pair)
+
+    def work(case):
+        pair, load, rises = case
+        name = f"{pair[0] / PS:g}_{pair[1] / PS:g}_{'cell' if load == 'cell' else f'{load / FF:g}f'}_{'rise' if rises else 'fall'}"
+        return measure(corner, load, rises, pair, extracted, pathlib.Path(folder) / name)
+
     with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
         results = list(pool.map(work, cases))
     rows = []
-    for (load, rises), figures in zip(cases, results):
+    for (pair, load, rises), figures in zip(cases, results):
         for check in CHECKS:
-            rows.append({"corner": corner_name, "load": load, "check": check, "data_rises": rises,
-                         "liberty": constraints[(check, rises)], "simulated": figures[check]})
+            rows.append({"corner": corner_name, "slews": pair, "load": load, "check": check, "data_rises": rises,
+                         "liberty": entry(constraints[(check, rises)], *pair), "simulated": figures[check]})
     return rows
 
 
 def report(rows):
-    lines = [f"{'corner':6} {'load':22} {'check':5} {'D':4} {'Liberty':>9} {'simulated':>9}  verdict"]
+    lines = [f"{'corner':6} {'CLK,D slew':10} {'load':22} {'check':5} {'D':4} {'Liberty':>9} {'simulated':>9}  verdict"]
     for row in rows:
         over = optimism(row["liberty"], row["simulated"])
         verdict = f"optimistic by {over / PS:.2f} ps beyond the tolerance" if over > 0 else "holds"
-        lines.append(f"{row['corner']:6} {load_label(row['load']):22} {row['check']:5} {'rise' if row['data_rises'] else 'fall':4} "
+        slews = f"{row['slews'][0] / PS:g},{row['slews'][1] / PS:g} ps"
+        lines.append(f"{row['corner']:6} {slews:10} {load_label(row['load']):22} {row['check']:5} {'rise' if row['data_rises'] else 'fall':4} "
                      f"{row['liberty'] / PS:7.2f}ps {row['simulated'] / PS:7.2f}ps  {verdict}")
     return "\n".join(lines)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SetupError(f"{what}: '{text}' is not a number")
+    if not (math.isfinite(value) and value > 0):
+        raise SetupError(f"{what}: '{text}' is not above zero")
+    return value
 
 
 def main(argv=None):
@@ -487,10 +544,20 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--dir", default=None, help="run folder (default build/latch_setup/CORNER)")
+    parser.add_argument("--load", action="append", help="cell, max or a capacitance in fF (default: cell and max)")
+    parser.add_argument("--slews", action="append", help="CLOCK_PS,DATA_PS of a table entry, or all (default: 5,5)")
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(arguments.dir or ROOT / "build" / "latch_setup" / arguments.corner)
     try:
-        rows = study(arguments.liberty, arguments.corner, arguments.jobs, folder)
+        loads = [load if load in ("cell", "max") else number(load, "--load") * FF for load in arguments.load or ["cell", "max"]]
+        slews = ((SLEW, SLEW),)
+        if arguments.slews == ["all"]:
+            slews = "all"
+        elif arguments.slews:
+            slews = [tuple(number(value, "--slews") * PS for value in pair.split(",")) for pair in arguments.slews]
+            if any(len(pair) != 2 for pair in slews):
+                raise SetupError("--slews takes CLOCK_PS,DATA_PS or all")
+        rows = study(arguments.liberty, arguments.corner, arguments.jobs, folder, loads=loads, slews=slews)
     except (BenchError, subprocess.TimeoutExpired) as error:
         print(f"latch_setup: {error}", file=sys.stderr)
         return 2
@@ -498,7 +565,7 @@ def main(argv=None):
     bad = worst(rows)
     if optimism(bad["liberty"], bad["simulated"]) > 0:
         print(f"latch_setup: the Liberty is optimistic, worst: {bad['check']} of D {'rise' if bad['data_rises'] else 'fall'} "
-              f"at {load_label(bad['load'])}", file=sys.stderr)
+              f"at {load_label(bad['load'])}, {bad['slews'][0] / PS:g} ps of clock and {bad['slews'][1] / PS:g} ps of data slew", file=sys.stderr)
         return 1
     return 0
 

@@ -601,15 +601,15 @@ library (cml_slow) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00445, 0.00836", \
-            "0.00406, 0.00523" );
+            "0.01031, 0.01539", \
+            "0.0107, 0.01305" );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00758, 0.01383", \
-            "0.01422, 0.02984" );
+            "0.01305, 0.0193", \
+            "0.02555, 0.03258" );
         }
       }
       timing () {
@@ -642,15 +642,15 @@ library (cml_slow) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00758, 0.01383", \
-            "0.01422, 0.02984" );
+            "0.01305, 0.0193", \
+            "0.02555, 0.03258" );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00445, 0.00836", \
-            "0.00406, 0.00523" );
+            "0.01031, 0.01539", \
+            "0.0107, 0.01305" );
         }
       }
       timing () {

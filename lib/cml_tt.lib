@@ -601,15 +601,15 @@ library (cml_tt) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00367, 0.00719", \
-            "0.00211, 0.00406" );
+            "0.00914, 0.01383", \
+            "0.00875, 0.01109" );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.0068, 0.01227", \
-            "0.01109, 0.02203" );
+            "0.01188, 0.01734", \
+            "0.01969, 0.02711" );
         }
       }
       timing () {
@@ -642,15 +642,15 @@ library (cml_tt) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.0068, 0.01227", \
-            "0.01109, 0.02203" );
+            "0.01188, 0.01734", \
+            "0.01969, 0.02711" );
         }
         fall_constraint (constraint_template) {
           index_1 ("0.005, 0.06");
           index_2 ("0.005, 0.06");
           values ( \
-            "0.00367, 0.00719", \
-            "0.00211, 0.00406" );
+            "0.00914, 0.01383", \
+            "0.00875, 0.01109" );
         }
       }
       timing () {

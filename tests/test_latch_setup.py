@@ -2,6 +2,7 @@
 cml_buf_1 input and with the Liberty's max_capacitance on Q and Q_N (flow/latch_setup.py), and the
 script's own criterion, search, comparison and refusals."""
 
+import concurrent.futures
 import os
 import pathlib
 import stat
@@ -18,15 +19,24 @@ PS = 1e-12
 
 
 class Resimulated(unittest.TestCase):
-    """Both corners, both loads, both senses of D: 16 figures from about 180 ngspice runs."""
+    """At both corners: the 5 ps entry with both loads and both senses of D, and the 60 ps entry of
+    D falling with one input, where setup is that of charlib's fanout run: 20 figures from about
+    220 ngspice runs."""
 
     @classmethod
     def setUpClass(cls):
-        cls.rows = []
         cls.folder = tempfile.TemporaryDirectory()
+        folder = pathlib.Path(cls.folder.name)
+        jobs = max(1, (os.cpu_count() or 1) // 2)
+        studies = []
         for corner in ("tt", "slow"):
-            cls.rows += script.study(ROOT / "lib" / f"cml_{corner}.lib", corner, os.cpu_count() or 1,
-                                     pathlib.Path(cls.folder.name) / corner)
+            liberty = ROOT / "lib" / f"cml_{corner}.lib"
+            studies.append(lambda liberty=liberty, corner=corner: script.study(liberty, corner, jobs, folder / corner))
+            studies.append(lambda liberty=liberty, corner=corner: script.study(
+                liberty, corner, 1, folder / f"{corner}_60", loads=("cell",), slews=((60 * PS, 60 * PS),), senses=(False,)))
+        # the four studies run side by side, so that the two long ones at 60 ps overlap the others
+        with concurrent.futures.ThreadPoolExecutor(len(studies)) as pool:
+            cls.rows = [row for rows in pool.map(lambda study: study(), studies) for row in rows]
         print("\n" + script.report(cls.rows), file=sys.stderr)
 
     @classmethod
@@ -35,7 +45,7 @@ class Resimulated(unittest.TestCase):
 
     def rows_of(self, check):
         rows = [row for row in self.rows if row["check"] == check]
-        self.assertEqual(len(rows), 8)
+        self.assertEqual(len(rows), 10)
         return rows
 
     def test_setup_is_not_optimistic_at_one_input_or_at_max_capacitance(self):
@@ -56,6 +66,16 @@ class Resimulated(unittest.TestCase):
                 with self.subTest(corner=row["corner"], rises=row["data_rises"]):
                     tolerance = max(script.TOLERANCE, script.TOLERANCE_SHARE * row["simulated"])
                     self.assertAlmostEqual(row["liberty"], row["simulated"], delta=tolerance, msg=script.report([row]))
+
+    def test_setup_at_60_ps_with_one_input_is_charlibs_fanout_figure_by_a_second_simulation(self):
+        # there one cml_buf_1 input needs 3.7 ps more than 30 fF, so the Liberty's figure is the
+        # one of charlib's fanout run, and the two must agree both ways
+        rows = [row for row in self.rows_of("setup") if row["slews"] == (60 * PS, 60 * PS)]
+        self.assertEqual(len(rows), 2)
+        for row in rows:
+            with self.subTest(corner=row["corner"]):
+                tolerance = max(script.TOLERANCE, script.TOLERANCE_SHARE * row["simulated"])
+                self.assertAlmostEqual(row["liberty"], row["simulated"], delta=tolerance, msg=script.report([row]))
 
 
 def ramp(low, high, start, end, points=6000, stop=600e-12):
@@ -103,6 +123,14 @@ class Criterion(unittest.TestCase):
         held, new, delay = script.reference(*ramp(2.95, 3.15, 259e-12, 261e-12), 250e-12)
         self.assertAlmostEqual(delay, 10e-12, delta=0.01e-12)
 
+    def test_the_bracket_widens_with_the_slowest_slew(self):
+        low, high, steps = script.bracket(5 * PS, 5 * PS)
+        self.assertEqual((round(low / PS, 6), round(high / PS, 6), steps), (-10.0, 40.0, 8))
+        for clock, data in ((60 * PS, 5 * PS), (5 * PS, 60 * PS)):
+            low, high, steps = script.bracket(clock, data)
+            self.assertEqual((round(low / PS, 6), round(high / PS, 6), steps), (-10.0, 150.0, 10))
+            self.assertLessEqual((high - low) / 2 ** steps, 0.2 * PS)
+
     def test_the_search_finds_an_edge_and_refuses_a_bracket_that_does_not_hold(self):
         found = script.bisect(lambda offset: offset >= 7.3 * PS)
         self.assertTrue(7.3 * PS <= found < 7.3 * PS + 0.2 * PS, found)
@@ -144,11 +172,12 @@ class Refusals(unittest.TestCase):
 
     def test_a_cut_empty_or_garbled_liberty_fails(self):
         start = self.text.find("cell (cml_latch_1)")
+        setup = self.text.find("setup_falling", start)
         broken = {
             "empty": "",
             "cut": self.text[: start + 2000],
             "no latch": self.text.replace("cell (cml_latch_1)", "cell (cml_latch_2)"),
-            "garbled values": self.text.replace('"0.00367, ', '"lots, '),
+            "garbled values": self.text[:setup] + self.text[setup:].replace('"0.', '"lots', 1),
             "no max_capacitance": self.text.replace("max_capacitance", "max_cap"),
             "time unit": self.text.replace('time_unit : "1ns"', 'time_unit : "1ps"'),
             "no setup": self.text.replace("setup_falling", "setup_rising"),
@@ -156,6 +185,23 @@ class Refusals(unittest.TestCase):
         for name, text in broken.items():
             with self.subTest(name), self.assertRaises(script.SetupError):
                 script.liberty_figures(text)
+
+    def test_a_table_entry_is_found_only_at_its_indices(self):
+        constraints, _ = script.liberty_figures(self.text)
+        table = constraints[("setup", True)]
+        self.assertEqual(script.entry(table, 5 * PS, 5 * PS), table[2][0][0])
+        # rows are the clock's slew and columns the data's: the corners of the table differ
+        self.assertEqual(script.entry(table, 60 * PS, 5 * PS), table[2][1][0])
+        self.assertEqual(script.entry(table, 5 * PS, 60 * PS), table[2][0][1])
+        self.assertNotEqual(table[2][1][0], table[2][0][1])
+        for clock, data in ((10 * PS, 5 * PS), (5 * PS, 25 * PS)):
+            with self.assertRaises(script.SetupError):
+                script.entry(table, clock, data)
+
+    def test_garbled_arguments_fail(self):
+        for arguments in (["--load", "lots"], ["--load", "-3"], ["--slews", "5"], ["--slews", "5,x"], ["--slews", "7,5"]):
+            with self.subTest(arguments), tempfile.TemporaryDirectory() as folder:
+                self.assertEqual(script.main(["--liberty", str(ROOT / "lib" / "cml_tt.lib"), "--corner", "tt", "--dir", folder] + arguments), 2)
 
     def test_a_garbled_level_fails(self):
         self.assertAlmostEqual(script.level("vdd - 1.15", 3.2), 2.05)
@@ -171,6 +217,9 @@ class Refusals(unittest.TestCase):
                 script.study(ROOT / "lib" / "cml_tt.lib", "tt", 1, pathlib.Path(folder) / "run", extracted=pathlib.Path(folder))
             with self.assertRaises(script.SetupError):
                 script.study(ROOT / "lib" / "cml_tt.lib", "nokit", 1, pathlib.Path(folder) / "run")
+            for senses in ((), ("rise",)):
+                with self.assertRaises(script.SetupError):
+                    script.study(ROOT / "lib" / "cml_tt.lib", "tt", 1, pathlib.Path(folder) / "run", senses=senses)
 
 
 FAKE = """#!/bin/sh
@@ -192,7 +241,7 @@ class BrokenRuns(unittest.TestCase):
             path = os.environ["PATH"]
             os.environ["PATH"] = f"{bin_folder}:{path}"
             try:
-                return script.simulate(pathlib.Path(folder) / "run", "* deck\n.end\n")
+                return script.simulate(pathlib.Path(folder) / "run", "* deck\n.end\n", 6.5e-10)
             finally:
                 os.environ["PATH"] = path
 

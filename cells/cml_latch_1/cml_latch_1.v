@@ -26,10 +26,10 @@ module cml_latch_1 (
         (negedge CLK_N => (Q_N +: D)) = (0.00821, 0.00969);
         (D => Q_N) = (0.00781, 0.00715);
         (D_N => Q_N) = (0.00781, 0.00715);
-        $setuphold(negedge CLK, posedge D, 0.00367, 0.00289);
-        $setuphold(negedge CLK, negedge D, 0.00680, 0.00328);
-        $setuphold(negedge CLK, posedge D_N, 0.00680, 0.00328);
-        $setuphold(negedge CLK, negedge D_N, 0.00367, 0.00289);
+        $setuphold(negedge CLK, posedge D, 0.00914, 0.00289);
+        $setuphold(negedge CLK, negedge D, 0.01188, 0.00328);
+        $setuphold(negedge CLK, posedge D_N, 0.01188, 0.00328);
+        $setuphold(negedge CLK, negedge D_N, 0.00914, 0.00289);
     endspecify
 
 endmodule

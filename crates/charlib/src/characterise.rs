@@ -265,7 +265,8 @@ impl<'a> Bench<'a> {
         &self.setup.plan.name
     }
 
-    fn deck(&self) -> Result<String> {
+    /// The cell's deck; with `fanout`, its outputs also drive the inputs of the planned fanout cell
+    fn deck(&self, fanout: bool) -> Result<String> {
         let corner = self.setting.corner;
         let library = self.setting.library;
         let mut lines = vec![format!("charlib {} at {}, {} V, {} C", self.name(), corner.name, corner.vdd, corner.temp)];
@@ -299,6 +300,9 @@ impl<'a> Bench<'a> {
         }
         for pin in &self.outputs {
             lines.push(format!("Cload_{pin} {pin} 0 1f"));
+        }
+        if fanout {
+            lines.extend(self.fanout_lines()?);
         }
         lines.push(".option method=gear reltol=1e-4 seed=1".into());
         lines.push(".end".into());
@@ -340,10 +344,50 @@ impl<'a> Bench<'a> {
         points
     }
 
+    /// The extracted fanout cell and its instance: each output of this cell on the input that the
+    /// plan names, the fanout's own outputs on the second table load, its supplies and biases on
+    /// the fixture's nodes of the same names
+    fn fanout_lines(&self) -> Result<Vec<String>> {
+        let plan = self.setting.plan;
+        let fanout = self.setup.plan.fanout.as_ref().with_context(|| format!("{} has no fanout", self.name()))?;
+        let target = plan.cell(&fanout.cell).with_context(|| format!("the fanout {} is not planned", fanout.cell))?;
+        let netlist = self.setting.extracted.join(format!("{}.spice", fanout.cell));
+        let ports = subckt_ports(&netlist, &fanout.cell)?;
+        let mut lines = Vec::new();
+        if !self.setup.fixture.split_whitespace().any(|word| word.eq_ignore_ascii_case(&fanout.cell)) {
+            lines.push(format!(".include \"{}\"", netlist.display()));
+        }
+        let mut nodes = Vec::new();
+        for port in &ports {
+            let node = if let Some((output, _)) = fanout.pins.iter().find(|(_, input)| *input == port) {
+                output.clone()
+            } else if target.outputs.contains_key(port) {
+                lines.push(format!("Cfanout_{port} fanout_{port} 0 {}f", plan.loads_ff[1]));
+                format!("fanout_{port}")
+            } else if is_supply(port) || self.biases.contains(port) {
+                port.clone()
+            } else {
+                bail!("{}: port {port} of the fanout {} is neither driven, an output, a supply nor a bias", self.name(), fanout.cell);
+            };
+            nodes.push(node);
+        }
+        for input in fanout.pins.values() {
+            if !ports.contains(input) {
+                bail!("{}: {input} is not a port of the fanout {}", self.name(), fanout.cell);
+            }
+        }
+        lines.push(format!("Xfanout {} {}", nodes.join(" "), fanout.cell));
+        Ok(lines)
+    }
+
     fn start(&self, job: &str) -> Result<Session> {
+        self.start_deck(job, false)
+    }
+
+    fn start_deck(&self, job: &str, fanout: bool) -> Result<Session> {
         let folder = self.setting.work.join(self.name()).join(job);
         let _ = std::fs::remove_dir_all(&folder);
-        Session::start(&folder, &self.deck()?, &spiceinit(&self.setting.kit)?)
+        Session::start(&folder, &self.deck(fanout)?, &spiceinit(&self.setting.kit)?)
     }
 
     /// One transient with every source and load set anew
@@ -688,16 +732,31 @@ pub fn bisect(low: f64, high: f64, steps: usize, mut works: impl FnMut(f64) -> R
     Ok(high)
 }
 
+/// The load on every output, in fF, at which a constraint is taken. A constraint table has no load
+/// axis, and the latch's outputs are the nodes that its hold pair regenerates: more load makes it
+/// slower to take new data, so setup grows with the load and hold shrinks. Each is taken at its
+/// worst load of the rising grid: setup at the heaviest, which is the max_capacitance written for
+/// the outputs, and hold at the lightest. A real input does not load the outputs as a capacitor
+/// does, so setup is also taken with the plan's fanout on them and no capacitor (`fanout`), and
+/// the Liberty gets the larger of the two.
+fn constraint_load(check: Check, loads_ff: &[f64], fanout: bool) -> f64 {
+    match (check, fanout) {
+        (_, true) => 0.0,
+        (Check::Setup, false) => loads_ff[loads_ff.len() - 1],
+        (Check::Hold, false) => loads_ff[0],
+    }
+}
+
 /// Setup or hold of the data pair against the closing edge, one table for one sense of the data
-fn constraint_table(bench: &Bench, check: Check, data_rises: bool) -> Result<Vec<Measured>> {
+fn constraint_table(bench: &Bench, check: Check, data_rises: bool, fanout: bool) -> Result<Vec<Measured>> {
     let plan = bench.setting.plan;
     let pins = LatchPins::of(bench)?;
     let kind = if check == Check::Setup { "setup" } else { "hold" };
-    let name = format!("{kind}_{}", if data_rises { "rise" } else { "fall" });
-    let mut session = bench.start(&name)?;
+    let name = format!("{kind}_{}{}", if data_rises { "rise" } else { "fall" }, if fanout { "_fanout" } else { "" });
+    let mut session = bench.start_deck(&name, fanout)?;
     let slews = &plan.constraint_slews_ps;
     let mut table = Table::filled(slews, slews, f64::NAN);
-    let load = plan.loads_ff[0] * FF;
+    let load = constraint_load(check, &plan.loads_ff, fanout) * FF;
     let stop = MAIN_EDGE + SEARCH_HIGH.max(-SEARCH_LOW) + SETTLE;
 
     for (row, enable_slew) in slews.iter().enumerate() {
@@ -897,7 +956,10 @@ pub fn characterise(setting: &Setting) -> Result<(Vec<CellResult>, Vec<(String, 
         if bench.setup.plan.latch.is_some() {
             for check in [Check::Setup, Check::Hold] {
                 for rises in [true, false] {
-                    jobs.push((format!("{name} {check:?} {rises}"), Box::new(move || constraint_table(bench, check, rises))));
+                    jobs.push((format!("{name} {check:?} {rises}"), Box::new(move || constraint_table(bench, check, rises, false))));
+                    if check == Check::Setup && bench.setup.plan.fanout.is_some() {
+                        jobs.push((format!("{name} {check:?} {rises} fanout"), Box::new(move || constraint_table(bench, check, rises, true))));
+                    }
                 }
             }
         }
@@ -1090,6 +1152,14 @@ mod tests {
         let lost = [3.2, 3.2, 3.0, 2.9];
         assert_eq!(judge(Check::Hold, trace_of(&time, &lost), Some(trace_of(&time, &still)), 0.0, 0.0, 3.2, 2.9), Outcome::Disturbed);
         assert_eq!(judge(Check::Hold, trace_of(&time, &inside), None, 0.0, 0.0, 3.2, 2.9), Outcome::Disturbed);
+    }
+
+    #[test]
+    fn setup_is_taken_at_the_heaviest_load_and_hold_at_the_lightest() {
+        let loads = [2.0, 8.0, 16.0, 30.0];
+        assert_eq!(constraint_load(Check::Setup, &loads, false), 30.0);
+        assert_eq!(constraint_load(Check::Hold, &loads, false), 2.0);
+        assert_eq!(constraint_load(Check::Setup, &loads, true), 0.0);
     }
 
     #[test]

@@ -59,6 +59,15 @@ pub struct CellPlan {
     pub outputs: BTreeMap<String, String>,
     pub latch: Option<Latch>,
     pub drives: Vec<String>,
+    pub fanout: Option<Fanout>,
+}
+
+/// A real input on a latch's outputs for its setup: a planned cell, and which of its inputs each
+/// output drives
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fanout {
+    pub cell: String,
+    pub pins: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -429,15 +438,44 @@ impl Plan {
             if latch.is_some() && outputs.is_empty() {
                 bail!("{}: the latch {name} has no outputs", path.display());
             }
+            let fanout = match item.get("fanout") {
+                None => None,
+                Some(fanout) => {
+                    let cell = string(fanout, "cell", path)?;
+                    let Some(Value::Table(table)) = fanout.get("pins") else { bail!("{}: fanout of {name} must have a table of pins", path.display()) };
+                    let mut pins = BTreeMap::new();
+                    for (output, input) in table {
+                        let input = input.as_str().with_context(|| format!("{}: fanout of {name}: {output} must name an input of {cell}", path.display()))?;
+                        pins.insert(output.clone(), input.to_string());
+                    }
+                    if latch.is_none() {
+                        bail!("{}: {name} has a fanout but is no latch; only a latch's setup takes it", path.display());
+                    }
+                    if pins.keys().ne(outputs.keys()) {
+                        bail!("{}: the fanout of {name} must take every output of it and nothing else", path.display());
+                    }
+                    Some(Fanout { cell, pins })
+                }
+            };
             for key in item.as_table().map(|table| table.keys().cloned().collect::<Vec<_>>()).unwrap_or_default() {
-                if !["name", "outputs", "latch", "drives"].contains(&key.as_str()) {
+                if !["name", "outputs", "latch", "drives", "fanout"].contains(&key.as_str()) {
                     bail!("{}: {name} has an unknown key '{key}'", path.display());
                 }
             }
             if cells.iter().any(|known: &CellPlan| known.name == name) {
                 bail!("{}: {name} is planned twice", path.display());
             }
-            cells.push(CellPlan { name, outputs, latch, drives });
+            cells.push(CellPlan { name, outputs, latch, drives, fanout });
+        }
+        for plan in &cells {
+            if let Some(fanout) = &plan.fanout {
+                let Some(target) = cells.iter().find(|cell| cell.name == fanout.cell && cell.name != plan.name) else {
+                    bail!("{}: the fanout of {} is {}, which is not another planned cell", path.display(), plan.name, fanout.cell)
+                };
+                if target.outputs.is_empty() {
+                    bail!("{}: the fanout of {} is {}, which has no outputs to load", path.display(), plan.name, fanout.cell);
+                }
+            }
         }
         let plan = Plan {
             slews_ps: numbers(&value, "slews_ps", path)?,
@@ -445,6 +483,9 @@ impl Plan {
             constraint_slews_ps: numbers(&value, "constraint_slews_ps", path)?,
             cells,
         };
+        if plan.cells.iter().any(|cell| cell.fanout.is_some()) && plan.loads_ff.len() < 2 {
+            bail!("{}: a fanout's own outputs take the second of loads_ff, and there is only one", path.display());
+        }
         Ok(plan)
     }
 
@@ -464,6 +505,31 @@ mod tests {
         assert!((arithmetic("-0.5 + vdd", 3.0).unwrap() - 2.5).abs() < 1e-12);
         for text in ["vdd -", "vcc - 0.3", "vdd 0.3", "", "(vdd"] {
             assert!(arithmetic(text, 3.2).is_err(), "{text}");
+        }
+    }
+
+    #[test]
+    fn a_fanout_must_load_every_output_of_a_latch_with_another_planned_cell() {
+        let folder = std::env::temp_dir().join(format!("charlib-fanout-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("charlib.toml");
+        let head = "slews_ps = [5, 10]\nloads_ff = [2, 8]\nconstraint_slews_ps = [5]\n[[cell]]\nname = \"buf\"\noutputs = { Y = \"A\", Y_N = \"A_N\" }\n";
+        let latch = "[[cell]]\nname = \"latch\"\noutputs = { Q = \"IQ\", Q_N = \"IQN\" }\nlatch = { enable = \"CLK\", data = \"D\" }\n";
+        let good = format!("{head}{latch}fanout = {{ cell = \"buf\", pins = {{ Q = \"A\", Q_N = \"A_N\" }} }}\n");
+        std::fs::write(&path, &good).unwrap();
+        let plan = Plan::read(&path).unwrap();
+        assert_eq!(plan.cell("latch").unwrap().fanout.as_ref().unwrap().pins["Q_N"], "A_N");
+        let bad = [
+            good.replace("pins = { Q = \"A\", Q_N = \"A_N\" }", "pins = { Q = \"A\" }"),
+            good.replace("cell = \"buf\", pins", "cell = \"inv\", pins"),
+            good.replace("cell = \"buf\", pins", "cell = \"latch\", pins"),
+            good.replace("latch = { enable = \"CLK\", data = \"D\" }\n", ""),
+            good.replace("loads_ff = [2, 8]", "loads_ff = [2]"),
+            good.replace("pins = { Q = \"A\", Q_N = \"A_N\" }", "pins = { Q = 1, Q_N = \"A_N\" }"),
+        ];
+        for text in bad {
+            std::fs::write(&path, &text).unwrap();
+            assert!(Plan::read(&path).is_err(), "{text}");
         }
     }
 

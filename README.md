@@ -51,6 +51,9 @@ specify block from the typical Liberty into build/verilog. `make views` copies b
 committed lib/*.lib and cells/NAME/NAME.v, and sign-off compares them with the rebuilt ones.
 `CHARLIB_JOBS` sets how many ngspice sessions run at once (by default one for each core), each on
 one thread. doc/cells.rst (Liberty and Verilog timing) gives the definitions and the figures.
+`python3 flow/latch_setup.py --liberty lib/cml_tt.lib --corner tt` takes the latch's setup and hold
+again with one cml_buf_1 input and with the Liberty's max_capacitance on Q and Q_N, and fails when
+the Liberty is short of a figure by more than 2 ps or 5%; `make test` runs it at both corners.
 
 slicegen is also the only reader of the schematics. `slicegen schematic NAME` prints a cell's ports
 and devices as JSON, and the Python scripts in flow/ take their devices from it. `slicegen geometry`
@@ -59,8 +62,8 @@ study draws from.
 
 The benches in benches/ (tail, steering, swing, soa, stability, ringdown and toggle) are plain
 ngspice decks that sign-off runs on the extracted cells at both corners, all but toggle also at -40,
-27 and 125 C by 3.04, 3.2 and 3.36 V. The stability and ringdown decks also run over four loads of
-extracted cells on VB. Some of their files are written by scripts: `python3 flow/soa_bench.py`
+27 and 125 C by 3.04, 3.2 and 3.36 V. The stability deck also runs over five loads of extracted
+cells on VB, and the ringdown deck over four of them. Some of their files are written by scripts: `python3 flow/soa_bench.py`
 writes benches/soa.sp from the schematics, `python3 flow/row_load.py` writes the row load
 benches/row_load.spice and the longest row benches/row_limit.spice, and `python3
 flow/stability_loads.py` writes benches/stability_loads.spice. After a change to a schematic, run
