@@ -2,10 +2,10 @@
 held against the constraint tables of a Liberty file.
 
 A constraint table has no load axis, so the Liberty's setup and hold must hold at every load that
-the Liberty allows on Q and Q_N. This script takes each of them at two loads: one cml_buf_1 input
-(the extracted cell, its own outputs at 8 fF), and the max_capacitance that the Liberty gives Q and
-Q_N, as a capacitor on each. It uses the criterion of charlib (doc/cells.rst, Liberty and Verilog
-timing) with its own deck, edge and code:
+the Liberty allows on Q and Q_N. By default this script takes each of them at two loads: one
+cml_buf_1 input (the extracted cell, its own outputs at 8 fF), and the max_capacitance that the
+Liberty gives Q and Q_N, as a capacitor on each; --load names others. It uses the criterion of
+charlib (doc/cells.rst, Liberty and Verilog timing) with its own deck, edge and code:
 
 - setup: the least time from D's 50% point to the 50% point of the closing (falling) edge of CLK at
   which Q ends within 25% of its swing of the new value, crosses its middle once, and does so at
