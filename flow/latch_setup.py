@@ -3,7 +3,8 @@ held against the constraint tables of a Liberty file.
 
 A constraint table has no load axis, so the Liberty's setup and hold must hold at every load that
 the Liberty allows on Q and Q_N. By default this script takes each of them at two loads: one
-cml_buf_1 input (the extracted cell, its own outputs at 8 fF), and the max_capacitance that the
+cml_buf_1 input (the extracted cell, its own outputs at the second table load of
+cells/charlib.toml, 8 fF, as charlib's fanout run has them), and the max_capacitance that the
 Liberty gives Q and Q_N, as a capacitor on each; --load names others. It uses the criterion of
 charlib (doc/cells.rst, Liberty and Verilog timing) with its own deck, edge and code:
 
@@ -48,8 +49,7 @@ FF = 1e-15
 CELL = "cml_latch_1"
 LOAD_CELL = "cml_buf_1"
 
-# the load cell's own outputs: the second table load of cells/charlib.toml, as charlib's fanout has
-LOAD_CELL_OUTPUT_FF = 8.0
+PLAN = ROOT / "cells" / "charlib.toml"
 
 # the constraint entry compared by default: 5 ps of clock and of data slew
 SLEW = 5 * PS
@@ -248,7 +248,21 @@ def setting(corner_name, configuration=ROOT / "signoff" / "cml.toml"):
         "includes": [ROOT / path for path in top.get("spice", {}).get("include", [])],
         "levels": levels,
         "waveform": edge_shape(waveform),
+        "fanout_load": fanout_load(),
     }
+
+
+def fanout_load(plan=PLAN):
+    """Farads on each output of the load cell: the second table load of cells/charlib.toml, which
+    charlib puts on the outputs of its fanout cell too."""
+    try:
+        loads = tomllib.loads(plan.read_text())["loads_ff"]
+        value = float(loads[1])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError, ValueError) as error:
+        raise SetupError(f"cannot read a second load of loads_ff from {plan}: {error!r}")
+    if not (math.isfinite(value) and value > 0):
+        raise SetupError(f"the second load of loads_ff in {plan} is not above zero")
+    return value * FF
 
 
 def edge_shape(points):
@@ -321,7 +335,7 @@ def deck(corner, load, extracted, drives, stop):
     if load == "cell":
         names = {"A": "Q", "A_N": "Q_N", "Y": "load_y", "Y_N": "load_y_n"}
         lines.append(f"Xload {' '.join(names.get(port, port) for port in ports(extracted / f'{LOAD_CELL}.spice', LOAD_CELL))} {LOAD_CELL}")
-        lines += [f"Cload_y load_y 0 {LOAD_CELL_OUTPUT_FF}f", f"Cload_y_n load_y_n 0 {LOAD_CELL_OUTPUT_FF}f"]
+        lines += [f"Cload_y load_y 0 {corner['fanout_load']:.6e}", f"Cload_y_n load_y_n 0 {corner['fanout_load']:.6e}"]
     else:
         lines += [f"Cload_q Q 0 {load:.6e}", f"Cload_q_n Q_N 0 {load:.6e}"]
     lines += [".option method=gear reltol=1e-4",
@@ -435,8 +449,8 @@ def measure(corner, load, data_rises, slews, extracted, folder):
     """{'setup': seconds, 'hold': seconds} for one load, one sense of D and one (clock, data) slew."""
     clock_slew, data_slew = slews
     low, high, steps = bracket(clock_slew, data_slew)
-    _, unit, to_middle = corner["waveform"]
-    tail = (corner["waveform"][0][-1][0] - corner["waveform"][0][0][0]) * unit * max(slews) - to_middle * max(slews)
+    points, unit, to_middle = corner["waveform"]
+    tail = ((points[-1][0] - points[0][0]) * unit - to_middle) * max(slews)
     stop = DATA_EDGE + high + tail + SETTLE
     old, new = not data_rises, data_rises
     run = lambda drives: simulate(folder, deck(corner, load, extracted, drives, stop), stop)  # noqa: E731

@@ -203,6 +203,17 @@ class Refusals(unittest.TestCase):
             with self.subTest(arguments), tempfile.TemporaryDirectory() as folder:
                 self.assertEqual(script.main(["--liberty", str(ROOT / "lib" / "cml_tt.lib"), "--corner", "tt", "--dir", folder] + arguments), 2)
 
+    def test_the_fanout_load_comes_from_the_plan_and_a_bad_plan_fails(self):
+        self.assertAlmostEqual(script.fanout_load(), 8e-15, delta=1e-21)
+        with tempfile.TemporaryDirectory() as folder:
+            plan = pathlib.Path(folder) / "charlib.toml"
+            for text in ("slews_ps = [5]\n", "loads_ff = [2]\n", "loads_ff = [2, \"lots\"]\n", "loads_ff = [2, -8]\n", "loads_ff = [2, 8"):
+                plan.write_text(text)
+                with self.subTest(text), self.assertRaises(script.SetupError):
+                    script.fanout_load(plan)
+            with self.assertRaises(script.SetupError):
+                script.fanout_load(pathlib.Path(folder) / "missing.toml")
+
     def test_a_garbled_level_fails(self):
         self.assertAlmostEqual(script.level("vdd - 1.15", 3.2), 2.05)
         self.assertAlmostEqual(script.level("vdd", 3.04), 3.04)

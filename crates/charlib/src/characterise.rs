@@ -737,8 +737,8 @@ pub fn bisect(low: f64, high: f64, steps: usize, mut works: impl FnMut(f64) -> R
 /// slower to take new data, so setup grows with the load and hold shrinks. Each is taken at its
 /// worst load of the rising grid: setup at the heaviest, which is the max_capacitance written for
 /// the outputs, and hold at the lightest. A real input does not load the outputs as a capacitor
-/// does, so setup is also taken with the plan's fanout on them and no capacitor (`fanout`), and
-/// the Liberty gets the larger of the two.
+/// does, so setup is taken a second time with the plan's fanout cell on the outputs and their
+/// load capacitors at 0 (`fanout`), and the Liberty gets the larger of the two runs.
 fn constraint_load(check: Check, loads_ff: &[f64], fanout: bool) -> f64 {
     match (check, fanout) {
         (_, true) => 0.0,
