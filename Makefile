@@ -53,7 +53,8 @@ lib: extract
 	$(call TIMED,mkdir -p build/lib && for corner in tt slow; do $(CHARLIB) characterise --corner $$corner --jobs $(CHARLIB_JOBS) --out build/lib/cml_$$corner.lib || exit 1; done \
 	  && $(CHARLIB) verilog --lib build/lib/cml_tt.lib --name lib/cml_tt.lib --out build/verilog)
 
-# the routed block: netlist from its list, place and route, timing at tt, the VB and grid checks, then GDS with our cells merged in
+# the routed block: netlist from its list, place and route, timing at tt, the VB and grid checks, GDS with our cells merged in,
+# then TM2.bR on the GDS, which the kit's deck does not see between two wide stripes
 block: cells
 	$(call TIMED,rm -rf build/block && mkdir -p build/block && $(PYTHON) flow/block_netlist.py blocks/$(BLOCK)/block.toml --out build/block \
 	  && BLOCK_ROWS=build/block/$(BLOCK).rows.tcl BLOCK_NETLIST=build/block/$(BLOCK).v BLOCK_OUT=build/block FLOW_HOME=$(FLOW_HOME) \
@@ -66,7 +67,8 @@ block: cells
 	  && $(PYTHON) flow/grid_check.py --def build/block/$(BLOCK).def \
 	  && $(PYTHON) flow/stream_block.py --def build/block/$(BLOCK).def --top $(BLOCK) --out build/block/$(BLOCK).gds \
 	     --lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef --lef cells/cml_site.lef \
-	     $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef --gds build/gds/$(cell).gds))
+	     $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef --gds build/gds/$(cell).gds) \
+	  && $(PYTHON) flow/tm2_space.py build/block/$(BLOCK).gds)
 
 views: cells lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef && cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done

@@ -427,15 +427,30 @@ three TopVia1 of the pitch study's strap case, and the straps stand at most 25 s
 rail, the outer ones 12 sites from the row ends. Above them a VEE and a VCC stripe of TopMetal2,
 11.8 um wide, cross all rows, and each feeds every twin of its own net through six TopVia2 in a
 row. The stripes sit at most 192 um apart and at most 102 um from the row ends, and they are the
-block's supply pins.
+block's supply pins. A stripe is wider than 5.0 um and runs over every row, which is more than
+50.0 um in any block of two rows or more, so the VEE and VCC stripes of a pair stand 5.0 um apart
+edge to edge (TM2.bR, SG13G2 layout rules, Section 5.25) and their centres 16.80 um apart.
 
 The register of ``make block`` shows how the numbers come out. Its rows are 290 sites (139.20 um)
 long, so straps stand at sites 12, 37 and so on to 262, plus one at 278, which is 12 sites from the
 right end. The largest gap is 25 sites and the last one 16. The core is narrower than 192 um, so
-one stripe of each net is enough. The pair is centred on the middle site edge, 69.60 um from the left end, with each stripe 8 um to one side,
-which puts the VEE feed 61.60 um from the left end and 77.60 um from the right. ``flow/grid_check.py``
-reads the same figures back from the DEF (largest strap gap 25 sites, end distance 12 sites, feed
-end distance 77.60 um), and it fails a block that breaks any of them.
+one stripe of each net is enough. The pair is centred on the middle site edge, 69.60 um from the
+left end, with each stripe 8.40 um to one side, which puts the VEE feed 61.20 um from the left end
+and 78.00 um from the right. ``flow/grid_check.py`` reads the same figures back from the DEF
+(largest strap gap 25 sites, end distance 12 sites, feed end distance 78.00 um), and it fails a
+block that breaks any of them.
+
+The kit's DRC deck checks TM2.bR as a separation between TopMetal2 and its part wider than 5.0 um,
+with KLayout's shielding on. Where both lines are wide, each is in both inputs, and KLayout then
+reports nothing between them. The kit's ``run_drc.py``, run on the register of commit 7914135 with
+its stripes 4.20 um apart over 62.48 um, reported no TM2.bR. In a scratch KLayout run of the deck's
+construction on two stripes 4.20 um apart over 62.48 um, the pair was reported when one stripe was
+3.0 um wide and not when both were 11.8 um wide. With shielding off it was reported both times.
+``flow/tm2_space.py`` runs the construction with shielding off on the block's GDS, as the last step
+of ``make block``, and fails the block on any finding. On the register it finds 2 stripes, both wider than 5.0 um, and nothing
+closer than 5.0 um. The M1.e, M1.f, Mn.e and Mn.f rules of the deck are built the same way. A
+scratch KLayout run of them with shielding off found nothing on the register or on the GDS of any
+cell at the change that moved the stripes apart, and no step of ``make`` repeats it.
 
 pdngen does not draw the stacks. It puts vias only where stripes of two layers cross, and a rail
 and its twin run on top of each other along the whole row, so a connection between them would either

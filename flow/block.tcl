@@ -38,6 +38,7 @@ set strap_pitch_sites 25
 set strap_end_sites 12
 set feed_pitch 192000
 set feed_end 102000
+set wide_stripe_space 5000
 set bias_cell cml_bias_1
 set clock_port CLK
 set clock_complement CLK_N
@@ -302,9 +303,10 @@ for {set boundary 0} {$boundary <= $row_count} {incr boundary} {
 }
 
 # TopMetal2 feeds, a VEE and a VCC stripe side by side, at most 192 um apart and within 102 um of
-# the row ends; each is a block pin
+# the row ends; each is a block pin. The stripes are wider than 5 um and cross every row, so they
+# stand the 5 um of TM2.bR apart.
 set feed_count [expr {max(1, int(ceil(double($core_width) / $feed_pitch)))}]
-set feed_apart 16000
+set feed_apart [expr {2 * $feed_half + $wide_stripe_space}]
 for {set feed 0} {$feed < $feed_count} {incr feed} {
     set centre [expr {$core_x + (2 * $feed + 1) * $core_width / (2 * $feed_count)}]
     set centre [expr {$centre / $site_width * $site_width}]

@@ -96,7 +96,10 @@ reaches only the VB pins of its own row, holds one bias cell and carries no rout
 VB track runs unbroken, and no row passes 33 tails or 536.16 um of track, doc/slice_template.rst,
 Row limit) and `flow/grid_check.py` (strap and feed pitch and via counts). Last,
 `flow/stream_block.py` streams the GDS with KLayout and puts our cells' own GDS in place of the LEF
-macros. Sign-off's `routed` check runs the kit's DRC and LVS on build/block/cml_register.gds. A
+macros, and `flow/tm2_space.py` checks the TopMetal2 space rule TM2.bR on that GDS. Sign-off's
+`routed` check runs the kit's DRC and LVS on build/block/cml_register.gds. The kit's deck runs
+TM2.bR with shielding on, so it does not report two wide stripes that stand too close side by side
+(doc/slice_template.rst, Power grid in a block), and our check runs the rule with shielding off. A
 later cell joins the block by adding a line to its block.toml.
 
 ## Folders
