@@ -72,7 +72,7 @@ class Case(unittest.TestCase):
 
 class Stripes(Case):
     def test_old_feeds_of_the_block_fail_once(self):
-        # by hand: 16.0 - 11.8 = 4.2 um of space, 62.48 um of run, midway at x 13.9 and y 3.8 + 31.24
+        # 16.0 - 11.8 = 4.2 um of space, 62.48 um of run, midway at x 13.9 and y 3.8 + 31.24
         findings = self.assertFinds(pair(STRIPE, 4.2, STRIPE), 1)
         self.assertEqual(findings, ["TM2.bR: 4.200 um of space beside a line wider than 5 um, over a run of 62.48 um, "
                                     "at (13.90, 35.04) in block; the least is 5 um"])
