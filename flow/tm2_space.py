@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 import lefdef
+import stream_block
 from lefdef import Unreadable
 
 # kit layers (layers_def.drc of the kit's KLayout DRC)
@@ -65,13 +66,10 @@ def layer(layout, cell, number):
 
 def check(gds, top=None, rules=None):
     space, width, run = read_rule(rules or rule_file())
-    if not os.path.isfile(gds):
-        raise Unreadable(f"cannot read {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise Unreadable(f"cannot read {gds} as GDS ({str(error).splitlines()[0]})")
+        [(_, layout)] = stream_block.read_gds([Path(gds)])
+    except stream_block.StreamError as error:
+        raise Unreadable(str(error))
     cell = top_cell(layout, gds, top)
 
     # the kit's construction: lines wider than the width outside IND, and any TopMetal2 beside them

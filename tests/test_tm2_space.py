@@ -163,11 +163,11 @@ class Rules(Case):
 
 class Inputs(Case):
     def test_missing_gds_is_refused(self):
-        self.assertRefuses(None, "cannot read")
+        self.assertRefuses(None, "cannot read GDS")
 
     def test_garbled_gds_is_refused(self):
         (self.folder / "case.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02")
-        self.assertRefuses(None, "as GDS")
+        self.assertRefuses(None, "cannot read GDS")
 
     def test_two_top_cells_need_a_name(self):
         layout = pair(STRIPE, 4.2, STRIPE)
